@@ -1,0 +1,46 @@
+# OCAB build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+CONFIGS := signoff/ocab_opamp.toml signoff/ocab.toml
+
+XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux
+NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
+
+.PHONY: all netlists test measure-test signoff pending clean
+.DELETE_ON_ERROR:
+
+all: netlists
+	signoff sim signoff/ocab.toml chip --corner typ_1p20V_27C
+
+netlists: $(NETLISTS)
+
+# Netlist a leaf schematic; xschem exits 0 on some failures, so the output is checked
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+build/netlist/ocab_opamp.spice: xschem/ocab_cmfb.sch xschem/ocab_cmfb.sym
+
+include mk/logic.mk
+
+test: netlists measure-test signoff pending
+
+measure-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,205 @@
+"""Shared steps of the OCAB command benches."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+
+from ocabmeas import ac, io, trim  # noqa: E402
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+TYPICAL_PAIR = (4, 5)
+# ngspice warns of a singular matrix and recovers by gmin stepping, so only these stop a bench
+ERROR_PATTERNS = re.compile(
+    r"(^Error|error:|fatal|timestep too small|simulation\(s\) aborted|doAnalyses|"
+    r"failed!|could not find|no such|unknown subckt|undefined|cannot compute)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"# {message}", file=sys.stderr, flush=True)
+
+
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not started by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+
+def write_spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set wr_singlescale", "set wr_vecnames"]
+    for name in OSDI:
+        path = pdk / name
+        if not path.is_file():
+            raise BenchError(f"missing model library {path}")
+        lines.append(f"osdi {path}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_head(corner, title, params):
+    """Title, models, cells, compositions and fixture of a filter-core deck."""
+    lines = [f"* {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT / 'spice' / 'ocab_filter.spice'}",
+             f".include {ROOT / 'spice' / 'ocab.spice'}",
+             f".include {ROOT / 'benches' / 'fixture.inc'}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def trim_params(code1, code2):
+    bits = {}
+    for bank, code in ((1, code1), (2, code2)):
+        for bit in range(4):
+            bits[f"trim{bank}_b{bit}"] = (code >> bit) & 1
+    return bits
+
+
+def run_ngspice(folder, name, text, minutes=20):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    logfile = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=60 * minutes)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from error
+    output = result.stdout + result.stderr
+    logfile.write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {logfile}")
+    found = ERROR_PATTERNS.search(output)
+    if found:
+        line = output[found.start():].splitlines()[0]
+        raise BenchError(f"{name}: {line.strip()} (see {logfile})")
+    return output
+
+
+def filter_core(ctl):
+    """The filter core under test with its control lines held by the fixture."""
+    params = {f"ctl_{key}": value for key, value in ctl.items()}
+    text = "".join(f".param {key}={value}\n" for key, value in params.items())
+    text += f".include {ROOT / 'benches' / 'fixture_ctrl.inc'}\n"
+    text += ("xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn\n"
+             "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
+             "+ init en_lp en_bp en_op en_inj en_in ocab_filter\n")
+    return text
+
+
+NORMAL = dict(init=0, lp=0, bp=0, op=0, inj=0, **{"in": 1})
+
+
+def alter_trim(code1, code2, vdd):
+    lines = []
+    for key, value in trim_params(code1, code2).items():
+        bank, bit = key[4], key[-1]
+        lines.append(f"alter vtrim{bank}{bit} dc={vdd * value}")
+    return lines
+
+
+def trim_search(corner, folder, pairs=None, points_per_decade=400):
+    """Sweep every trim pair and pick the one the architecture's rule names."""
+    pairs = pairs or trim.pairs("both")
+    body = [deck_head(corner, "OCAB trim search", {"vdd": corner.vdd, **trim_params(0, 0)}),
+            filter_core(NORMAL),
+            "vdrvp drvp vss dc 0.6 ac 0.5",
+            "vdrvn drvn vss dc 0.6 ac -0.5",
+            ".control"]
+    for code1, code2 in pairs:
+        body += alter_trim(code1, code2, corner.vdd)
+        body += [f"ac dec {points_per_decade} 2k 80k",
+                 "let hbp = v(bpp) - v(bpn)",
+                 f"wrdata ac_{code1}_{code2}.txt hbp",
+                 "destroy all"]
+    body += [".endc", ".end"]
+    run_ngspice(folder, "trim", "\n".join(body) + "\n")
+    table = []
+    for code1, code2 in pairs:
+        data = io.read_wrdata(Path(folder) / f"ac_{code1}_{code2}.txt")
+        freq, response = io.require(data, "frequency", "hbp")
+        try:
+            f0, q, peak_db = ac.bandpass(freq.real, response)
+        except ValueError as error:
+            log(f"pair ({code1},{code2}) has no usable peak in 2 to 80 kHz: {error}")
+            continue
+        table.append((code1, code2, f0, q, peak_db))
+    if not table:
+        raise BenchError("no trim pair gave a bandpass peak")
+    best = trim.pick([row[:4] for row in table])
+    chosen = next(row for row in table if row[:2] == best[:2])
+    log(f"trim at {corner.name}: pair ({chosen[0]},{chosen[1]}), f0 {chosen[2]:.1f} Hz, Q {chosen[3]:.2f}, "
+        f"peak {chosen[4]:.2f} dB")
+    return chosen
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def subckt_text(path, name):
+    """The text of one subcircuit in a netlist file, from .subckt to .ends."""
+    lines = Path(path).read_text().splitlines()
+    start = next((i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {name} in {path}")
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ends", lines[i], re.I)), None)
+    if end is None:
+        raise BenchError(f"subcircuit {name} in {path} has no .ends")
+    return "\n".join(lines[start:end + 1]) + "\n"
+
+
+def rewire_instance(text, instance, old_nets, new_nets, new_cell=None):
+    """Reconnect the trailing nets of one instance line (continuations joined first)."""
+    joined = re.sub(r"\n\+", " ", text)
+    pattern = re.compile(rf"^({instance}\s.*)$", re.I | re.M)
+    found = pattern.findall(joined)
+    if len(found) != 1:
+        raise BenchError(f"instance {instance} found {len(found)} times")
+    fields = found[0].split()
+    cell = fields[-1]
+    nets = fields[1:-1]
+    for old, new in zip(old_nets, new_nets):
+        if old not in nets:
+            raise BenchError(f"instance {instance} has no net {old}")
+        nets[nets.index(old)] = new
+    line = " ".join([fields[0]] + nets + [new_cell or cell])
+    return joined.replace(found[0], line)
+
+
+def rename_subckt(text, old, new, extra_ports):
+    header = re.compile(rf"^\.subckt\s+{old}\s(.*)$", re.I | re.M)
+    if not header.search(text):
+        raise BenchError(f"no .subckt {old}")
+    text = header.sub(lambda m: f".subckt {new} {m.group(1)} {' '.join(extra_ports)}", text, count=1)
+    return re.sub(rf"^\.ends\s+{old}\b", f".ends {new}", text, flags=re.I | re.M)

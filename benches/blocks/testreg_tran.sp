@@ -1,0 +1,143 @@
+* ocab_testreg transistor-level write and decode, typical corner
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../build/netlist/ocab_testreg.spice
+
+.param vsupply=1.2
+.temp 27
+* Trapezoidal integration is used because gear stopped on rst_n with
+* 'timestep too small' in this deck.
+.options method=trap
+
+* supply
+vvdd vdd 0 {vsupply}
+vvss vss 0 0
+
+* serial port and reset, each through 1 kOhm with 1 ns edges
+vrst rst_src 0 pwl(0 0 2u 0 2.001u {vsupply} 23u {vsupply} 23.001u 0 24u 0 24.001u {vsupply})
+vclk tclk_src 0 pulse(0 {vsupply} 0.5u 1n 1n 499n 1u)
+vcs tcs_src 0 pwl(0 {vsupply}
++ 3.2u {vsupply} 3.201u 0 6.2u 0 6.201u {vsupply}
++ 8.2u {vsupply} 8.201u 0 11.2u 0 11.201u {vsupply}
++ 13.2u {vsupply} 13.201u 0 16.2u 0 16.201u {vsupply}
++ 18.2u {vsupply} 18.201u 0 21.2u 0 21.201u {vsupply})
+vdi tdi_src 0 pwl(0 0
++ 4.1u 0 4.101u {vsupply} 5.1u {vsupply} 5.101u 0
++ 10.1u 0 10.101u {vsupply}
++ 14.1u {vsupply} 14.101u 0
++ 19.1u 0 19.101u {vsupply} 21.1u {vsupply} 21.101u 0)
+rrst rst_src rst_n 1k
+rclk tclk_src tclk 1k
+rcs tcs_src tcs_n 1k
+rdi tdi_src tdi 1k
+
+* register under test, each output loaded by a driver input
+xreg vdd vss rst_n tclk tcs_n tdi tdo init en_lp en_bp en_op en_inj en_in ocab_testreg
+ctdo tdo 0 5f
+cinit init 0 5f
+clp en_lp 0 5f
+cbp en_bp 0 5f
+cop en_op 0 5f
+cinj en_inj 0 5f
+cin en_in 0 5f
+
+.control
+set noaskquit
+save tdo init en_lp en_bp en_op en_inj en_in
+tran 10n 24.5u 0 100n
+if length(time) < 2
+  echo "error: transient did not run"
+  echo "failures = 1"
+  quit 1
+end
+
+* expected outputs after each step
+* columns init tdo en_lp en_bp en_op en_inj en_in, one row a step
+compose check_times values 1.8u 2.8u 7u 12u 17u 22u 23.8u
+compose expect values
++ 1 0 0 0 0 0 1
++ 0 0 0 0 0 0 1
++ 0 0 0 1 0 0 1
++ 0 0 1 0 0 0 1
++ 0 1 0 0 0 1 0
++ 0 0 0 0 1 0 1
++ 1 0 0 0 0 0 1
+let vsupply = 1.2
+let high_limit = 0.9 * vsupply
+let low_limit = 0.1 * vsupply
+let failures = 0
+let step_index = 0
+
+foreach step reset idle w010 w001 w100 w011 clear
+  let name_index = 0
+  let worst_glitch = 0
+  let check_time = check_times[step_index]
+  let level_window = (time ge check_time - 200n) and (time le check_time)
+  if step_index > 0
+    let start_time = check_times[step_index - 1]
+    let glitch_window = (time ge start_time) and (time le check_time)
+  end
+
+  foreach name init tdo en_lp en_bp en_op en_inj en_in
+    let entry = step_index * 7 + name_index
+    let expected = expect[entry]
+
+    * check the mean level over 200 ns before the check time
+    let samples = mean(level_window)
+    if samples = 0
+      let failures = failures + 1
+      echo "fail: no samples before the $step check"
+      let level = -1
+    else
+      let level = mean(v($name) * level_window) / samples
+    end
+    echo "{$name}_$step = $&level"
+    if expected = 1
+      if level < high_limit
+        let failures = failures + 1
+        echo "fail: $name after $step expected high"
+      end
+    else
+      if level > low_limit or level < -0.1
+        let failures = failures + 1
+        echo "fail: $name after $step expected low"
+      end
+    end
+
+    * check that a held enable did not move since the previous step
+    if step_index > 0 and name_index > 1
+      if expect[entry - 7] = expected
+        if expected = 1
+          let deviation = vecmax((vsupply - v($name)) * glitch_window)
+        else
+          let deviation = vecmax(v($name) * glitch_window)
+        end
+        if deviation > worst_glitch
+          let worst_glitch = deviation
+        end
+      end
+    end
+    let name_index = name_index + 1
+  end
+
+  if step_index > 0
+    echo "glitch_$step = $&worst_glitch"
+    if worst_glitch > low_limit
+      let failures = failures + 1
+      echo "fail: a held enable moved by more than 10% of vdd before $step"
+    end
+  end
+  let step_index = step_index + 1
+end
+
+echo "failures = $&failures"
+if failures > 0
+  quit 1
+end
+quit 0
+.endc
+
+.end

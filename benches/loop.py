@@ -1,0 +1,120 @@
+"""OCAB loop bench: phase margins of both op-amps' differential and CMFB loops in the trimmed filter."""
+import sys
+from pathlib import Path
+
+import benchlib
+from ocabmeas import io, loop
+
+# Both sweeps start well above f0. Below it the two-integrator loop holds the
+# differential phase near -180 degrees and turns the common-mode phase through a
+# full circle, so the margin is read from where the op-amp's own loop sets it.
+SWEEP = "ac dec 40 100k 1g"
+
+# op-amp under test: instance, output nets, control that selects the bus onto it
+OPAMPS = {
+    1: ("xop1", ("bpp", "bpn"), "op"),
+    2: ("xop2", ("lpp", "lpn"), "lp"),
+}
+
+
+def probed_filter(index, mode, opamp_text):
+    """The filter core with a Tian probe on one op-amp's outputs (dm) or CMFB line (cm)."""
+    instance, outputs, _ = OPAMPS[index]
+    text = (benchlib.ROOT / "spice" / "ocab_filter.spice").read_text()
+    if mode == "dm":
+        text = benchlib.rewire_instance(text, instance, outputs, ("prbx_p", "prbx_n"))
+        if index == 1:
+            # the op-amp terminal tap sits on the amplifier side of the probe
+            text = text.replace("bpp bpn bpp bpn tbusp", "bpp bpn prbx_p prbx_n tbusp")
+        ports = ["prbx_p", "prbx_n"]
+        extra = ""
+    else:
+        text = benchlib.rewire_instance(text, instance, (), (), new_cell="ocab_opamp_cmprobe")
+        text = text.replace(f"{instance} vdd vss", f"{instance} cmcx cmcy vdd vss", 1)
+        ports = ["cmcx", "cmcy"]
+        extra = opamp_text
+    text = benchlib.rename_subckt(text, "ocab_filter", "ocab_filter_probe", ports)
+    return extra + text
+
+
+def cm_probe_opamp(netlist):
+    opamp = benchlib.subckt_text(netlist, "ocab_opamp")
+    opamp = benchlib.rewire_instance(opamp, "X1", ("cmc",), ("cmcx",))
+    opamp = benchlib.rename_subckt(opamp, "ocab_opamp", "ocab_opamp_cmprobe", [])
+    # put the two probe nets first so that the filter line can name them
+    return opamp.replace(".subckt ocab_opamp_cmprobe ", ".subckt ocab_opamp_cmprobe cmcx cmc ", 1)
+
+
+def measure(corner, folder, index, mode, codes):
+    _, _, bus = OPAMPS[index]
+    ctl = dict(benchlib.NORMAL, **{bus: 1})
+    params = {"vdd": corner.vdd, **benchlib.trim_params(*codes)}
+    deck = [benchlib.deck_head(corner, f"OCAB loop, op-amp {index}, {mode}", params),
+            probed_filter(index, mode, cm_probe_opamp(corner.netlist) if mode == "cm" else ""),
+            "".join(f".param ctl_{key}={value}\n" for key, value in ctl.items()),
+            f".include {benchlib.ROOT / 'benches' / 'fixture_ctrl.inc'}",
+            "vdrvp drvp vss dc 0.6",
+            "vdrvn drvn vss dc 0.6"]
+    if mode == "dm":
+        deck += ["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
+                 "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
+                 "+ init en_lp en_bp en_op en_inj en_in prbx_p prbx_n ocab_filter_probe"]
+        _, (out_p, out_n), _ = OPAMPS[index]
+        deck += [f"vprbp prbx_p {out_p} dc 0 ac 0.5", f"iprbp vss prbx_p dc 0 ac 0",
+                 f"vprbn prbx_n {out_n} dc 0 ac -0.5", f"iprbn vss prbx_n dc 0 ac 0"]
+        probes = [("vprbp", "iprbp", "prbx_p", 0.5), ("vprbn", "iprbn", "prbx_n", -0.5)]
+    else:
+        deck += ["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
+                 "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
+                 "+ init en_lp en_bp en_op en_inj en_in cmcx cmcy ocab_filter_probe"]
+        deck += ["vprb cmcx cmcy dc 0 ac 1", "iprb vss cmcx dc 0 ac 0"]
+        probes = [("vprb", "iprb", "cmcx", 1.0)]
+
+    # run 1 injects voltage, run 2 current
+    deck.append(".control")
+    deck += [SWEEP, "wrdata run1.txt " + " ".join(f"v({node}) i({vsrc})" for vsrc, _, node, _ in probes)]
+    for vsrc, isrc, _, amplitude in probes:
+        deck += [f"alter {vsrc} acmag=0", f"alter {isrc} acmag={abs(amplitude)}"]
+        if amplitude < 0:
+            deck.append(f"alter {isrc} acphase=180")
+    deck += [SWEEP, "wrdata run2.txt " + " ".join(f"v({node}) i({vsrc})" for vsrc, _, node, _ in probes),
+             ".endc", ".end"]
+    run_folder = Path(folder) / f"op{index}_{mode}"
+    benchlib.run_ngspice(run_folder, "loop", "\n".join(deck) + "\n")
+
+    runs = []
+    for name in ("run1.txt", "run2.txt"):
+        data = io.read_wrdata(run_folder / name)
+        vectors = [io.require(data, f"v({node})", f"i({vsrc})") for vsrc, _, node, _ in probes]
+        runs.append(vectors)
+    freq = io.require(io.read_wrdata(run_folder / "run1.txt"), "frequency")[0].real
+    if mode == "dm":
+        (v1p, i1p), (v1n, i1n) = runs[0]
+        (v2p, i2p), (v2n, i2n) = runs[1]
+        t = loop.tian(loop.differential(v1p, v1n), loop.differential(i1p, i1n),
+                      loop.differential(v2p, v2n), loop.differential(i2p, i2n))
+    else:
+        (v1, i1), = runs[0]
+        (v2, i2), = runs[1]
+        t = loop.tian(v1, i1, v2, i2)
+    margin = loop.phase_margin(freq, t)
+    benchlib.log(f"op-amp {index} {mode}: margin {margin.pm_deg:.1f} deg at {margin.f_unity_hz / 1e6:.3f} MHz")
+    return margin
+
+
+def main():
+    corner = benchlib.Corner()
+    codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
+    figures = {}
+    for index in (1, 2):
+        figures[f"pm_op{index}_deg"] = measure(corner, corner.folder, index, "dm", codes).pm_deg
+        figures[f"pm_cm{index}_deg"] = measure(corner, corner.folder, index, "cm", codes).pm_deg
+    benchlib.report(**figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

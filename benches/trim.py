@@ -1,0 +1,18 @@
+"""OCAB trim bench: best code pair at this corner, with its f0, Q and peak gain."""
+import sys
+
+import benchlib
+
+
+def main():
+    corner = benchlib.Corner()
+    code1, code2, f0, q, peak_db = benchlib.trim_search(corner, corner.folder / "trim")
+    benchlib.report(f0_khz=f0 / 1e3, q=q, peak_db=peak_db, code1=code1, code2=code2)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ocab_capbank} -700 -600 0 0 0.6 0.6 {}
+C {iopin.sym} -680 -480 0 1 {name=p1 lab=a}
+C {iopin.sym} 2140 -480 0 0 {name=p2 lab=b}
+C {ipin.sym} -660 -440 0 0 {name=p3 lab=t0}
+C {ipin.sym} -660 -400 0 0 {name=p4 lab=t1}
+C {ipin.sym} -660 -360 0 0 {name=p5 lab=t2}
+C {ipin.sym} -660 -320 0 0 {name=p6 lab=t3}
+C {iopin.sym} -680 -280 0 1 {name=p7 lab=vss}
+T {C0 = 6 Cu + 0.41 Cu} -560 -220 0 0 0.45 0.45 {}
+T {C0U: 6 units of Cu. C0F: 19.42u square, 0.569 pF.
+C0 = 8.850 pF = 0.590 Cn (-0.003 %) at cap_typ.
+Bottom plates (c1) on a keep their parasitic off b.} -560 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -520 0 0 0 {name=C0U1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -520 -30 1 0 {name=l8 sig_type=std_logic lab=b}
+C {lab_pin.sym} -520 30 3 0 {name=l9 sig_type=std_logic lab=a}
+C {sg13g2_pr/cap_cmim.sym} -420 0 0 0 {name=C0U2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -420 -30 1 0 {name=l10 sig_type=std_logic lab=b}
+C {lab_pin.sym} -420 30 3 0 {name=l11 sig_type=std_logic lab=a}
+C {sg13g2_pr/cap_cmim.sym} -320 0 0 0 {name=C0U3 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -320 -30 1 0 {name=l12 sig_type=std_logic lab=b}
+C {lab_pin.sym} -320 30 3 0 {name=l13 sig_type=std_logic lab=a}
+C {sg13g2_pr/cap_cmim.sym} -220 0 0 0 {name=C0U4 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -220 -30 1 0 {name=l14 sig_type=std_logic lab=b}
+C {lab_pin.sym} -220 30 3 0 {name=l15 sig_type=std_logic lab=a}
+C {sg13g2_pr/cap_cmim.sym} -120 0 0 0 {name=C0U5 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -120 -30 1 0 {name=l16 sig_type=std_logic lab=b}
+C {lab_pin.sym} -120 30 3 0 {name=l17 sig_type=std_logic lab=a}
+C {sg13g2_pr/cap_cmim.sym} -20 0 0 0 {name=C0U6 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -20 -30 1 0 {name=l18 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 30 3 0 {name=l19 sig_type=std_logic lab=a}
+C {sg13g2_pr/cap_cmim.sym} 80 0 0 0 {name=C0F model=cap_cmim w=19.42e-6 l=19.42e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 80 -30 1 0 {name=l20 sig_type=std_logic lab=b}
+C {lab_pin.sym} 80 30 3 0 {name=l21 sig_type=std_logic lab=a}
+T {Binary bits, 1 2 4 8 Cu} 300 -220 0 0 0.45 0.45 {}
+T {Cu: 30.28u square, 1.380 pF = 0.092 Cn at cap_typ (1.5 fF/um2 and 40 aF/um).
+Bit i has 2^i units from a to its switch node (n0 to n3). Top plates (c0) go on a, because the
+kit puts its 55 mOhm plate resistance on c0, and on a floating switch node that
+makes the operating point fail to converge.} 300 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CB0_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 1 0 {name=l22 sig_type=std_logic lab=a}
+C {lab_pin.sym} 300 30 3 0 {name=l23 sig_type=std_logic lab=n0}
+C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CB1_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 -30 1 0 {name=l24 sig_type=std_logic lab=a}
+C {lab_pin.sym} 460 30 3 0 {name=l25 sig_type=std_logic lab=n1}
+C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CB1_2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 -30 1 0 {name=l26 sig_type=std_logic lab=a}
+C {lab_pin.sym} 560 30 3 0 {name=l27 sig_type=std_logic lab=n1}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CB2_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -30 1 0 {name=l28 sig_type=std_logic lab=a}
+C {lab_pin.sym} 720 30 3 0 {name=l29 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 820 0 0 0 {name=CB2_2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 -30 1 0 {name=l30 sig_type=std_logic lab=a}
+C {lab_pin.sym} 820 30 3 0 {name=l31 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 920 0 0 0 {name=CB2_3 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 -30 1 0 {name=l32 sig_type=std_logic lab=a}
+C {lab_pin.sym} 920 30 3 0 {name=l33 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=CB2_4 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 1 0 {name=l34 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1020 30 3 0 {name=l35 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 1180 0 0 0 {name=CB3_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 -30 1 0 {name=l36 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1180 30 3 0 {name=l37 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CB3_2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 -30 1 0 {name=l38 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1280 30 3 0 {name=l39 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1380 0 0 0 {name=CB3_3 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 -30 1 0 {name=l40 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1380 30 3 0 {name=l41 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1480 0 0 0 {name=CB3_4 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 -30 1 0 {name=l42 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1480 30 3 0 {name=l43 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1580 0 0 0 {name=CB3_5 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -30 1 0 {name=l44 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1580 30 3 0 {name=l45 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CB3_6 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 -30 1 0 {name=l46 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1680 30 3 0 {name=l47 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1780 0 0 0 {name=CB3_7 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 -30 1 0 {name=l48 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1780 30 3 0 {name=l49 sig_type=std_logic lab=n3}
+C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=CB3_8 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 -30 1 0 {name=l50 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1880 30 3 0 {name=l51 sig_type=std_logic lab=n3}
+T {Bit switches} -560 240 0 0 0.45 0.45 {}
+T {sg13_lv NMOS with L = 0.2u. At -40 C the 0.13u device has the higher threshold,
+and 0.3u leaks twice as much at 125 C. W is the least on a 0.05u grid that gives
+50 kOhm per Cu (half the 100 kOhm budget) with the source at 0.42 V, bits 0 to 2
+at ss, 1.08 V, -40 C and bit 3 at ff, 1.32 V, 125 C. Junctions are the kit's estimate.} -560 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=MS0 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 340 490 1 0 {name=l52 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 340 550 3 0 {name=l53 sig_type=std_logic lab=b}
+C {lab_pin.sym} 340 520 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 520 0 0 {name=l55 sig_type=std_logic lab=t0}
+T {MS0: 0.15u, 38 kOhm at ss
+(limit 50 kOhm)} 260 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=MS1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 780 490 1 0 {name=l56 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 780 550 3 0 {name=l57 sig_type=std_logic lab=b}
+C {lab_pin.sym} 780 520 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 520 0 0 {name=l59 sig_type=std_logic lab=t1}
+T {MS1: 0.3u, 24 kOhm at ss
+(limit 25 kOhm)} 700 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MS2 l=0.2u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.187p ad=0.187p ps=1.78u pd=1.78u}
+C {lab_pin.sym} 1220 490 1 0 {name=l60 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1220 550 3 0 {name=l61 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1220 520 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 520 0 0 {name=l63 sig_type=std_logic lab=t2}
+T {MS2: 0.55u, 12 kOhm at ss
+(limit 12.5 kOhm)} 1140 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 520 0 0 {name=MS3 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1660 490 1 0 {name=l64 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1660 550 3 0 {name=l65 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1660 520 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 520 0 0 {name=l67 sig_type=std_logic lab=t3}
+T {MS3: 0.3u, 5.8 kOhm at ff
+(limit 6.25 kOhm), 24 kOhm at ss.
+Bit 3 is on only at the fast end.} 1580 620 0 0 0.3 0.3 {}
