@@ -60,14 +60,32 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck_head(corner, title, params):
-    """Title, models, cells, compositions and fixture of a filter-core deck."""
+CELLS = ("ocab_opamp", "ocab_bias", "ocab_capbank", "ocab_resistors", "ocab_testmux", "ocab_testreg")
+
+
+def schematic_includes(netlist):
+    """Schematic netlists of the cells that the configuration under test doesn't hand over."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M))
+    includes = []
+    for cell in CELLS:
+        if cell not in defined:
+            path = ROOT / "build" / "netlist" / f"{cell}.spice"
+            if not path.is_file():
+                raise BenchError(f"missing {path} (run make netlists)")
+            includes.append(f".include {path}")
+    return includes
+
+
+def deck_head(corner, title, params, supply=None):
+    """Title, models, cells, compositions, supply and fixture of a bench deck."""
     lines = [f"* {title}",
              f".include {corner.header}",
              f".include {corner.netlist}",
+             *schematic_includes(corner.netlist),
              f".include {ROOT / 'spice' / 'ocab_filter.spice'}",
              f".include {ROOT / 'spice' / 'ocab.spice'}",
-             f".include {ROOT / 'benches' / 'fixture.inc'}"]
+             f".include {ROOT / 'benches' / 'fixture.inc'}",
+             supply or "vsup vdd 0 {vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -203,3 +221,87 @@ def rename_subckt(text, old, new, extra_ports):
         raise BenchError(f"no .subckt {old}")
     text = header.sub(lambda m: f".subckt {new} {m.group(1)} {' '.join(extra_ports)}", text, count=1)
     return re.sub(rf"^\.ends\s+{old}\b", f".ends {new}", text, flags=re.I | re.M)
+
+
+EDGE = 1e-9
+
+
+def pwl(points, ramp=None):
+    """A PWL source text from (time, value) levels, each change a 1 ns edge ending at its time.
+
+    With ramp = (time, value), the source first rises linearly from 0 to that point.
+    """
+    text = ["0 0", f"{ramp[0]:.9g} {ramp[1]:.6g}"] if ramp else []
+    last = ramp
+    if ramp:
+        points = [point for point in points if point[0] > ramp[0]]
+    for time, value in points:
+        if last is not None and value != last[1] and time - EDGE > last[0]:
+            text.append(f"{time - EDGE:.9g} {last[1]:.6g}")
+        text.append(f"{time:.9g} {value:.6g}")
+        last = (time, value)
+    return "pwl(" + " ".join(text) + ")"
+
+
+class Serial:
+    """Level schedules of the serial port; bit 2 is shifted in first."""
+
+    def __init__(self, vdd, period=1e-6, ramp=0.0):
+        self.vdd = vdd
+        self.period = period
+        self.clk = [(0.0, 0.0)]
+        # tcs_n idles high, so it follows a supply ramp up
+        self.ramp = (ramp, vdd) if ramp else None
+        self.cs_n = [(0.0, vdd)]
+        self.data = [(0.0, 0.0)]
+
+    def write(self, start, code):
+        period, vdd = self.period, self.vdd
+        self.cs_n.append((start, 0.0))
+        for index, bit in enumerate((code >> 2 & 1, code >> 1 & 1, code & 1)):
+            slot = start + (index + 0.5) * period
+            self.data.append((slot, vdd * bit))
+            self.clk.append((slot + 0.4 * period, vdd))
+            self.clk.append((slot + 0.8 * period, 0.0))
+        self.cs_n.append((start + 4 * period, vdd))
+        return start + 5 * period
+
+    def sources(self):
+        return "\n".join([f"vtclk s_tclk vss {pwl(self.clk)}", "rtclk s_tclk tclk 1k",
+                          f"vtcs s_tcs vss {pwl(self.cs_n, self.ramp)}",
+                          "rtcs s_tcs tcs_n 1k",
+                          f"vtdi s_tdi vss {pwl(self.data)}", "rtdi s_tdi tdi 1k"])
+
+
+def reset_source(vdd, release):
+    return "\n".join([f"vrst s_rst vss {pwl([(0.0, 0.0), (release, vdd)])}", "rrst s_rst rst_n 1k"])
+
+
+def chip_instance():
+    return ("xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn\n"
+            "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
+            "+ rst_n tclk tcs_n tdi tdo ocab\n"
+            "ctdo tdo vss 50f")
+
+
+def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):
+    return f"{name} {node} {ref} sin({offset} {amplitude:.6g} {freq:.9g} {delay:.9g} 0 0)"
+
+
+def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False):
+    """Run the whole chip with its register through one transient and read the named vectors.
+
+    saves names what the vectors need; with uic every node starts at zero.
+    """
+    params = {"vdd": corner.vdd, **trim_params(*codes)}
+    lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
+    deck = [deck_head(corner, f"OCAB {name}", params, supply), chip_instance(), *stimulus,
+            ".control",
+            "save " + " ".join(saves),
+            f"tran {max_step / 4:.6g} {stop:.9g} 0 {max_step:.6g}{' uic' if uic else ''}",
+            *lets,
+            f"wrdata {name}.txt " + " ".join(vectors),
+            ".endc", ".end"]
+    run_ngspice(folder, name, "\n".join(deck) + "\n", minutes=40)
+    data = io.read_wrdata(Path(folder) / f"{name}.txt")
+    return (data["time"].real, *io.require(data, *vectors))

@@ -1,7 +1,6 @@
 * OCAB bench fixture around the filter core
 
-* supply and bias
-vsup vdd 0 {vdd}
+* ground and bias
 vgnd vss 0 0
 ibias vdd ibias 5u
 

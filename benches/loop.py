@@ -102,9 +102,15 @@ def measure(corner, folder, index, mode, codes):
     return margin
 
 
-def main():
+def main(single):
     corner = benchlib.Corner()
     codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
+
+    # the drawn op-amp's own configuration asks for op-amp 1's differential loop alone
+    if single:
+        benchlib.report(pm_deg=measure(corner, corner.folder, 1, "dm", codes).pm_deg)
+        return
+
     figures = {}
     for index in (1, 2):
         figures[f"pm_op{index}_deg"] = measure(corner, corner.folder, index, "dm", codes).pm_deg
@@ -114,7 +120,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(single="--opamp" in sys.argv[1:])
     except (benchlib.BenchError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
-from ocabmeas.spectrum import im3_dbc, thd_db  # noqa: E402
+from ocabmeas.spectrum import im3_dbc, thd_db, tone_phasor  # noqa: E402
 
 F0 = 12e3
 F1, F2 = 11.6e3, 12.4e3
@@ -100,3 +100,31 @@ def test_bad_records():
         thd_db(t, v, F0, 10)
     with pytest.raises(ValueError, match="non-finite"):
         im3_dbc(t, v, F1, F2, 1.25e-3)
+
+
+# Tone phasor
+
+def test_tone_phasor_amplitude_and_phase():
+    # 0.3 V at 12 kHz with a 40 degree lead, on a jittered grid, with a 2 kHz neighbour that must not leak in
+    freq = 12e3
+    t = np.sort(np.random.default_rng(7).uniform(0, 2e-3, 20000))
+    t[0], t[-1] = 0.0, 2e-3
+    v = 0.3 * np.cos(2 * np.pi * freq * t + np.radians(40)) + 0.1 * np.sin(2 * np.pi * 2e3 * t)
+    phasor = tone_phasor(t, v, freq, 24)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
+    assert np.degrees(np.angle(phasor)) == pytest.approx(40, abs=0.2)
+    lagging = tone_phasor(t, 0.15 * np.cos(2 * np.pi * freq * t - np.radians(40)), freq, 24)
+    assert abs(lagging) == pytest.approx(0.15, rel=1e-3)
+    assert np.degrees(np.angle(lagging)) == pytest.approx(-40, abs=0.2)
+
+
+def test_tone_phasor_refuses_bad_input():
+    t = np.linspace(0, 1e-3, 1000)
+    v = np.cos(2 * np.pi * 12e3 * t)
+    with pytest.raises(ValueError, match="asked"):
+        tone_phasor(t, v, 12e3, 24)
+    with pytest.raises(ValueError, match="whole"):
+        tone_phasor(t, v, 12e3, 2.5)
+    v[10] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        tone_phasor(t, v, 12e3, 6)

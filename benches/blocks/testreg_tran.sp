@@ -8,31 +8,35 @@
 
 .param vsupply=1.2
 .temp 27
-* Trapezoidal integration is used because gear stopped on rst_n with
-* 'timestep too small' in this deck.
-.options method=trap
+.options method=gear reltol=1e-4
 
 * supply
 vvdd vdd 0 {vsupply}
 vvss vss 0 0
 
 * serial port and reset, each through 1 kOhm with 1 ns edges
-vrst rst_src 0 pwl(0 0 2u 0 2.001u {vsupply} 23u {vsupply} 23.001u 0 24u 0 24.001u {vsupply})
+* tclk rises at 0.5 us past each microsecond. Each write lowers tcs_n for three
+* rising edges, then one more edge passes with tcs_n high.
+vrst rst_src 0 pwl(0 0 1u 0 1.001u {vsupply} 18.2u {vsupply} 18.201u 0)
 vclk tclk_src 0 pulse(0 {vsupply} 0.5u 1n 1n 499n 1u)
 vcs tcs_src 0 pwl(0 {vsupply}
-+ 3.2u {vsupply} 3.201u 0 6.2u 0 6.201u {vsupply}
-+ 8.2u {vsupply} 8.201u 0 11.2u 0 11.201u {vsupply}
-+ 13.2u {vsupply} 13.201u 0 16.2u 0 16.201u {vsupply}
-+ 18.2u {vsupply} 18.201u 0 21.2u 0 21.201u {vsupply})
++ 2.2u {vsupply} 2.201u 0 5.2u 0 5.201u {vsupply}
++ 6.2u {vsupply} 6.201u 0 9.2u 0 9.201u {vsupply}
++ 10.2u {vsupply} 10.201u 0 13.2u 0 13.201u {vsupply}
++ 14.2u {vsupply} 14.201u 0 17.2u 0 17.201u {vsupply})
 vdi tdi_src 0 pwl(0 0
-+ 4.1u 0 4.101u {vsupply} 5.1u {vsupply} 5.101u 0
-+ 10.1u 0 10.101u {vsupply}
-+ 14.1u {vsupply} 14.101u 0
-+ 19.1u 0 19.101u {vsupply} 21.1u {vsupply} 21.101u 0)
++ 3.1u 0 3.101u {vsupply} 4.1u {vsupply} 4.101u 0
++ 8.1u 0 8.101u {vsupply} 11.1u {vsupply} 11.101u 0
++ 15.1u 0 15.101u {vsupply} 17.1u {vsupply} 17.101u 0)
 rrst rst_src rst_n 1k
 rclk tclk_src tclk 1k
 rcs tcs_src tcs_n 1k
 rdi tdi_src tdi 1k
+
+* load rst_n with 0.5 pF
+* Without it ngspice stops with 'timestep too small' on rst_n, where eight
+* gates hang on the 1 kOhm source. A pad and its wiring carry as much.
+crst rst_n 0 0.5p
 
 * register under test, each output loaded by a driver input
 xreg vdd vss rst_n tclk tcs_n tdi tdo init en_lp en_bp en_op en_inj en_in ocab_testreg
@@ -47,7 +51,7 @@ cin en_in 0 5f
 .control
 set noaskquit
 save tdo init en_lp en_bp en_op en_inj en_in
-tran 10n 24.5u 0 100n
+tran 10n 19u 0 100n
 if length(time) < 2
   echo "error: transient did not run"
   echo "failures = 1"
@@ -56,7 +60,7 @@ end
 
 * expected outputs after each step
 * columns init tdo en_lp en_bp en_op en_inj en_in, one row a step
-compose check_times values 1.8u 2.8u 7u 12u 17u 22u 23.8u
+compose check_times values 0.9u 1.9u 5.9u 9.9u 13.9u 17.9u 18.9u
 compose expect values
 + 1 0 0 0 0 0 1
 + 0 0 0 0 0 0 1

@@ -56,6 +56,18 @@ def im3_dbc(t, v, f1, f2, window):
     return float(10 * np.log10(products / tones))
 
 
+def tone_phasor(t, v, freq, periods):
+    """Peak amplitude and phase (as a complex number) of the tone at freq over the last whole periods.
+
+    The phase is that of a cosine referred to the start of the window.
+    """
+    t, v = _record(t, v)
+    freq = positive_number("freq", freq)
+    periods = _whole("periods", periods)
+    spectrum = _spectrum(t, v, periods / freq, periods * POINTS_PER_PERIOD)
+    return complex(2 * spectrum[periods])
+
+
 def _record(t, v):
     t = real_array("t", t, minimum_length=2)
     v = real_array("v", v, minimum_length=2)
@@ -72,6 +84,10 @@ def _whole(name, value):
 
 
 def _bin_power(t, v, window, points):
+    return 2 * np.abs(_spectrum(t, v, window, points)) ** 2
+
+
+def _spectrum(t, v, window, points):
     # Take the window from the end of the record
     start = t[-1] - window
     if start < t[0] - WHOLE_TOLERANCE * window:
@@ -82,6 +98,4 @@ def _bin_power(t, v, window, points):
     grid = start + window * np.arange(points) / points
     samples = np.interp(grid, t, v)
 
-    # Compute one-sided bin power
-    spectrum = np.fft.rfft(samples) / points
-    return 2 * np.abs(spectrum) ** 2
+    return np.fft.rfft(samples) / points

@@ -1,0 +1,35 @@
+"""OCAB IM3 bench: two 0.25 Vpp differential tones at 11.6 and 12.4 kHz through the trimmed bandpass."""
+import sys
+
+import benchlib
+from ocabmeas import spectrum
+
+F1, F2 = 11.6e3, 12.4e3
+AMPLITUDE = 0.0625  # each tone on each side, so 0.25 Vpp differential per tone
+SETTLE = 4e-3  # 15 time constants of the Q 10 resonance, so its start-up ring is gone
+WINDOW = 2.5e-3  # 29 and 31 periods, 2 of the spacing
+
+
+def main():
+    corner = benchlib.Corner()
+    codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
+    stimulus = [benchlib.reset_source(corner.vdd, 5e-6),
+                "vtclk tclk vss 0", "vtcs tcs_n vss {vdd}", "vtdi tdi vss 0",
+                benchlib.tone("vdrvp1", "drvp", 0.6, AMPLITUDE, F1, ref="drvp2"),
+                benchlib.tone("vdrvp2", "drvp2", 0, AMPLITUDE, F2),
+                benchlib.tone("vdrvn1", "drvn", 0.6, -AMPLITUDE, F1, ref="drvn2"),
+                benchlib.tone("vdrvn2", "drvn2", 0, -AMPLITUDE, F2)]
+    t, vbp = benchlib.chip_transient(corner, corner.folder / "tran", "im3", codes, stimulus, SETTLE + WINDOW,
+                                     1 / (F2 * 256), {"vbp": "v(bpp) - v(bpn)"},
+                                     ["v(bpp)", "v(bpn)"])
+    im3 = spectrum.im3_dbc(t, vbp.real, F1, F2, WINDOW)
+    benchlib.log(f"IM3 {im3:.1f} dBc")
+    benchlib.report(im3_dbc=im3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError) as error:
+        print(f"im3: {error}", file=sys.stderr)
+        sys.exit(1)

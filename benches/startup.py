@@ -1,0 +1,111 @@
+"""OCAB start-up bench: supply ramp from zero, reset, overload burst, then idle current and common mode."""
+import sys
+
+import numpy as np
+
+import benchlib
+from ocabmeas import supply
+
+RAMP = 10e-6
+RELEASE = 100e-6
+SELECT_BANDPASS = 0b010
+BURST_START, BURST_LENGTH = 0.5e-3, 1.0e-3
+BURST_AMPLITUDE = 0.5  # each side, so 2 Vpp differential
+WINDOW = (4.5e-3, 5.0e-3)
+CLIP_MARGIN = 0.15  # a clipped output comes this close to a rail
+BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
+OUTPUT_PMOS = [(opamp, device) for opamp in ("xop1", "xop2") for device in ("xmpa", "xmpb")]
+
+
+def pmos_current(path, opamp, device):
+    return f"@n.{path}.{opamp}.{device}.nsg13_lv_pmos[ids]"
+
+
+def operating_point(corner, folder, codes, init, gmin):
+    """Supply current, battery offsets and output PMOS currents of the core at one init level."""
+    ctl = dict(benchlib.NORMAL, init=init, bp=1)
+    params = {"vdd": corner.vdd, **benchlib.trim_params(*codes)}
+    prints = [f"echo \"idd = $&i(vsup)\""]
+    prints += [f"echo \"battery_{opamp}_{node} = $&v(xdut.{opamp}.{node}) $&v(xdut.vbp)\"" for opamp, node in BATTERIES]
+    prints += [f"echo \"pmos_{opamp}_{device} = $&{pmos_current('xdut', opamp, device)}\"" for opamp, device in OUTPUT_PMOS]
+    deck = [benchlib.deck_head(corner, f"OCAB start-up operating point, init {init}", params),
+            benchlib.filter_core(ctl), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6",
+            f".option gmin={gmin}", ".control", "op", *prints, ".endc", ".end"]
+    output = benchlib.run_ngspice(folder, f"op_init{init}", "\n".join(deck) + "\n")
+    expected = ["idd"] + [f"battery_{o}_{n}" for o, n in BATTERIES] + [f"pmos_{o}_{d}" for o, d in OUTPUT_PMOS]
+    values = {}
+    for line in output.splitlines():
+        name, _, numbers = line.partition(" = ")
+        if name.strip() in expected:
+            values[name.strip()] = [float(number) for number in numbers.split()]
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise benchlib.BenchError(f"operating point printed no {', '.join(missing)}")
+    idd = -values["idd"][0]
+    batteries = {name: values[f"battery_{name[0]}_{name[1]}"] for name in BATTERIES}
+    pmos = [values[f"pmos_{o}_{d}"][0] for o, d in OUTPUT_PMOS]
+    for (opamp, node), (battery, vbp) in batteries.items():
+        benchlib.log(f"init {init}: {opamp}.{node} {1e3 * (battery - vbp):+.1f} mV from vbp")
+    return idd, pmos
+
+
+def main():
+    corner = benchlib.Corner()
+    code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
+    codes = (code1, code2)
+
+    # operating points with the battery held and left to its leakage
+    idd_held, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12")
+    idd_float, pmos_float = operating_point(corner, corner.folder / "op", codes, 0, "1e-18")
+
+    # power-up transient with the overload burst at the trimmed f0
+    periods = round(BURST_LENGTH * f0)
+    burst_end = BURST_START + periods / f0
+    serial = benchlib.Serial(corner.vdd, ramp=RAMP)
+    serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
+    stimulus = [f"vrst s_rst vss {benchlib.pwl([(0.0, 0.0), (RELEASE, corner.vdd)])}", "rrst s_rst rst_n 1k",
+                serial.sources(),
+                benchlib.tone("vdrvp", "drvp", 0.6, BURST_AMPLITUDE, f0, BURST_START, ref="stopp"),
+                benchlib.tone("vstopp", "stopp", 0, -BURST_AMPLITUDE, f0, burst_end),
+                benchlib.tone("vdrvn", "drvn", 0.6, -BURST_AMPLITUDE, f0, BURST_START, ref="stopn"),
+                benchlib.tone("vstopn", "stopn", 0, BURST_AMPLITUDE, f0, burst_end)]
+    vectors = {"idd": "-i(vsup)", "cm1": "(v(bpp) + v(bpn)) / 2", "cm2": "(v(lpp) + v(lpn)) / 2",
+               "bpmin": "min(v(bpp), v(bpn))", "bpmax": "max(v(bpp), v(bpn))"}
+    vectors.update({f"pmos{k}": pmos_current("xdut.xcore", o, d) for k, (o, d) in enumerate(OUTPUT_PMOS)})
+    saves = ["i(vsup)", "v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"] + [pmos_current("xdut.xcore", o, d) for o, d in OUTPUT_PMOS]
+    supply_ramp = f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})"
+    t, idd, cm1, cm2, bpmin, bpmax, *pmos = benchlib.chip_transient(
+        corner, corner.folder / "tran", "startup", codes, stimulus, WINDOW[1], 1 / (f0 * 64), vectors,
+        saves, supply=supply_ramp, uic=True)
+
+    # the burst must clip the bandpass output, or it tests nothing
+    burst = (t > BURST_START) & (t < burst_end)
+    lowest, highest = bpmin.real[burst].min(), bpmax.real[burst].max()
+    if lowest > CLIP_MARGIN and highest < corner.vdd - CLIP_MARGIN:
+        raise benchlib.BenchError(f"the burst did not clip the bandpass output ({lowest:.3f} to {highest:.3f} V)")
+    benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V")
+
+    # idle figures from the window after the burst
+    window = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    if np.count_nonzero(window) < 10:
+        raise benchlib.BenchError("too few points in the idle window")
+    target = 0.32 * corner.vdd
+    idd_after = float(np.mean(idd.real[window]))
+    cm_error = max(abs(float(np.mean(cm.real[window])) - target) for cm in (cm1, cm2))
+    pmos_after = [float(np.mean(current.real[window])) for current in pmos]
+    ratio = supply.idd_ratio(idd_held, idd_after, idd_float)
+    branch = supply.branch_ratios(pmos_held + pmos_held, pmos_after + pmos_float)
+    benchlib.log(f"idd held {1e6 * idd_held:.2f} uA, after burst {1e6 * idd_after:.2f} uA, "
+                 f"floating {1e6 * idd_float:.2f} uA")
+    benchlib.log("output PMOS held " + ", ".join(f"{1e6 * i:.2f}" for i in pmos_held) + " uA; after burst "
+                 + ", ".join(f"{1e6 * i:.2f}" for i in pmos_after) + " uA; floating "
+                 + ", ".join(f"{1e6 * i:.2f}" for i in pmos_float) + " uA")
+    benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (benchlib.BenchError, ValueError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)
