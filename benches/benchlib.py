@@ -278,10 +278,12 @@ def reset_source(vdd, release):
 
 
 def chip_instance():
-    return ("xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn\n"
-            "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
-            "+ rst_n tclk tcs_n tdi tdo ocab\n"
-            "ctdo tdo vss 50f")
+    # Each digital pin carries its pad capacitance; without it ngspice's step control
+    # fails on the 1 kOhm sources' edges.
+    pins = ("rst_n", "tclk", "tcs_n", "tdi", "tdo")
+    return "\n".join(["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
+                      "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
+                      "+ rst_n tclk tcs_n tdi tdo ocab"] + [f"cpad_{pin} {pin} vss 0.5p" for pin in pins])
 
 
 def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):

@@ -1,36 +1,89 @@
-"""OCAB chip bench: the register routes the bandpass onto the test bus and a 12 kHz tone comes through."""
+"""OCAB chip bench: the register routes each tap onto the test bus, and the bus can drive the filter."""
 import math
 import sys
+
+import numpy as np
 
 import benchlib
 from ocabmeas import spectrum
 
 FREQ = 12e3
 AMPLITUDE = 0.125  # each side, so 0.5 Vpp differential
-SELECT_BANDPASS = 0b010
 SETTLE = 2e-3
-PERIODS = 12
+PERIODS = 6
+WRITE = 10e-6  # two serial writes, 000 then the new code
+TESTER = 1e3  # the tester's driver on each bus wire while it injects
+
+# codes in the order written: (code, start of the write, start of its measurement)
+BANDPASS, LOWPASS, OPAMP, INJECT = 0b010, 0b001, 0b011, 0b100
+TAP_TIME = PERIODS / FREQ + 2 * WRITE
+SCHEDULE = {BANDPASS: 10e-6}
+SCHEDULE[LOWPASS] = SETTLE + PERIODS / FREQ
+SCHEDULE[OPAMP] = SCHEDULE[LOWPASS] + TAP_TIME
+SCHEDULE[INJECT] = SCHEDULE[OPAMP] + TAP_TIME
+STOP = SCHEDULE[INJECT] + 2 * WRITE + SETTLE + PERIODS / FREQ
+
+
+def window_end(code):
+    """End of the measurement window of one code: just before the next write, or the end."""
+    later = [start for start in SCHEDULE.values() if start > SCHEDULE[code]]
+    return min(later) if later else STOP
+
+
+def phasor(t, v, code):
+    keep = t <= window_end(code) + 1e-12
+    return spectrum.tone_phasor(t[keep], v[keep], FREQ, PERIODS)
 
 
 def main():
     corner = benchlib.Corner()
     codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
 
-    # release reset, then write the bandpass tap through the serial port
+    # write each code after 000, as a tester must between a tap and injection
     serial = benchlib.Serial(corner.vdd)
-    serial.write(10e-6, SELECT_BANDPASS)
+    serial.write(SCHEDULE[BANDPASS], BANDPASS)
+    for code in (LOWPASS, OPAMP, INJECT):
+        serial.write(serial.write(SCHEDULE[code], 0b000), code)
+
+    # the tester drives the bus through its own relay, only while injecting
+    inject_on = SCHEDULE[INJECT] + 2 * WRITE
+    relay = benchlib.pwl([(0.0, 0.0), (inject_on, 1.0)])
     stimulus = [benchlib.reset_source(corner.vdd, 5e-6), serial.sources(),
                 benchlib.tone("vdrvp", "drvp", 0.6, AMPLITUDE, FREQ),
-                benchlib.tone("vdrvn", "drvn", 0.6, -AMPLITUDE, FREQ)]
-    t, vbus, vbp = benchlib.chip_transient(corner, corner.folder / "tran", "chip", codes, stimulus,
-                                           SETTLE + PERIODS / FREQ, 1 / (FREQ * 128),
-                                           {"vbus": "v(tbusp) - v(tbusn)", "vbp": "v(bpp) - v(bpn)"},
-                                           ["v(bpp)", "v(bpn)", "v(tbusp)", "v(tbusn)"])
-    bus = abs(spectrum.tone_phasor(t, vbus.real, FREQ, PERIODS))
-    bandpass = abs(spectrum.tone_phasor(t, vbp.real, FREQ, PERIODS))
-    gain_db = 20 * math.log10(bus / (2 * AMPLITUDE))
-    benchlib.log(f"bus {2 * bus:.4f} Vpp, bandpass pins {2 * bandpass:.4f} Vpp differential, gain {gain_db:.2f} dB")
-    benchlib.report(bus_gain_db=gain_db)
+                benchlib.tone("vdrvn", "drvn", 0.6, -AMPLITUDE, FREQ),
+                benchlib.tone("vtstp", "tstp", 0.6, AMPLITUDE, FREQ),
+                benchlib.tone("vtstn", "tstn", 0.6, -AMPLITUDE, FREQ),
+                f"vrelay relay vss {relay}",
+                f"srelp tstp tbusp relay vss relay_model", f"sreln tstn tbusn relay vss relay_model",
+                f".model relay_model sw vt=0.5 vh=0.1 ron={TESTER} roff=1e12"]
+    t, vbus, vbp, vlp, vin = benchlib.chip_transient(
+        corner, corner.folder / "tran", "chip", codes, stimulus, STOP, 1 / (FREQ * 128),
+        {"vbus": "v(tbusp) - v(tbusn)", "vbp": "v(bpp) - v(bpn)", "vlp": "v(lpp) - v(lpn)",
+         "vin": "v(inp) - v(inn)"},
+        ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", "v(tbusp)", "v(tbusn)", "v(inp)", "v(inn)"])
+    t, vbus, vbp, vlp, vin = t, vbus.real, vbp.real, vlp.real, vin.real
+
+    # bandpass onto the bus, against the source
+    bus_bp = phasor(t, vbus, BANDPASS)
+    gain_db = 20 * math.log10(abs(bus_bp) / (2 * AMPLITUDE))
+
+    # each tap against the pins it taps
+    taps = {"bandpass": bus_bp / phasor(t, vbp, BANDPASS), "lowpass": phasor(t, vbus, LOWPASS) / phasor(t, vlp, LOWPASS),
+            "opamp": phasor(t, vbus, OPAMP) / phasor(t, vbp, OPAMP)}
+
+    # injection from the bus against the path from the pins, each a ratio within its own window
+    inject = phasor(t, vbp, INJECT) / phasor(t, vbus, INJECT)
+    pins = phasor(t, vbp, BANDPASS) / phasor(t, vin, BANDPASS)
+    ratio = inject / pins
+    for name, tap in taps.items():
+        benchlib.log(f"{name} tap: {20 * math.log10(abs(tap)):+.3f} dB, {math.degrees(np.angle(tap)):+.2f} deg")
+    benchlib.log(f"injection against the pins: {20 * math.log10(abs(ratio)):+.3f} dB, "
+                 f"{math.degrees(np.angle(ratio)):+.2f} deg; bus {2 * abs(phasor(t, vbus, INJECT)):.3f} Vpp")
+    benchlib.report(bus_gain_db=gain_db,
+                    tap_gain_db=max((20 * math.log10(abs(tap)) for tap in taps.values()), key=abs),
+                    tap_phase_deg=max((math.degrees(np.angle(tap)) for tap in taps.values()), key=abs),
+                    inject_gain_db=20 * math.log10(abs(ratio)),
+                    inject_phase_deg=math.degrees(np.angle(ratio)))
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ yosys synth -top ocab_testreg -flatten
 yosys opt_clean -purge
 
 # map flip-flops, then logic, to kit cells
-# Keep out the clock-gating, sighold and scan cells that the kit's own flow avoids.
+# Keep out the cells that the kit's own flow does not use.
 set dont_use {sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_dfrbp_2 sg13g2_sdfbbp_1}
 set dont_use_args {}
 foreach cell $dont_use {

@@ -100,7 +100,10 @@ def convert(design, top, cell_pins, port_order, power, ground):
                 raise NetlistError(f"port {pin} is tied to constant {bit}; a tie cell is needed")
             if bit in nets.by_bit:
                 raise NetlistError(f"port {pin} shares its net with port {nets.by_bit[bit]}; a buffer is needed")
-            pin_names.append(nets.claim(bit, pin))
+            node = nets.claim(bit, pin)
+            if node != pin:
+                raise NetlistError(f"port {pin} is not a usable SPICE node name")
+            pin_names.append(node)
             if direction == "input":
                 drivers.setdefault(bit, []).append(f"port {pin}")
             elif direction == "output":

@@ -104,29 +104,29 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CBB w=25u l=25u model=cap_cmim m=1
 C {lab_pin.sym} 1600 570 0 0 {name=l55 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 630 0 0 {name=l56 sig_type=std_logic lab=yb}
 T {0.94 pF battery, 10 times the PMOS gate} 1640 645 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MDA l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MDA l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 2020 630 0 0 {name=l57 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 1980 600 0 1 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 570 0 0 {name=l59 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2020 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {cut-off diode, wide to beat gate leakage} 2040 645 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MDB l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 2020 600 0 0 {name=l60 sig_type=std_logic lab=vbp}
+T {cut-off diode, well on vbp so no junction leaks onto the battery} 2040 645 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MDB l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 20 930 0 0 {name=l61 sig_type=std_logic lab=yb}
 C {lab_pin.sym} -20 900 0 1 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 870 0 0 {name=l63 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 900 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {cut-off diode, wide to beat gate leakage} 40 945 0 0 0.18 0.18 {layer=4}
+C {lab_pin.sym} 20 900 0 0 {name=l64 sig_type=std_logic lab=vbp}
+T {cut-off diode, well on vbp so no junction leaks onto the battery} 40 945 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MSA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 420 930 0 0 {name=l65 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 380 900 0 1 {name=l66 sig_type=std_logic lab=initn}
 C {lab_pin.sym} 420 870 0 0 {name=l67 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 900 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 900 0 0 {name=l68 sig_type=std_logic lab=vbp}
 T {sets the battery while init is high} 440 945 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MSB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 930 0 0 {name=l69 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 780 900 0 1 {name=l70 sig_type=std_logic lab=initn}
 C {lab_pin.sym} 820 870 0 0 {name=l71 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 900 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 900 0 0 {name=l72 sig_type=std_logic lab=vbp}
 T {sets the battery while init is high} 840 945 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1220 870 0 0 {name=l73 sig_type=std_logic lab=initn}

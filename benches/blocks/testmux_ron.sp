@@ -12,7 +12,7 @@
 vvdd vdd 0 {vsupply}
 vvss vss 0 0
 
-* on-resistance: input pass gate and the lp tap closed, 1 mV across each
+* on-resistance, input pass gate and lp tap closed with 1 mV across each
 vsig sig 0 0.5
 vron_in sig ron_inp 0
 eron_fin ron_fin_ref 0 sig 0 1
@@ -25,7 +25,7 @@ vron_on ron_on 0 {vsupply}
 xron vdd vss ron_inp ron_rest ron_finp ron_rest ron_lpp ron_rest ron_rest ron_rest ron_rest ron_rest
 + ron_tbusp ron_rest ron_on vss vss vss ron_on ocab_testmux
 
-* leakage: every path open, filter side at 0.4 V, bus wires at the rails
+* leakage with every path open, filter side at 0.4 V and bus wires at the rails
 vleak_lpp leak_lpp_src 0 0.4
 vleak_lpn leak_lpn_src 0 0.4
 vleak_finp leak_finp_src 0 0.4
@@ -35,7 +35,7 @@ vleak_high leak_high 0 {vsupply}
 xleak vdd vss leak_rest leak_rest leak_finp_src leak_finn_src leak_lpp_src leak_lpn_src leak_rest leak_rest
 + leak_rest leak_rest vss leak_high vss vss vss vss vss ocab_testmux
 
-* switching: lp to bp at 100 ns, input to injection at 400 ns, back at 700 ns
+* switching from lp to bp at 100 ns, to injection at 400 ns and back at 700 ns
 ven_lp en_lp_src 0 pwl(0 {vsupply} 100n {vsupply} 101n 0)
 ven_bp en_bp_src 0 pwl(0 0 100n 0 101n {vsupply})
 ven_in en_in_src 0 pwl(0 {vsupply} 400n {vsupply} 401n 0 700n 0 701n {vsupply})
@@ -66,6 +66,7 @@ let ron_path = 1m / abs(i(vron_tap))
 let ron_in_0v3_kohm = ron_in[0] / 1k
 let ron_in_0v6_kohm = ron_in[3] / 1k
 let ron_in_0v7_kohm = ron_in[4] / 1k
+let ron_in_max_kohm = vecmax(ron_in) / 1k
 let ron_tap_0v3_kohm = ron_path[0] / 1k
 let ron_tap_0v4_kohm = ron_path[1] / 1k
 let ron_tap_0v5_kohm = ron_path[2] / 1k
@@ -76,6 +77,7 @@ let leak_inj_bus_high_na = abs(i(vleak_finn)[0]) / 1n
 echo "ron_in_0v3_kohm = $&ron_in_0v3_kohm"
 echo "ron_in_0v6_kohm = $&ron_in_0v6_kohm"
 echo "ron_in_0v7_kohm = $&ron_in_0v7_kohm"
+echo "ron_in_max_kohm = $&ron_in_max_kohm"
 echo "ron_tap_0v3_kohm = $&ron_tap_0v3_kohm"
 echo "ron_tap_0v4_kohm = $&ron_tap_0v4_kohm"
 echo "ron_tap_0v5_kohm = $&ron_tap_0v5_kohm"
@@ -85,7 +87,7 @@ echo "leak_inj_bus_low_na = $&leak_inj_bus_low_na"
 echo "leak_inj_bus_high_na = $&leak_inj_bus_high_na"
 
 * check the input pass gate against R1
-if vecmax(ron_in) > 50k
+if ron_in_max_kohm > 50
   let failures = failures + 1
   echo "fail: input pass gate above 50 kOhm between 0.3 and 0.7 V"
 end
@@ -95,8 +97,9 @@ set dc_failures = "$&failures"
 * A path counts as open once both of its gates have crossed, and as closed
 * once either has, so each figure is the pessimistic one.
 tran 10p 1u 0 1n
-if length(time) < 2
-  echo "error: transient did not run"
+let last = length(time) - 1
+if last < 1 or time[last] < 0.99u
+  echo "error: transient stopped early"
   echo "failures = 1"
   quit 1
 end

@@ -8,7 +8,7 @@
 
 .param vsupply=1.2
 .temp 27
-.options method=gear reltol=1e-4
+.options method=gear
 
 * supply
 vvdd vdd 0 {vsupply}
@@ -50,10 +50,11 @@ cin en_in 0 5f
 
 .control
 set noaskquit
-save tdo init en_lp en_bp en_op en_inj en_in
+save vdd tdo init en_lp en_bp en_op en_inj en_in
 tran 10n 19u 0 100n
-if length(time) < 2
-  echo "error: transient did not run"
+let last = length(time) - 1
+if last < 1 or time[last] < 18.99u
+  echo "error: transient stopped early"
   echo "failures = 1"
   quit 1
 end
@@ -69,7 +70,7 @@ compose expect values
 + 0 1 0 0 0 1 0
 + 0 0 0 0 1 0 1
 + 1 0 0 0 0 0 1
-let vsupply = 1.2
+let vsupply = v(vdd)[0]
 let high_limit = 0.9 * vsupply
 let low_limit = 0.1 * vsupply
 let failures = 0
