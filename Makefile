@@ -9,7 +9,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_
 SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
-.PHONY: all netlists test measure-test signoff pending clean
+.PHONY: all netlists test measure-test blocks signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -27,10 +27,19 @@ build/netlist/ocab_opamp.spice: xschem/ocab_cmfb.sch xschem/ocab_cmfb.sym
 
 include mk/logic.mk
 
-test: netlists measure-test signoff pending
+# Everything that CI runs; the pending list is printed whatever the verdict
+test: netlists measure-test blocks
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 measure-test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+blocks: netlists
+	scripts/run_blocks.sh
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do \

@@ -1,0 +1,94 @@
+OCAB design review
+==================
+
+The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The status column gives the state of the schematic design after the typical-corner work, and the benches named here are those in signoff/ocab.toml unless another file is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast corner with the bus selected onto an op-amp through a 1 to 3 kOhm gate. The output carries 13 pF and the margin falls to 35 to 52 degrees.
+     - serious
+     - Each tap is a gate in series with a 100 kOhm rhigh, so the bus pole sits near 160 kHz.
+     - loop (pm_op1, pm_op2) and opamp_loop in signoff/ocab_opamp.toml, each with the bus selected onto the op-amp under test, at every corner.
+   * - R2
+     - Slow corner with a 0.9 V input common mode leaves 8 mV of headroom for the PMOS input pair.
+     - serious
+     - vcm is 0.32 vdd and the input range is 0.3 to 0.7 V.
+     - Every bench drives a 0.6 V input common mode. The slow-corner repeat of trim and thd at 0.7 V belongs to the corner crossings, which are not run yet (pending row crossings).
+   * - R3
+     - A 0.5 Vpp start-up burst moves the class-AB stage by 0.3 uA, so idd_ratio reads 1.00 for any battery.
+     - serious
+     - A 2 Vpp differential burst with the bus on the bandpass, and the reference operating point taken with init high.
+     - startup (iq_hold). The run fails unless the burst clips the bandpass output.
+   * - R4
+     - At -40 C the cut-off diode passes femtoamperes, and the output PMOS gate tunnelling moves the battery node.
+     - serious
+     - idd_ratio also compares the operating point with init low, solved with gmin at 1e-18, and startup prints each battery node against vbp. The diode and the init switch sit in a well tied to vbp, so no junction to vdd leaks onto the node.
+     - startup at the slow corner. iq_hold holds there (0.88), but one output branch falls to 0.62 of its held value (S3), so the balance is still open.
+   * - R5
+     - Slow corner, rst_n released during the ramp or vdd stepped by 0.12 V. The battery keeps its old voltage for seconds.
+     - serious
+     - rst_n holds init until vdd has settled, and the datasheet asks for a new rst_n pulse after a supply step.
+     - A make target at -40 C with a late release and a 0.12 V step, not built yet (pending row supply-step).
+   * - R6
+     - Code (0,0) gave 12.50 kHz at the slow corner, 4% margin instead of 5%.
+     - minor
+     - C0 = 0.59 Cn, and each bank switch is sized at the corner where it is on.
+     - trim at the slow corner, which picks (1,0), one code in from the end.
+   * - R7
+     - Going from injection to a tap closed the tap while the tester still drove the bus.
+     - minor
+     - The mux drivers open a path faster than they close one, and the tester writes 000 between a tap and injection.
+     - benches/blocks/testmux_ron.sp (open before close at each corner) and chip, which writes 000 between codes. The logic bench is not built yet.
+   * - R8
+     - At 10 pF the resistors alone gave 122 uV of the 150 uV noise budget.
+     - minor
+     - C = 15 pF.
+     - noise (stretch).
+   * - R9
+     - Split pairs differ in f0 only by numerical residue, so the tie rule never fired.
+     - minor
+     - Pairs within 0.1% count as tied and the one with Q nearer 10 wins.
+     - tests/test_meas_trim.py with known tables of pairs, ties in both orders.
+   * - R10
+     - The area budget was short.
+     - minor
+     - 0.17 mm2 in all. No row limits area.
+     - The drawn op-amp's area figure, not drawn yet (pending row opamp-layout).
+   * - S1
+     - 1.08 V, -40 C, all four outputs near vdd after a supply dip. The PMOS input pairs are off, nothing pulls the first-stage outputs up, and rst_n only resets the batteries.
+     - serious
+     - A 0.5 uA PMOS bleed into each first-stage output turns the output NMOS on whenever the input pair is off, and init pulls every op-amp output and summing node to vcm.
+     - recover (project row recover), which starts with outputs and summing nodes at vdd and pulses rst_n, at every corner.
+   * - S2
+     - With the typical trim pair the 2 Vpp burst gives about 0.2 Vpp at the bandpass output at the slow and fast corners, so the battery diode never conducts.
+     - serious
+     - startup searches the trim first, drives the burst at the trimmed f0 for whole periods, and fails unless the bandpass output comes within 0.15 V of a rail.
+     - startup at every corner.
+   * - S3
+     - iq_hold uses the total supply current, so it passes with 47% of the class-AB current gone.
+     - serious
+     - startup also compares each output PMOS current, after the burst and with the battery floating, with its held value.
+     - startup (project row iq_branch). It fails at the slow corner with 0.62 and stands in signoff/pending.
+   * - S4
+     - A probe in the output wires leaves the CMFB loop closed, so its margin reads as unconditionally stable.
+     - serious
+     - The common-mode probe sits inside the op-amp, in the CMFB control line to the first-stage loads, with every other loop closed.
+     - loop (pm_cm1, pm_cm2).
+   * - S5
+     - Only the bandpass route is simulated, so a dead injection gate or a swapped tap passes every row.
+     - serious
+     - chip writes 010, 001, 011 and 100 in turn, with 000 between, and measures each path's gain and phase.
+     - chip (project rows tap_gain, tap_phase, inject_gain, inject_phase) at every corner.
+   * - S6
+     - The serial bit order was not defined, and the other order turns a lowpass write (001) into injection.
+     - serious
+     - Bit 2 is shifted in first and bit 0 last, as the port table of the README states.
+     - chip writes 001 and 100 in that order, so the other order fails the tap and injection rows. benches/blocks/testreg_tran.sp checks the same at transistor level. The logic bench is not built yet.

@@ -1,0 +1,89 @@
+# OCAB
+
+OCAB is the knock-sensor channel filter of an automotive engine-management chip. It is a fully differential Tow-Thomas biquad on IHP SG13G2, built from sg13_lv MOS devices, rhigh resistors and cap_cmim capacitors only. It is centred at 12 kHz with a Q of 10 and 0 dB bandpass gain, and it has bandpass and lowpass outputs. It runs from 1.08 to 1.32 V over -40 to 125 C, and its bias current comes from outside.
+
+Both integrators use a two-stage op-amp with a free class-AB output. The output PMOS gate is coupled to the NMOS gate through a floating battery, a small cap_cmim whose DC level is set by a cut-off diode-connected PMOS to the PMOS bias line. A 4-bit capacitor bank in each integrator trims out the spread of the rhigh resistors. A serial test register lets a production tester route the lowpass, the bandpass or the first op-amp's output onto an analog test bus, or inject its own stimulus at the filter input.
+
+```
+ inp,inn --[mux pass gate]--R1--+--[ op-amp 1 ]--+---------------------> bpp,bpn
+                                |   C1 + bank 1  |
+                                |   R2 damping   +--R4--[ op-amp 2 ]--+--> lpp,lpn
+                                |                       C2 + bank 2   |
+                                +--R3 (crossed) <---------------------+
+ tbusp,tbusn <--> [mux taps, each a gate and 100 kOhm: lp, bp, op-amp 1 output | inject]
+ ibias --> [bias] --> vbp, vcm to both op-amps
+ rst_n, tclk, tcs_n, tdi --> [test register] --> tap enables, inject, init
+```
+
+With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain is R2/R1 (Chapter 3: The TT2 structure, sections 3.1 and 3.3, of a thesis on tunable continuous-time filters, in Spanish). R is 884 kOhm, R1 is 8.84 MOhm and R2 is set 5% low at 8.40 MOhm, because the op-amps' phase lag raises Q.
+
+## Results
+
+Every figure below is a transistor-level simulation of the schematics with junction areas and estimated wire loads, not of a drawn layout. None comes from the model, which is not built yet. The figures were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in the CI run of .ci/run on 2026-12-23 (reported in doc/datasheet.md with each row's corner values).
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet. That list is printed at the end of every CI run.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 5 uA, sunk by a diode-connected NMOS |
+| inp, inn | in | differential input, common mode 0.3 to 0.7 V |
+| bpp, bpn | out | bandpass output, common mode 0.32 vdd, 2 pF next-stage load on each pin |
+| lpp, lpn | out | lowpass output, common mode 0.32 vdd, 2 pF on each pin |
+| trim1_3 .. trim1_0, trim2_3 .. trim2_0 | in | capacitor bank codes of integrators 1 and 2 |
+| tbusp, tbusn | inout | analog test bus, up to 10 pF on each wire |
+| rst_n | in | asynchronous reset, active low |
+| tclk, tcs_n, tdi | in | serial port |
+| tdo | out | last stage of the shift register |
+
+Bits shift in on rising tclk while tcs_n is low, and take effect on the rising edge of tcs_n. Bit 2 is shifted in first and bit 0 last.
+
+| Bit | Name | Effect |
+|---|---|---|
+| 1:0 | sel | 00 bus open, 01 lowpass, 10 bandpass, 11 first op-amp output |
+| 2 | inject | the bus drives the filter input, the input pins are disconnected and all taps open |
+
+Write 000 before you change between a tap and injection. The tap drivers open a path faster than they close one, so the bus is never shorted across two nodes.
+
+## Start-up and trim
+
+Hold rst_n low until vdd has settled. While rst_n is low, init pulls every op-amp output and summing node to the common mode and ties each battery to the PMOS bias line, so the filter starts from a known state whatever it held before. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
+
+The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (5, 4).
+
+## Building and checking
+
+You need these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
+| ngspice 45 | every bench |
+| xschem | netlists of the leaf cells |
+| Yosys | synthesis of the test register onto the kit's standard cells |
+| Python 3 with NumPy and pytest | bench scripts and the measurement tests |
+| IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
+
+Two commands do all the work on a fresh machine:
+
+- `make` builds every netlist from source and runs the whole-circuit bench (chip) at the typical corner, printing its figures.
+- `make test` runs everything that CI runs: the netlists, the measurement tests, `signoff run` on each configuration in signoff/, and the pending list.
+
+.ci/run installs the packages that these use and then calls `make test`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: ocab_opamp with ocab_cmfb, ocab_bias, ocab_capbank, ocab_resistors, ocab_testmux |
+| spice/ | compositions: ocab_filter and the top cell ocab |
+| rtl/ | the test register in SystemVerilog and its synthesis script |
+| benches/ | signoff's benches, their fixture and block benches in blocks/ |
+| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios) |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review table and design notes |
+| tests/ | tests of the measurements, with their inputs in tests/cases/ |

@@ -1,0 +1,59 @@
+# OCAB design notes
+
+Each entry is a failure met while the first cut was built, with its cause and fix. Figures name the run that showed them. Runs named `signoff sim` used `--samples 0` unless noted.
+
+## Op-amp found a latched operating point
+
+The first op-amp, in an open-loop bench with its outputs fed back to its inputs, settled with both outputs at vdd and the input pair off. With the pair off nothing pulled the first-stage outputs up, so the output NMOS stayed off and the output PMOS held the outputs high. The slow corner showed it even with node sets near the right solution.
+
+Fix: a 0.5 uA PMOS from vbp into each first-stage output. With the pair off, this current turns the output NMOS on and pulls the outputs down, so the latched state is no longer a solution. The first-stage loads grew from 3 to 3.5 uA to carry it. The recover bench now starts from the latched state at every corner.
+
+## Battery node pulled up by junction leakage
+
+With the cut-off diode and the init switch in the vdd well, the battery node sat 3 mV above vbp at typical and 90 mV above at the slow corner in an open-loop operating point. Their p+ junctions to the vdd well leak onto the node, on top of the output PMOS gate tunnelling. At the slow corner the output stage then starved and the filter's differential loop margin read -6 degrees (`signoff sim signoff/ocab.toml loop --corner slow_1p08V_m40C`).
+
+Fix: the diode and the init switch sit in a well tied to vbp, so their junctions have no voltage across them. The diode grew to 40 um in four fingers. The slow-corner margins are now 98 degrees differential and 83 degrees common mode from the same command.
+
+## One wide diode finger conducted less than a narrow one
+
+A 40 um single-finger diode passed less current than a 10 um one at -40 C (0.04 pA against 0.06 pA at 20 mV). The kit's model of a finger that wide differs, so the wide diode is drawn as 10 um fingers.
+
+## Battery balance over temperature is still open
+
+A node-level run at the slow corner shows the output PMOS gate tunnelling (0.37 pA for its 1.2 um2 gate) against the diode, whose current at 20 mV forward is 0.24 pA for 40 um. The node therefore rests 23.5 mV above vbp with init low, and each output branch falls to 0.62 of its held value (`signoff sim signoff/ocab.toml startup --corner slow_1p08V_m40C`). At 125 C the same diode conducts about 4.6 uS at zero bias, which puts the battery's high-pass corner near 0.8 MHz, far above 12 kHz. A plain diode's conductance changes by about six decades between -40 and 125 C, while the tunnelling it must beat hardly changes, so no single diode size meets both ends. A pseudo-resistor biased from a reference current of about 100 pA would give nearly the same conductance at both ends, but it changes the output stage that the specification names, so it needs a review of its own first. The row iq_branch stands in signoff/pending.
+
+## Bank switches cost Q at the fast corner
+
+The trim bench read Q 8.81 and peak gain -1.33 dB at the fast corner (`signoff sim signoff/ocab.toml trim --corner fast_1p32V_125C`). The bank switches were sized to 100 kOhm per unit of capacitance with a margin of two, which still leaves the bit 3 switch at 46 kOhm per unit there, a capacitor Q near 230 and a few percent of filter Q. The op-amps' low DC gain at 125 C (45 dB) takes more.
+
+Fix: the switches are twice to four times wider (0.3, 0.6, 1.1 and 1.2 um), which raised the fast corner to Q 9.04 and -1.10 dB from the same command. The op-amp's gain at 125 C is left for the corner work.
+
+## Bias and resistor sizes against the kit's formulas
+
+The rhigh unit of 442 kOhm needs l = 136.4 um, not the 149.4 um that the symbol's formula gives, because the model takes the 0.04 um width loss twice. The 100 kOhm tap resistors need 30.78 um, not 33.7 um, for the same reason. Both were set from .op runs of the resistors alone.
+
+The bias mirror that makes vbp runs 16% high at typical (2.33 uA against 2 uA), because its drain sits at vbp while the reference drain sits at vbn. The op-amps take vbp as their unit, so this scales every op-amp current by the same factor. It is left as it is.
+
+## Capacitor bank operating point did not converge
+
+With the binary units' bottom plates on the floating switch nodes, the operating point failed and fell back to a transient start at typical and slow. The kit puts its 55 mOhm plate resistance on the top plate terminal. Fix: the units' top plates go on the op-amp output side.
+
+## Two port names on one bias net
+
+xschem keeps only one name when two port labels meet on a net, so ibias and vbn could not both be ports of the same node. A minimum rhigh of 3.6 kOhm now sits between the ibias pin and the diode, outside its loop, and drops 18 mV.
+
+## Register glitch between two writes
+
+A register that stored sel and inject and decoded them afterwards put a 0.13 V glitch on en_op at typical when 010 was followed by 001, because both sel bits change on the same edge. Fix: the register stores the decoded enables in their own flip-flops, so each enable comes straight from a flip-flop.
+
+## Step control on digital edges
+
+Transients of the whole chip stopped with 'timestep too small' on a clock edge from the 1 kOhm sources. Fix: each digital pin carries 0.5 pF of pad capacitance in the benches, and every simulation uses the gear method.
+
+## Loop phase below f0
+
+The differential Tian probe read a loop gain of about -3.5e4 at 1 Hz. Below f0 the two integrators form a loop whose phase sits near -180 degrees, and the common-mode loop turns through a full circle near f0. Both are properties of the filter, not faults. The loop sweeps start at 100 kHz, where the op-amp's own loop sets the phase near -90 degrees, and the margin is read at the first unity crossing from there.
+
+## IM3 stretch row missed
+
+`signoff sim signoff/ocab.toml im3 --corner typ_1p20V_27C` read -58.1 dBc with 2 ms of settling and -56.9 dBc with 4 ms, against -60 dBc. The longer settling ruled out the start-up ring of the resonance. The spectrum also holds components at 11.2, 12.0 and 12.8 kHz, about 64 dB down, which are no third-order products and point to a slow modulation of the gain. The cause is not found yet.
