@@ -127,3 +127,16 @@ C {lab_pin.sym} 1620 290 3 0 {name=l72 sig_type=std_logic lab=vss}
 T {CVCM: 31.6u square, 1.5 pF, against
 coupling onto vcm (pole at 400 kHz
 with 261 kOhm). Bottom plate on vss.} 1700 220 0 0 0.3 0.3 {}
+T {Wire load estimates} -600 470 0 0 0.45 0.45 {}
+C {capa.sym} -600 590 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} -600 560 1 0 {name=lw1a sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -600 620 3 0 {name=lw1b sig_type=std_logic lab=vss}
+C {capa.sym} -480 590 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} -480 560 1 0 {name=lw2a sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -480 620 3 0 {name=lw2b sig_type=std_logic lab=vss}
+C {capa.sym} -360 590 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} -360 560 1 0 {name=lw3a sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -360 620 3 0 {name=lw3b sig_type=std_logic lab=vss}
+C {capa.sym} -240 590 0 0 {name=CW4 m=1 value=20f}
+C {lab_pin.sym} -240 560 1 0 {name=lw4a sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -240 620 3 0 {name=lw4b sig_type=std_logic lab=vss}

@@ -121,3 +121,22 @@ C {lab_pin.sym} 1620 520 0 0 {name=l67 sig_type=std_logic lab=t3}
 T {MS3: 1.2u, 1.5 kOhm at ff, filter Q
 error under 1%. Bit 3 is on only
 at the fast end.} 1580 620 0 0 0.3 0.3 {}
+T {Wire load estimates} -600 730 0 0 0.45 0.45 {}
+C {capa.sym} -600 850 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} -600 820 1 0 {name=lw1a sig_type=std_logic lab=a}
+C {lab_pin.sym} -600 880 3 0 {name=lw1b sig_type=std_logic lab=vss}
+C {capa.sym} -480 850 0 0 {name=CW2 m=1 value=20f}
+C {lab_pin.sym} -480 820 1 0 {name=lw2a sig_type=std_logic lab=b}
+C {lab_pin.sym} -480 880 3 0 {name=lw2b sig_type=std_logic lab=vss}
+C {capa.sym} -360 850 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} -360 820 1 0 {name=lw3a sig_type=std_logic lab=n0}
+C {lab_pin.sym} -360 880 3 0 {name=lw3b sig_type=std_logic lab=vss}
+C {capa.sym} -240 850 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} -240 820 1 0 {name=lw4a sig_type=std_logic lab=n1}
+C {lab_pin.sym} -240 880 3 0 {name=lw4b sig_type=std_logic lab=vss}
+C {capa.sym} -120 850 0 0 {name=CW5 m=1 value=5f}
+C {lab_pin.sym} -120 820 1 0 {name=lw5a sig_type=std_logic lab=n2}
+C {lab_pin.sym} -120 880 3 0 {name=lw5b sig_type=std_logic lab=vss}
+C {capa.sym} 0 850 0 0 {name=CW6 m=1 value=5f}
+C {lab_pin.sym} 0 820 1 0 {name=lw6a sig_type=std_logic lab=n3}
+C {lab_pin.sym} 0 880 3 0 {name=lw6b sig_type=std_logic lab=vss}

@@ -293,3 +293,70 @@ C {lab_pin.sym} 2920 1650 0 1 {name=l189 sig_type=std_logic lab=tbusn}
 C {lab_pin.sym} 2880 1620 0 0 {name=l190 sig_type=std_logic lab=op_pgate}
 C {lab_pin.sym} 2920 1620 0 1 {name=l191 sig_type=std_logic lab=vdd}
 T {0.6/0.25 keeps the gate under 50 kOhm at ss over the tap swing.} 3060 1595 0 0 0.2 0.2 {}
+T {Wire load estimates} -600 1830 0 0 0.45 0.45 {}
+C {capa.sym} -600 1950 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} -600 1920 1 0 {name=lw1a sig_type=std_logic lab=inp}
+C {lab_pin.sym} -600 1980 3 0 {name=lw1b sig_type=std_logic lab=vss}
+C {capa.sym} -480 1950 0 0 {name=CW2 m=1 value=20f}
+C {lab_pin.sym} -480 1920 1 0 {name=lw2a sig_type=std_logic lab=inn}
+C {lab_pin.sym} -480 1980 3 0 {name=lw2b sig_type=std_logic lab=vss}
+C {capa.sym} -360 1950 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} -360 1920 1 0 {name=lw3a sig_type=std_logic lab=finp}
+C {lab_pin.sym} -360 1980 3 0 {name=lw3b sig_type=std_logic lab=vss}
+C {capa.sym} -240 1950 0 0 {name=CW4 m=1 value=10f}
+C {lab_pin.sym} -240 1920 1 0 {name=lw4a sig_type=std_logic lab=finn}
+C {lab_pin.sym} -240 1980 3 0 {name=lw4b sig_type=std_logic lab=vss}
+C {capa.sym} -120 1950 0 0 {name=CW5 m=1 value=30f}
+C {lab_pin.sym} -120 1920 1 0 {name=lw5a sig_type=std_logic lab=tbusp}
+C {lab_pin.sym} -120 1980 3 0 {name=lw5b sig_type=std_logic lab=vss}
+C {capa.sym} 0 1950 0 0 {name=CW6 m=1 value=30f}
+C {lab_pin.sym} 0 1920 1 0 {name=lw6a sig_type=std_logic lab=tbusn}
+C {lab_pin.sym} 0 1980 3 0 {name=lw6b sig_type=std_logic lab=vss}
+C {capa.sym} 120 1950 0 0 {name=CW7 m=1 value=5f}
+C {lab_pin.sym} 120 1920 1 0 {name=lw7a sig_type=std_logic lab=lpp_tap}
+C {lab_pin.sym} 120 1980 3 0 {name=lw7b sig_type=std_logic lab=vss}
+C {capa.sym} 240 1950 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 240 1920 1 0 {name=lw8a sig_type=std_logic lab=lpn_tap}
+C {lab_pin.sym} 240 1980 3 0 {name=lw8b sig_type=std_logic lab=vss}
+C {capa.sym} 360 1950 0 0 {name=CW9 m=1 value=5f}
+C {lab_pin.sym} 360 1920 1 0 {name=lw9a sig_type=std_logic lab=bpp_tap}
+C {lab_pin.sym} 360 1980 3 0 {name=lw9b sig_type=std_logic lab=vss}
+C {capa.sym} 480 1950 0 0 {name=CW10 m=1 value=5f}
+C {lab_pin.sym} 480 1920 1 0 {name=lw10a sig_type=std_logic lab=bpn_tap}
+C {lab_pin.sym} 480 1980 3 0 {name=lw10b sig_type=std_logic lab=vss}
+C {capa.sym} 600 1950 0 0 {name=CW11 m=1 value=5f}
+C {lab_pin.sym} 600 1920 1 0 {name=lw11a sig_type=std_logic lab=o1p_tap}
+C {lab_pin.sym} 600 1980 3 0 {name=lw11b sig_type=std_logic lab=vss}
+C {capa.sym} 720 1950 0 0 {name=CW12 m=1 value=5f}
+C {lab_pin.sym} 720 1920 1 0 {name=lw12a sig_type=std_logic lab=o1n_tap}
+C {lab_pin.sym} 720 1980 3 0 {name=lw12b sig_type=std_logic lab=vss}
+C {capa.sym} 840 1950 0 0 {name=CW13 m=1 value=5f}
+C {lab_pin.sym} 840 1920 1 0 {name=lw13a sig_type=std_logic lab=lp_pgate}
+C {lab_pin.sym} 840 1980 3 0 {name=lw13b sig_type=std_logic lab=vss}
+C {capa.sym} 960 1950 0 0 {name=CW14 m=1 value=5f}
+C {lab_pin.sym} 960 1920 1 0 {name=lw14a sig_type=std_logic lab=lp_ngate}
+C {lab_pin.sym} 960 1980 3 0 {name=lw14b sig_type=std_logic lab=vss}
+C {capa.sym} 1080 1950 0 0 {name=CW15 m=1 value=5f}
+C {lab_pin.sym} 1080 1920 1 0 {name=lw15a sig_type=std_logic lab=bp_pgate}
+C {lab_pin.sym} 1080 1980 3 0 {name=lw15b sig_type=std_logic lab=vss}
+C {capa.sym} 1200 1950 0 0 {name=CW16 m=1 value=5f}
+C {lab_pin.sym} 1200 1920 1 0 {name=lw16a sig_type=std_logic lab=bp_ngate}
+C {lab_pin.sym} 1200 1980 3 0 {name=lw16b sig_type=std_logic lab=vss}
+C {capa.sym} 1320 1950 0 0 {name=CW17 m=1 value=5f}
+C {lab_pin.sym} 1320 1920 1 0 {name=lw17a sig_type=std_logic lab=op_pgate}
+C {lab_pin.sym} 1320 1980 3 0 {name=lw17b sig_type=std_logic lab=vss}
+C {capa.sym} 1440 1950 0 0 {name=CW18 m=1 value=5f}
+C {lab_pin.sym} 1440 1920 1 0 {name=lw18a sig_type=std_logic lab=op_ngate}
+C {lab_pin.sym} 1440 1980 3 0 {name=lw18b sig_type=std_logic lab=vss}
+C {capa.sym} 1560 1950 0 0 {name=CW19 m=1 value=5f}
+C {lab_pin.sym} 1560 1920 1 0 {name=lw19a sig_type=std_logic lab=inj_pgate}
+C {lab_pin.sym} 1560 1980 3 0 {name=lw19b sig_type=std_logic lab=vss}
+C {capa.sym} 1680 1950 0 0 {name=CW20 m=1 value=5f}
+C {lab_pin.sym} 1680 1920 1 0 {name=lw20a sig_type=std_logic lab=inj_ngate}
+C {lab_pin.sym} 1680 1980 3 0 {name=lw20b sig_type=std_logic lab=vss}
+C {capa.sym} 1800 1950 0 0 {name=CW21 m=1 value=5f}
+C {lab_pin.sym} 1800 1920 1 0 {name=lw21a sig_type=std_logic lab=in_pgate}
+C {lab_pin.sym} 1800 1980 3 0 {name=lw21b sig_type=std_logic lab=vss}
+C {capa.sym} 1920 1950 0 0 {name=CW22 m=1 value=5f}
+C {lab_pin.sym} 1920 1920 1 0 {name=lw22a sig_type=std_logic lab=in_ngate}
+C {lab_pin.sym} 1920 1980 3 0 {name=lw22b sig_type=std_logic lab=vss}
