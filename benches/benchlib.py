@@ -1,4 +1,4 @@
-"""Shared steps of the OCAB command benches."""
+"""OCAB command bench steps"""
 import os
 import re
 import subprocess

@@ -1,4 +1,4 @@
-"""OCAB chip bench: the register routes each tap onto the test bus, and the bus can drive the filter."""
+"""OCAB chip bench"""
 import math
 import sys
 

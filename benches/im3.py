@@ -1,4 +1,4 @@
-"""OCAB IM3 bench: two 0.25 Vpp differential tones at 11.6 and 12.4 kHz through the trimmed bandpass."""
+"""OCAB IM3 bench"""
 import sys
 
 import benchlib

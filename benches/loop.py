@@ -1,4 +1,4 @@
-"""OCAB loop bench: phase margins of both op-amps' differential and CMFB loops in the trimmed filter."""
+"""OCAB loop bench"""
 import sys
 from pathlib import Path
 

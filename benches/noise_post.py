@@ -1,4 +1,4 @@
-"""Integrate the bandpass output noise that benches/noise.sp wrote, 10 to 14 kHz."""
+"""OCAB noise integration"""
 import os
 import sys
 from pathlib import Path

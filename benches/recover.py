@@ -1,4 +1,4 @@
-"""OCAB recovery bench: both op-amps start latched with outputs and summing nodes at vdd, then rst_n is pulsed."""
+"""OCAB recovery bench"""
 import sys
 
 import numpy as np

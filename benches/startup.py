@@ -1,4 +1,4 @@
-"""OCAB start-up bench: supply ramp from zero, reset, overload burst, then idle current and common mode."""
+"""OCAB start-up bench"""
 import sys
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""OCAB THD bench: bandpass distortion for a 0.5 Vpp differential tone at the trimmed f0."""
+"""OCAB THD bench"""
 import sys
 
 import benchlib

@@ -1,4 +1,4 @@
-"""OCAB trim bench: best code pair at this corner, with its f0, Q and peak gain."""
+"""OCAB trim bench"""
 import sys
 
 import benchlib
