@@ -19,9 +19,26 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-Every figure below is a transistor-level simulation of the schematics with junction areas and estimated wire loads, not of a drawn layout. None comes from the model, which is not built yet. The figures were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in the CI run of .ci/run on 2026-12-23 (reported in doc/datasheet.md with each row's corner values).
+Every figure below is a transistor-level simulation of the schematics with junction areas and estimated wire loads, not of a drawn layout. None comes from the model, which is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| f0 at the best trim pair | 11.52 to 12.48 kHz | 11.82 kHz | slow | met |
+| Q | 8.5 to 11.5 | 9.04 | fast | met |
+| Bandpass peak gain | -1.5 to 1.5 dB | -1.10 dB | fast | met |
+| Q over 30 mismatch samples | 8 to 12 | 10.54 | slow | met |
+| Phase margin, differential loops | at least 55 deg | 78.8 deg | fast | met |
+| Phase margin, CMFB loops | at least 45 deg | 74.4 deg | fast | met |
+| THD, 0.5 Vpp at f0 | at most -55 dB | -72.7 dB | typical | met |
+| IM3 (stretch) | at most -60 dBc | -51.8 dBc | typical | missed |
+| Output noise, 10 to 14 kHz (stretch, from .noise) | at most 150 uV | 125.5 uV | typical | met |
+| Supply current | at most 80 uA | 50.5 uA | typical | met |
+| Output common mode after power-up | at most 50 mV | 20.0 mV | slow | met |
+| Quiescent current held by the battery | 0.8 to 1.25 | 0.879 | slow | met |
+| Whole chip, 12 kHz onto the bus | -4.3 to 1.5 dB | -1.11 dB | fast | met |
+| Each output PMOS held by its battery (project row) | 0.8 to 1.25 | 0.621 | slow | missed, pending |
+
+Every figure comes from the schematic. They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit 3e03440 on 2026-12-23. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection.
 
 Only `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet. That list is printed at the end of every CI run.
 
