@@ -185,6 +185,15 @@ def report(**figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def run(name, main, *args):
+    """Run a bench's main, turning a failed simulation or measurement into exit status 1."""
+    try:
+        main(*args)
+    except (BenchError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def subckt_text(path, name):
     """The text of one subcircuit in a netlist file, from .subckt to .ends."""
     lines = Path(path).read_text().splitlines()
@@ -275,6 +284,18 @@ class Serial:
 
 def reset_source(vdd, release):
     return "\n".join([f"vrst s_rst vss {pwl([(0.0, 0.0), (release, vdd)])}", "rrst s_rst rst_n 1k"])
+
+
+def idle_port(vdd, release=5e-6):
+    """rst_n released early and the serial port left idle, so the register stays at 000."""
+    return [reset_source(vdd, release), "vtclk tclk vss 0", "vtcs tcs_n vss {vdd}", "vtdi tdi vss 0"]
+
+
+def bandpass_transient(corner, name, codes, stimulus, stop, max_step):
+    """Time and differential bandpass output of the whole chip through one transient."""
+    t, vbp = chip_transient(corner, corner.folder / "tran", name, codes, stimulus, stop, max_step,
+                            {"vbp": "v(bpp) - v(bpn)"}, ["v(bpp)", "v(bpn)"])
+    return t, vbp.real
 
 
 def chip_instance():

@@ -1,6 +1,5 @@
 """OCAB chip bench"""
 import math
-import sys
 
 import numpy as np
 
@@ -54,7 +53,7 @@ def main():
                 benchlib.tone("vtstp", "tstp", 0.6, AMPLITUDE, FREQ),
                 benchlib.tone("vtstn", "tstn", 0.6, -AMPLITUDE, FREQ),
                 f"vrelay relay vss {relay}",
-                f"srelp tstp tbusp relay vss relay_model", f"sreln tstn tbusn relay vss relay_model",
+                "srelp tstp tbusp relay vss relay_model", "sreln tstn tbusn relay vss relay_model",
                 f".model relay_model sw vt=0.5 vh=0.1 ron={TESTER} roff=1e12"]
     t, vbus, vbp, vlp, vin = benchlib.chip_transient(
         corner, corner.folder / "tran", "chip", codes, stimulus, STOP, 1 / (FREQ * 128),
@@ -87,8 +86,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError) as error:
-        print(f"chip: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run("chip", main)

@@ -1,5 +1,4 @@
 """OCAB IM3 bench"""
-import sys
 
 import benchlib
 from ocabmeas import spectrum
@@ -13,23 +12,16 @@ WINDOW = 2.5e-3  # 29 and 31 periods, 2 of the spacing
 def main():
     corner = benchlib.Corner()
     codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
-    stimulus = [benchlib.reset_source(corner.vdd, 5e-6),
-                "vtclk tclk vss 0", "vtcs tcs_n vss {vdd}", "vtdi tdi vss 0",
+    stimulus = [*benchlib.idle_port(corner.vdd),
                 benchlib.tone("vdrvp1", "drvp", 0.6, AMPLITUDE, F1, ref="drvp2"),
                 benchlib.tone("vdrvp2", "drvp2", 0, AMPLITUDE, F2),
                 benchlib.tone("vdrvn1", "drvn", 0.6, -AMPLITUDE, F1, ref="drvn2"),
                 benchlib.tone("vdrvn2", "drvn2", 0, -AMPLITUDE, F2)]
-    t, vbp = benchlib.chip_transient(corner, corner.folder / "tran", "im3", codes, stimulus, SETTLE + WINDOW,
-                                     1 / (F2 * 256), {"vbp": "v(bpp) - v(bpn)"},
-                                     ["v(bpp)", "v(bpn)"])
-    im3 = spectrum.im3_dbc(t, vbp.real, F1, F2, WINDOW)
+    t, vbp = benchlib.bandpass_transient(corner, "im3", codes, stimulus, SETTLE + WINDOW, 1 / (F2 * 256))
+    im3 = spectrum.im3_dbc(t, vbp, F1, F2, WINDOW)
     benchlib.log(f"IM3 {im3:.1f} dBc")
     benchlib.report(im3_dbc=im3)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError) as error:
-        print(f"im3: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run("im3", main)

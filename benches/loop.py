@@ -60,8 +60,8 @@ def measure(corner, folder, index, mode, codes):
                  "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
                  "+ init en_lp en_bp en_op en_inj en_in prbx_p prbx_n ocab_filter_probe"]
         _, (out_p, out_n), _ = OPAMPS[index]
-        deck += [f"vprbp prbx_p {out_p} dc 0 ac 0.5", f"iprbp vss prbx_p dc 0 ac 0",
-                 f"vprbn prbx_n {out_n} dc 0 ac -0.5", f"iprbn vss prbx_n dc 0 ac 0"]
+        deck += [f"vprbp prbx_p {out_p} dc 0 ac 0.5", "iprbp vss prbx_p dc 0 ac 0",
+                 f"vprbn prbx_n {out_n} dc 0 ac -0.5", "iprbn vss prbx_n dc 0 ac 0"]
         probes = [("vprbp", "iprbp", "prbx_p", 0.5), ("vprbn", "iprbn", "prbx_n", -0.5)]
     else:
         deck += ["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
@@ -119,8 +119,4 @@ def main(single):
 
 
 if __name__ == "__main__":
-    try:
-        main(single="--opamp" in sys.argv[1:])
-    except (benchlib.BenchError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run("loop", main, "--opamp" in sys.argv[1:])

@@ -1,5 +1,4 @@
 """OCAB recovery bench"""
-import sys
 
 import numpy as np
 
@@ -36,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError) as error:
-        print(f"recover: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run("recover", main)

@@ -1,5 +1,4 @@
 """OCAB start-up bench"""
-import sys
 
 import numpy as np
 
@@ -25,7 +24,7 @@ def operating_point(corner, folder, codes, init, gmin):
     """Supply current, battery offsets and output PMOS currents of the core at one init level."""
     ctl = dict(benchlib.NORMAL, init=init, bp=1)
     params = {"vdd": corner.vdd, **benchlib.trim_params(*codes)}
-    prints = [f"echo \"idd = $&i(vsup)\""]
+    prints = ["echo \"idd = $&i(vsup)\""]
     prints += [f"echo \"battery_{opamp}_{node} = $&v(xdut.{opamp}.{node}) $&v(xdut.vbp)\"" for opamp, node in BATTERIES]
     prints += [f"echo \"pmos_{opamp}_{device} = $&{pmos_current('xdut', opamp, device)}\"" for opamp, device in OUTPUT_PMOS]
     deck = [benchlib.deck_head(corner, f"OCAB start-up operating point, init {init}", params),
@@ -104,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run("startup", main)

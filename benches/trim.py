@@ -1,5 +1,4 @@
 """OCAB trim bench"""
-import sys
 
 import benchlib
 
@@ -11,8 +10,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (benchlib.BenchError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    benchlib.run("trim", main)
