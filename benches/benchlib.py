@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "meas"))
 from ocabmeas import ac, io, trim  # noqa: E402
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-TYPICAL_PAIR = (4, 5)
 # ngspice warns of a singular matrix and recovers by gmin stepping, so only these stop a bench
 ERROR_PATTERNS = re.compile(
     r"(^Error|error:|fatal|timestep too small|simulation\(s\) aborted|doAnalyses|"
@@ -98,7 +97,8 @@ def trim_params(code1, code2):
     return bits
 
 
-def run_ngspice(folder, name, text, minutes=20):
+def run_ngspice(folder, name, text):
+    # signoff bounds each bench's time, so no time-out of its own here
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -106,12 +106,9 @@ def run_ngspice(folder, name, text, minutes=20):
     deck.write_text(text)
     logfile = folder / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=60 * minutes)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from error
     output = result.stdout + result.stderr
     logfile.write_text(output)
     if result.returncode != 0:
@@ -165,10 +162,13 @@ def trim_search(corner, folder, pairs=None, points_per_decade=400):
     for code1, code2 in pairs:
         data = io.read_wrdata(Path(folder) / f"ac_{code1}_{code2}.txt")
         freq, response = io.require(data, "frequency", "hbp")
+        # a pair whose peak lies outside the sweep can't be nearest 12 kHz; any other failure stops the search
         try:
             f0, q, peak_db = ac.bandpass(freq.real, response)
         except ValueError as error:
-            log(f"pair ({code1},{code2}) has no usable peak in 2 to 80 kHz: {error}")
+            if "end of the sweep" not in str(error):
+                raise
+            log(f"pair ({code1},{code2}) peaks outside 2 to 80 kHz")
             continue
         table.append((code1, code2, f0, q, peak_db))
     if not table:
@@ -325,6 +325,6 @@ def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vector
             *lets,
             f"wrdata {name}.txt " + " ".join(vectors),
             ".endc", ".end"]
-    run_ngspice(folder, name, "\n".join(deck) + "\n", minutes=40)
+    run_ngspice(folder, name, "\n".join(deck) + "\n")
     data = io.read_wrdata(Path(folder) / f"{name}.txt")
     return (data["time"].real, *io.require(data, *vectors))

@@ -1,0 +1,41 @@
+"""Bench stimulus tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import benchlib  # noqa: E402
+
+
+def levels(pwl_text):
+    numbers = [float(field) for field in pwl_text[len("pwl("):-1].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def level_at(points, time):
+    value = points[0][1]
+    for when, level in points:
+        if when <= time:
+            value = level
+    return value
+
+
+# Serial writes, bit 2 first
+
+@pytest.mark.parametrize("code, expected", [(0b001, (0, 0, 1)), (0b100, (1, 0, 0)), (0b010, (0, 1, 0))])
+def test_serial_shifts_bit_2_first(code, expected):
+    serial = benchlib.Serial(1.2)
+    serial.write(10e-6, code)
+    clk, data, cs_n = (levels(benchlib.pwl(points)) for points in (serial.clk, serial.data, serial.cs_n))
+    rising = [time for (time, level), (_, before) in zip(clk[1:], clk) if level == 1.2 and before == 0.0]
+    assert len(rising) == 3
+    assert [round(level_at(data, time) / 1.2) for time in rising] == list(expected)
+    assert all(level_at(cs_n, time) == 0.0 for time in rising)
+    assert level_at(cs_n, rising[-1] + 2e-6) == 1.2
+
+
+def test_pwl_edges_and_ramp():
+    assert benchlib.pwl([(0.0, 0.0), (5e-6, 1.2)]) == "pwl(0 0 4.999e-06 0 5e-06 1.2)"
+    assert benchlib.pwl([(0.0, 1.2), (20e-6, 0.0)], ramp=(10e-6, 1.2)) == "pwl(0 0 1e-05 1.2 1.9999e-05 1.2 2e-05 0)"
