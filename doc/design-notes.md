@@ -12,6 +12,8 @@ Fix: a 0.5 uA PMOS from vbp into each first-stage output. With the pair off, thi
 
 With the cut-off diode and the init switch in the vdd well, the battery node sat 3 mV above vbp at typical and 90 mV above at the slow corner in an open-loop operating point. Their p+ junctions to the vdd well leak onto the node, on top of the output PMOS gate tunnelling. At the slow corner the output stage then starved and the filter's differential loop margin read -6 degrees (`signoff sim signoff/ocab.toml loop --corner slow_1p08V_m40C`).
 
+An open-loop operating point gave the same battery voltage to 0.1 mV with gmin at its default and at 1e-18, so the simulator's own conductance does not set the node in these runs.
+
 Fix: the diode and the init switch sit in a well tied to vbp, so their junctions have no voltage across them. The diode grew to 40 um in four fingers. The slow-corner margins are now 98 degrees differential and 83 degrees common mode from the same command.
 
 ## One wide diode finger conducted less than a narrow one
