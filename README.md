@@ -83,6 +83,7 @@ You need these tools on the machine:
 | xschem | netlists of the leaf cells |
 | Yosys | synthesis of the test register onto the kit's standard cells |
 | Python 3 with NumPy and pytest | bench scripts and the measurement tests |
+| matplotlib | only for scripts/plot_datasheet.py, which redraws the datasheet plots from a signoff run |
 | IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
 
 Two commands do all the work on a fresh machine:
