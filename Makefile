@@ -29,10 +29,7 @@ include mk/logic.mk
 
 # Everything that CI runs; the pending list is printed whatever the verdict
 test: netlists measure-test blocks
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; \
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 measure-test:

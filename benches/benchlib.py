@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "meas"))
 
+import numpy as np  # noqa: E402
+
 from ocabmeas import ac, io, trim  # noqa: E402
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -286,9 +288,21 @@ def reset_source(vdd, release):
     return "\n".join([f"vrst s_rst vss {pwl([(0.0, 0.0), (release, vdd)])}", "rrst s_rst rst_n 1k"])
 
 
+def idle_serial():
+    return ["vtclk tclk vss 0", "vtcs tcs_n vss {vdd}", "vtdi tdi vss 0"]
+
+
 def idle_port(vdd, release=5e-6):
     """rst_n released early and the serial port left idle, so the register stays at 000."""
-    return [reset_source(vdd, release), "vtclk tclk vss 0", "vtcs tcs_n vss {vdd}", "vtdi tdi vss 0"]
+    return [reset_source(vdd, release), *idle_serial()]
+
+
+def window_means(t, window, *vectors):
+    """Mean of each vector over the window (start, stop) of a transient."""
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"too few points in the window {window[0]:.6g} to {window[1]:.6g} s")
+    return [float(np.mean(vector.real[inside])) for vector in vectors]
 
 
 def bandpass_transient(corner, name, codes, stimulus, stop, max_step):

@@ -13,7 +13,7 @@ PERIODS = 6
 WRITE = 10e-6  # two serial writes, 000 then the new code
 TESTER = 1e3  # the tester's driver on each bus wire while it injects
 
-# codes in the order written: (code, start of the write, start of its measurement)
+# start of each write, in the order written; each measurement ends where the next write starts
 BANDPASS, LOWPASS, OPAMP, INJECT = 0b010, 0b001, 0b011, 0b100
 TAP_TIME = PERIODS / FREQ + 2 * WRITE
 SCHEDULE = {BANDPASS: 10e-6}
@@ -55,12 +55,12 @@ def main():
                 f"vrelay relay vss {relay}",
                 "srelp tstp tbusp relay vss relay_model", "sreln tstn tbusn relay vss relay_model",
                 f".model relay_model sw vt=0.5 vh=0.1 ron={TESTER} roff=1e12"]
-    t, vbus, vbp, vlp, vin = benchlib.chip_transient(
+    t, *signals = benchlib.chip_transient(
         corner, corner.folder / "tran", "chip", codes, stimulus, STOP, 1 / (FREQ * 128),
         {"vbus": "v(tbusp) - v(tbusn)", "vbp": "v(bpp) - v(bpn)", "vlp": "v(lpp) - v(lpn)",
          "vin": "v(inp) - v(inn)"},
         ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", "v(tbusp)", "v(tbusn)", "v(inp)", "v(inn)"])
-    t, vbus, vbp, vlp, vin = t, vbus.real, vbp.real, vlp.real, vin.real
+    vbus, vbp, vlp, vin = (signal.real for signal in signals)
 
     # bandpass onto the bus, against the source
     bus_bp = phasor(t, vbus, BANDPASS)

@@ -1,7 +1,5 @@
 """OCAB recovery bench"""
 
-import numpy as np
-
 import benchlib
 
 PULSE = (20e-6, 40e-6)
@@ -15,8 +13,7 @@ def main():
 
     # supply up, and the operating point solved with every node of the latched state held at vdd
     reset = benchlib.pwl([(0.0, corner.vdd), (PULSE[0], 0.0), (PULSE[1], corner.vdd)])
-    stimulus = [f"vrst s_rst vss {reset}", "rrst s_rst rst_n 1k",
-                "vtclk tclk vss 0", "vtcs tcs_n vss {vdd}", "vtdi tdi vss 0",
+    stimulus = [f"vrst s_rst vss {reset}", "rrst s_rst rst_n 1k", *benchlib.idle_serial(),
                 "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6",
                 ".ic " + " ".join(f"v({node})={corner.vdd}" for node in LATCHED)]
     t, cm1, cm2 = benchlib.chip_transient(
@@ -25,11 +22,8 @@ def main():
         ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"])
 
     # the output common mode must be back at 0.32 vdd after the pulse
-    window = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    if np.count_nonzero(window) < 10:
-        raise benchlib.BenchError("too few points in the window")
     start = min(cm1.real[0], cm2.real[0])
-    error = max(abs(float(np.mean(cm.real[window])) - 0.32 * corner.vdd) for cm in (cm1, cm2))
+    error = max(abs(cm - 0.32 * corner.vdd) for cm in benchlib.window_means(t, WINDOW, cm1, cm2))
     benchlib.log(f"output common mode from {start:.3f} V at the start to within {1e3 * error:.1f} mV of 0.32 vdd")
     benchlib.report(recover_cm_error_mv=1e3 * error)
 

@@ -1,7 +1,5 @@
 """OCAB start-up bench"""
 
-import numpy as np
-
 import benchlib
 from ocabmeas import supply
 
@@ -62,8 +60,7 @@ def main():
     burst_end = BURST_START + periods / f0
     serial = benchlib.Serial(corner.vdd, ramp=RAMP)
     serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
-    stimulus = [f"vrst s_rst vss {benchlib.pwl([(0.0, 0.0), (RELEASE, corner.vdd)])}", "rrst s_rst rst_n 1k",
-                serial.sources(),
+    stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(),
                 benchlib.tone("vdrvp", "drvp", 0.6, BURST_AMPLITUDE, f0, BURST_START, ref="stopp"),
                 benchlib.tone("vstopp", "stopp", 0, -BURST_AMPLITUDE, f0, burst_end),
                 benchlib.tone("vdrvn", "drvn", 0.6, -BURST_AMPLITUDE, f0, BURST_START, ref="stopn"),
@@ -85,13 +82,8 @@ def main():
     benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V")
 
     # idle figures from the window after the burst
-    window = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    if np.count_nonzero(window) < 10:
-        raise benchlib.BenchError("too few points in the idle window")
-    target = 0.32 * corner.vdd
-    idd_after = float(np.mean(idd.real[window]))
-    cm_error = max(abs(float(np.mean(cm.real[window])) - target) for cm in (cm1, cm2))
-    pmos_after = [float(np.mean(current.real[window])) for current in pmos]
+    idd_after, cm1_idle, cm2_idle, *pmos_after = benchlib.window_means(t, WINDOW, idd, cm1, cm2, *pmos)
+    cm_error = max(abs(cm - 0.32 * corner.vdd) for cm in (cm1_idle, cm2_idle))
     ratio = supply.idd_ratio(idd_held, idd_after, idd_float)
     branch = supply.branch_ratios(pmos_held + pmos_held, pmos_after + pmos_float)
     benchlib.log(f"idd held {1e6 * idd_held:.2f} uA, after burst {1e6 * idd_after:.2f} uA, "
