@@ -38,7 +38,7 @@ Every figure below is a transistor-level simulation of the schematics with junct
 | Whole chip, 12 kHz onto the bus | -4.3 to 1.5 dB | -1.11 dB | fast | met |
 | Each output PMOS held by its battery (project row) | 0.8 to 1.25 | 0.621 | slow | missed, pending |
 
-Every figure comes from the schematic. They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit d4bb307 on 2026-12-23. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection.
+Every figure comes from the schematic. They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit d9ab05e on 2026-12-23. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection.
 
 Only `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet. That list is printed at the end of every CI run.
 

@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Performance
 
-Every figure is a transistor-level ngspice simulation of the schematics with junction areas and estimated wire loads. None comes from a drawn layout or from the model, neither of which exists yet. All were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in one run of .ci/run on a fresh clone of commit d4bb307 on 2026-12-23.
+Every figure is a transistor-level ngspice simulation of the schematics with junction areas and estimated wire loads. None comes from a drawn layout or from the model, neither of which exists yet. All were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in one run of .ci/run on a fresh clone of commit d9ab05e on 2026-12-23.
 
 | Parameter | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|

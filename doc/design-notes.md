@@ -58,7 +58,7 @@ The differential Tian probe read a loop gain of about -3.5e4 at 1 Hz. Below f0 t
 
 ## IM3 stretch row missed, THD lower than in the first runs
 
-`signoff sim signoff/ocab.toml im3 --corner typ_1p20V_27C` read -58.1 dBc with 2 ms of settling and -56.9 dBc with 4 ms, against -60 dBc, and the CI run of commit d4bb307 read -51.8 dBc after the battery and bank changes above. The longer settling ruled out the start-up ring of the resonance. The spectrum also holds components at 11.2, 12.0 and 12.8 kHz, about 64 dB down, which are no third-order products and point to a slow modulation of the gain. In the same CI run the typical THD read -72.7 dB, against -80.4 dB before those changes. The diode in the vbp well conducts about 14 nS at 27 C, which puts the battery's high-pass corner near 2.4 kHz, so less of the signal reaches the output PMOS gate at 12 kHz. That is a likely cause but was not confirmed by a run. The cause of the IM3 miss is not found yet.
+`signoff sim signoff/ocab.toml im3 --corner typ_1p20V_27C` read -58.1 dBc with 2 ms of settling and -56.9 dBc with 4 ms, against -60 dBc, and the CI run of commit d9ab05e read -51.8 dBc after the battery and bank changes above. The longer settling ruled out the start-up ring of the resonance. The spectrum also holds components at 11.2, 12.0 and 12.8 kHz, about 64 dB down, which are no third-order products and point to a slow modulation of the gain. In the same CI run the typical THD read -72.7 dB, against -80.4 dB before those changes. The diode in the vbp well conducts about 14 nS at 27 C, which puts the battery's high-pass corner near 2.4 kHz, so less of the signal reaches the output PMOS gate at 12 kHz. That is a likely cause but was not confirmed by a run. The cause of the IM3 miss is not found yet.
 
 ## init lifts vcm while rst_n is low
 
