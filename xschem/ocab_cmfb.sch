@@ -60,7 +60,3 @@ C {lab_pin.sym} 380 300 0 1 {name=l30 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 420 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {dummy diode, balances MD drain} 440 345 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 800 300 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 800 270 0 0 {name=l33 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 800 330 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire load estimate} 840 345 0 0 0.18 0.18 {layer=4}

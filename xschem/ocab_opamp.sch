@@ -143,27 +143,15 @@ T {init inverter} 1640 945 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2020 870 0 0 {name=l81 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 900 0 1 {name=l82 sig_type=std_logic lab=init}
-C {lab_pin.sym} 2020 930 0 0 {name=l83 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2020 930 0 0 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2020 900 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {init pulls outputs to vcm} 2040 945 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 1170 0 0 {name=l85 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -20 1200 0 1 {name=l86 sig_type=std_logic lab=init}
-C {lab_pin.sym} 20 1230 0 0 {name=l87 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {init pulls outputs to vcm} 40 1245 0 0 0.18 0.18 {layer=4}
+T {init shorts the outputs} 2040 945 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 420 1170 0 0 {name=l89 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 380 1200 0 1 {name=l90 sig_type=std_logic lab=init}
-C {lab_pin.sym} 420 1230 0 0 {name=l91 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 420 1230 0 0 {name=l91 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 1200 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {init pulls summing nodes to vcm} 440 1245 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 820 1170 0 0 {name=l93 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 780 1200 0 1 {name=l94 sig_type=std_logic lab=init}
-C {lab_pin.sym} 820 1230 0 0 {name=l95 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 820 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {init pulls summing nodes to vcm} 840 1245 0 0 0.18 0.18 {layer=4}
+T {init shorts the summing nodes} 440 1245 0 0 0.18 0.18 {layer=4}
 C {ocab_cmfb.sym} 1200 1200 0 0 {name=X1}
 C {lab_pin.sym} 1140 1140 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 1160 0 0 {name=l98 sig_type=std_logic lab=vss}
@@ -173,31 +161,3 @@ C {lab_pin.sym} 1140 1220 0 0 {name=l101 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1140 1240 0 0 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1140 1260 0 0 {name=l103 sig_type=std_logic lab=cmc}
 T {continuous-time CMFB} 1240 1245 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 1600 1200 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 1600 1170 0 0 {name=l104 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1600 1230 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {wire load estimate} 1640 1245 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 2000 1200 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 2000 1170 0 0 {name=l106 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2000 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {wire load estimate} 2040 1245 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 0 1500 0 0 {name=CW3 value=10f m=1}
-C {lab_pin.sym} 0 1470 0 0 {name=l108 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 0 1530 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {wire load estimate} 40 1545 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 400 1500 0 0 {name=CW4 value=10f m=1}
-C {lab_pin.sym} 400 1470 0 0 {name=l110 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 400 1530 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {wire load estimate} 440 1545 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 800 1500 0 0 {name=CW5 value=5f m=1}
-C {lab_pin.sym} 800 1470 0 0 {name=l112 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 800 1530 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {wire load estimate} 840 1545 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 1200 1500 0 0 {name=CW6 value=5f m=1}
-C {lab_pin.sym} 1200 1470 0 0 {name=l114 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1200 1530 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {wire load estimate} 1240 1545 0 0 0.18 0.18 {layer=4}
-C {capa.sym} 1600 1500 0 0 {name=CW7 value=10f m=1}
-C {lab_pin.sym} 1600 1470 0 0 {name=l116 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1600 1530 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {wire load estimate} 1640 1545 0 0 0.18 0.18 {layer=4}
