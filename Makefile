@@ -26,6 +26,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 build/netlist/ocab_opamp.spice: xschem/ocab_cmfb.sch xschem/ocab_cmfb.sym
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Everything that CI runs; the pending list is printed whatever the verdict
 test: netlists measure-test blocks
