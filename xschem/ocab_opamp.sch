@@ -72,18 +72,18 @@ C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=RZ2 w=0.5u l=4u model=rhigh body=vss 
 C {lab_pin.sym} 1600 270 0 0 {name=l35 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 330 0 0 {name=l36 sig_type=std_logic lab=zb}
 T {12 kOhm, zero past the output pole} 1640 345 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNA l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2020 270 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 300 0 1 {name=l38 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 2020 330 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {output sink, 4 to 6 uA idle} 2040 345 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNB l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+T {output sink, long and narrow so xa keeps the loads saturated at 125 C} 2040 345 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 600 0 1 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 20 630 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {output sink, 4 to 6 uA idle} 40 645 0 0 0.18 0.18 {layer=4}
+T {output sink, long and narrow so xa keeps the loads saturated at 125 C} 40 645 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPA l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 420 630 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 600 0 1 {name=l46 sig_type=std_logic lab=ya}
@@ -96,26 +96,26 @@ C {lab_pin.sym} 780 600 0 1 {name=l50 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 820 570 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {output source, small gate against tunnelling} 840 645 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CBA w=25u l=25u model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CBA w=35u l=35u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l53 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1200 630 0 0 {name=l54 sig_type=std_logic lab=ya}
-T {0.94 pF battery, 10 times the PMOS gate} 1240 645 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CBB w=25u l=25u model=cap_cmim m=1 spiceprefix=X}
+T {1.85 pF battery, holds the 12 kHz coupling against the wide diode} 1240 645 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CBB w=35u l=35u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l55 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 630 0 0 {name=l56 sig_type=std_logic lab=yb}
-T {0.94 pF battery, 10 times the PMOS gate} 1640 645 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MDA l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+T {1.85 pF battery, holds the 12 kHz coupling against the wide diode} 1640 645 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MDA l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=33.4p ad=30.4p ps=186.68u pd=166.08u}
 C {lab_pin.sym} 2020 630 0 0 {name=l57 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 1980 600 0 1 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 570 0 0 {name=l59 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 600 0 0 {name=l60 sig_type=std_logic lab=vbp}
-T {cut-off diode, well on vbp so no junction leaks onto the battery} 2040 645 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MDB l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+T {cut-off diode in a vbp well, 0.2u passes more than 0.13u at -40 C} 2040 645 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MDB l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=33.4p ad=30.4p ps=186.68u pd=166.08u}
 C {lab_pin.sym} 20 930 0 0 {name=l61 sig_type=std_logic lab=yb}
 C {lab_pin.sym} -20 900 0 1 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 870 0 0 {name=l63 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 900 0 0 {name=l64 sig_type=std_logic lab=vbp}
-T {cut-off diode, well on vbp so no junction leaks onto the battery} 40 945 0 0 0.18 0.18 {layer=4}
+T {cut-off diode in a vbp well, 0.2u passes more than 0.13u at -40 C} 40 945 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MSA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 420 930 0 0 {name=l65 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 380 900 0 1 {name=l66 sig_type=std_logic lab=initn}
@@ -140,18 +140,18 @@ C {lab_pin.sym} 1580 900 0 1 {name=l78 sig_type=std_logic lab=init}
 C {lab_pin.sym} 1620 870 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 900 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {init inverter} 1640 945 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MR1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2020 870 0 0 {name=l81 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 900 0 1 {name=l82 sig_type=std_logic lab=init}
-C {lab_pin.sym} 2020 930 0 0 {name=l83 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2020 930 0 0 {name=l83 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2020 900 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {init shorts the outputs} 2040 945 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 420 1170 0 0 {name=l89 sig_type=std_logic lab=inp}
+T {init resets integrator, long against 125 C leakage} 2040 945 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MR3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 420 1170 0 0 {name=l89 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 1200 0 1 {name=l90 sig_type=std_logic lab=init}
-C {lab_pin.sym} 420 1230 0 0 {name=l91 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 420 1230 0 0 {name=l91 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 420 1200 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {init shorts the summing nodes} 440 1245 0 0 0.18 0.18 {layer=4}
+T {init resets integrator, long against 125 C leakage} 440 1245 0 0 0.18 0.18 {layer=4}
 C {ocab_cmfb.sym} 1200 1200 0 0 {name=X1}
 C {lab_pin.sym} 1140 1140 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 1160 0 0 {name=l98 sig_type=std_logic lab=vss}
