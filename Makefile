@@ -17,11 +17,23 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# Netlist a leaf schematic; xschem exits 0 on some failures, so the output is checked
+# Port order of each leaf, as the compositions and the layout use it
+PORTS_ocab_opamp := vdd vss inp inn vcm vbp init outp outn
+PORTS_ocab_bias := vdd vss ibias vbn vbp vcm
+PORTS_ocab_resistors := finp finn s1p s1n s2p s2n bpp bpn lpp lpn vss
+PORTS_ocab_testmux := vdd vss inp inn finp finn lpp lpn bpp bpn o1p o1n tbusp tbusn en_lp en_bp en_op en_inj en_in
+
+# Netlist a leaf schematic
+# xschem exits 0 when a symbol is missing, so the netlist is read back before it is kept.
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd xschem && $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+	@rm -f $@.tmp
+	cd xschem && $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice.tmp $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@.tmp || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; exit 1; }
+	@test -z "$(PORTS_$*)" || grep -qxF '.subckt $* $(PORTS_$*)' $@.tmp || { echo "$@: ports differ from: $(PORTS_$*)"; exit 1; }
+	@! grep -n 'IS MISSING' $@.tmp || { echo "$@: missing symbols"; exit 1; }
+	@! grep -nwE 'net[0-9]+' $@.tmp || { echo "$@: unlabelled pins"; exit 1; }
+	@mv $@.tmp $@
 
 build/netlist/ocab_opamp.spice: xschem/ocab_cmfb.sch xschem/ocab_cmfb.sym
 

@@ -1,11 +1,10 @@
-# OCAB test register and test mux netlists
+# OCAB test register netlist
 
 PYTHON ?= python3
 STDCELL_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIBERTY := $(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL_DIR)/spice/sg13g2_stdcell.spice
 TESTREG_PORTS := rst_n tclk tcs_n tdi tdo init en_lp en_bp en_op en_inj en_in
-TESTMUX_HEADER := .subckt ocab_testmux vdd vss inp inn finp finn lpp lpn bpp bpn o1p o1n tbusp tbusn en_lp en_bp en_op en_inj en_in
 
 # synthesise the register onto kit cells
 build/synth/ocab_testreg.json: rtl/ocab_testreg.sv rtl/ocab_testreg.tcl
@@ -18,15 +17,3 @@ build/netlist/ocab_testreg.spice: build/synth/ocab_testreg.json scripts/yosys_sp
 	@test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/yosys_spice.py $< --top ocab_testreg --cells $(STDCELL_SPICE) --ports "$(TESTREG_PORTS)" -o $@
-
-# netlist the mux schematic, then check it
-# xschem exits with 0 even when a symbol is missing, so the netlist is read back.
-build/netlist/ocab_testmux.spice: xschem/ocab_testmux.sch xschem/xschemrc
-	@test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set" >&2; exit 1; }
-	@mkdir -p $(@D) $(HOME)/.xschem
-	@rm -f $@.tmp
-	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F).tmp ocab_testmux.sch
-	@grep -qxF '$(TESTMUX_HEADER)' $@.tmp || { echo "logic.mk: $@.tmp lacks the line: $(TESTMUX_HEADER)" >&2; exit 1; }
-	@! grep -n 'IS MISSING' $@.tmp || { echo "logic.mk: $@.tmp has missing symbols" >&2; exit 1; }
-	@! grep -nwE 'net[0-9]+' $@.tmp || { echo "logic.mk: $@.tmp has unlabelled pins" >&2; exit 1; }
-	@mv $@.tmp $@
