@@ -9,18 +9,18 @@ set devices {
     MKB  p 1    1    1  xb   vbp  vdd
     M3   n 3.5  2    1  xa   cmc  vss
     M4   n 3.5  2    1  xb   cmc  vss
-    MNA  n 6    0.5  2  outp xa   vss
-    MNB  n 6    0.5  2  outn xb   vss
+    MNA  n 2    1    1  outp xa   vss
+    MNB  n 2    1    1  outn xb   vss
     MPA  p 4    0.3  2  outp ya   vdd
     MPB  p 4    0.3  2  outn yb   vdd
-    MDA  p 40   0.13 4  ya   vbp  vbp
-    MDB  p 40   0.13 4  yb   vbp  vbp
+    MDA  p 160  0.2  16 ya   vbp  vbp
+    MDB  p 160  0.2  16 yb   vbp  vbp
     MSA  p 0.5  0.13 1  ya   initn vbp
     MSB  p 0.5  0.13 1  yb   initn vbp
     MI1  n 0.3  0.13 1  initn init vss
     MI2  p 0.6  0.13 1  initn init vdd
-    MR1  n 0.5  0.13 1  outp init outn
-    MR3  n 0.5  0.13 1  inp  init inn
+    MR1  n 0.5  1    1  outp init inn
+    MR3  n 0.5  1    1  outn init inp
     CMT1 p 2    1    1  t1   vbp  vdd
     CMT2 p 2    1    1  t2   vbp  vdd
     CM1  p 4    1    2  cmc  outp t1
@@ -33,8 +33,8 @@ set devices {
 
 # Capacitors and resistors: name W L top bottom (a resistor's nets are its two ends)
 set capacitors {
-    CBA 25 25 xa ya
-    CBB 25 25 xb yb
+    CBA 35 35 xa ya
+    CBB 35 35 xb yb
     CC1 35 35 za outp
     CC2 35 35 zb outn
 }
@@ -45,11 +45,12 @@ set resistors {
 
 # Strips from top to bottom: well net, then rows of fingers (D is a dummy)
 set strips {
-    {vbp {MDA MDB MDB MDA MDA MDB MDB MDA} {MSA MSB}}
+    {vbp {MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA
+          MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA} {MSA MSB}}
     {vdd {D CM1 CM2 CM2 CM1 D} {D CM3 CM4 CM4 CM3 D} {CMT1 CMT2}}
     {vdd {D M1 M2 M2 M1 M1 M2 M2 M1 D}}
     {vdd {MT MT MT MT MT MT} {MKA MKB} {D MPA MPB MPB MPA D} {MI2}}
-    {vss {D M3 M4 D} {D MNA MNB MNB MNA D} {CMD CMR} {MI1} {MR1} {MR3}}
+    {vss {D M3 M4 D} {D MNA MNB D} {CMD CMR} {MI1} {MR1} {MR3}}
     {vss {RZ1 RZ2}}
 }
 set ports {vdd vss inp inn vcm vbp init outp outn}
@@ -380,33 +381,45 @@ foreach channel $channels {
     }
 }
 
-# Stack the capacitors to the right of the trunks, matched pairs side by side in y
+# Place the capacitors in pairs to the right of the trunks, each pair under a corridor
+# The right-hand capacitor's strips run highest in the corridor, so that no tab of the
+# left-hand one crosses them.
 set x_cap [expr {$trunk_end + 4.0}]
-set y 0
-foreach {name width length top_net bottom_net} $capacitors {
-    set half_w [expr {$width / 2.0}]
-    set half_l [expr {$length / 2.0}]
-    set xc [expr {$x_cap + $half_w + 0.6}]
-    set yc [expr {$y - $half_l - 0.6}]
-    rect m5 [expr {$xc - $half_w - 0.6}] [expr {$yc - $half_l - 0.6}] [expr {$xc + $half_w + 0.6}] [expr {$yc + $half_l + 0.6}]
-    rect mimcap [expr {$xc - $half_w}] [expr {$yc - $half_l}] [expr {$xc + $half_w}] [expr {$yc + $half_l}]
-    rect mimcc [expr {$xc - $half_w + 0.2}] [expr {$yc - $half_l + 0.2}] [expr {$xc + $half_w - 0.2}] [expr {$yc + $half_l - 0.2}]
+set corridor_top 0
+foreach {left right} [lmap {name width length top_net bottom_net} $capacitors {list $name $width $length $top_net $bottom_net}] {
+    set size [expr {max([lindex $left 1], [lindex $right 1], [lindex $left 2], [lindex $right 2]) + 1.2}]
+    set row_top [expr {$corridor_top - 12.0}]
+    set side 0
+    foreach entry [list $left $right] {
+        lassign $entry name width length top_net bottom_net
+        set half_w [expr {$width / 2.0}]
+        set half_l [expr {$length / 2.0}]
+        set xc [expr {$x_cap + $side * ($size + 2.0) + $size / 2}]
+        set yc [expr {$row_top - $size / 2}]
+        rect m5 [expr {$xc - $half_w - 0.6}] [expr {$yc - $half_l - 0.6}] [expr {$xc + $half_w + 0.6}] [expr {$yc + $half_l + 0.6}]
+        rect mimcap [expr {$xc - $half_w}] [expr {$yc - $half_l}] [expr {$xc + $half_w}] [expr {$yc + $half_l}]
+        rect mimcc [expr {$xc - $half_w + 0.2}] [expr {$yc - $half_l + 0.2}] [expr {$xc + $half_w - 0.2}] [expr {$yc + $half_l - 0.2}]
 
-    # bottom plate on metal5 to its trunk
-    set yb [expr {$yc + 3.0}]
-    rect m5 [expr {$trunk($bottom_net) - 0.5}] [expr {$yb - 0.5}] [expr {$xc - $half_w}] [expr {$yb + 0.5}]
-    via 4 $trunk($bottom_net) $yb
-    reach $bottom_net $yb
+        # bottom plate on metal5, up a tab and along the corridor to its trunk
+        set yb [expr {$row_top + 1.5 + $side * 5.0}]
+        set xb [expr {$xc - $half_w + 2.0}]
+        rect m5 [expr {$xb - 0.5}] [expr {$yc + $half_l}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+        rect m5 [expr {$trunk($bottom_net) - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+        via 4 $trunk($bottom_net) $yb
+        reach $bottom_net $yb
 
-    # top plate on TopMetal1, down through TopVia1 at its trunk
-    set yt [expr {$yc - 3.0}]
-    rect m6 [expr {$trunk($top_net) - 1.0}] [expr {$yt - 1.0}] [expr {$xc - $half_w + 0.2}] [expr {$yt + 1.0}]
-    rect m5 [expr {$trunk($top_net) - 0.5}] [expr {$yt - 0.5}] [expr {$trunk($top_net) + 0.5}] [expr {$yt + 0.5}]
-    square via5 $trunk($top_net) $yt 0.31
-    via 4 $trunk($top_net) $yt
-    reach $top_net $yt
-
-    set y [expr {$yc - $half_l - 0.6 - 3.0}]
+        # top plate on TopMetal1 the same way, then down through TopVia1 at its trunk
+        set yt [expr {$row_top + 4.0 + $side * 5.0}]
+        set xt [expr {$xc - $half_w + 6.0}]
+        rect m6 [expr {$xt - 1.0}] [expr {$yc + $half_l - 0.2}] [expr {$xt + 1.0}] [expr {$yt + 1.0}]
+        rect m6 [expr {$trunk($top_net) - 1.0}] [expr {$yt - 1.0}] [expr {$xt + 1.0}] [expr {$yt + 1.0}]
+        rect m5 [expr {$trunk($top_net) - 0.5}] [expr {$yt - 0.5}] [expr {$trunk($top_net) + 0.5}] [expr {$yt + 0.5}]
+        square via5 $trunk($top_net) $yt 0.31
+        via 4 $trunk($top_net) $yt
+        reach $top_net $yt
+        incr side
+    }
+    set corridor_top [expr {$row_top - $size - 1.0}]
 }
 
 # Draw the trunks and label the ports on them
