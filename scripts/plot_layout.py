@@ -37,7 +37,7 @@ def main(gds, png, width_px=900):
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    box = view.box()
+    box = view.cellview(index).layout().top_cell().dbbox()
     height_px = max(200, int(width_px * box.height() / box.width()))
     view.save_image(str(png), width_px, height_px)
     print(f"plot_layout: wrote {png} ({width_px} x {height_px} px, {Path(png).stat().st_size // 1024} kB)")
