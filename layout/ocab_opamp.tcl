@@ -79,20 +79,21 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Via with its metal pads, centred on a point
+# Draw a via with its metal pads
 proc via {number x y} {
     square m$number $x $y 0.15
     square m[expr {$number + 1}] $x $y 0.15
     square via$number $x $y 0.10
 }
 
-# Terminals that the router joins: net x y direction
+# Collect the terminals that the router joins
 set stubs {}
 proc stub {net x y direction} {
     lappend ::stubs [list $net $x $y $direction $::strip_index]
 }
 
 # Read the tables
+# Tcl divides integers as integers, so every size is read as a double.
 foreach {name type width length fingers drain gate source} $devices {
     set device($name) [list $type [expr {double($width) / $fingers}] [expr {double($length)}] $fingers $drain $gate $source]
     set placed($name) 0
@@ -141,7 +142,7 @@ proc chain {fingers dummy_net} {
     error "fingers $fingers can't share their diffusion"
 }
 
-# Draw a row of fingers in one diffusion; returns its right edge
+# Draw a row of fingers in one diffusion and return its upper right corner
 proc draw_row {x0 bottom fingers reference} {
     global cont gate_space diff_over pad
     set real [lsearch -all -inline -not $fingers D]
@@ -188,7 +189,7 @@ proc draw_row {x0 bottom fingers reference} {
     return [list [expr {$x_last + $half_contact}] [expr {$top + 0.43}]]
 }
 
-# Draw a row of rhigh resistors standing side by side
+# Draw rhigh resistors standing side by side
 proc draw_resistors {x0 bottom names} {
     set x [expr {$x0 + 0.25}]
     set top $bottom
@@ -249,7 +250,7 @@ foreach strip $strips {
     set type [expr {$well_net eq "vss" ? "n" : "p"}]
     set tap [expr {$type eq "n" ? "p" : "n"}]
 
-    # split dummies at the ends of a row into diffusions of their own, so that each is shorted
+    # split end dummies into diffusions of their own, so that LVS finds them fully shorted and drops them
     set pieces {}
     foreach row $rows {
         if {[info exists resistor([lindex $row 0])]} {
@@ -322,7 +323,6 @@ foreach strip $strips {
     set y_top [expr {$contact_bottom - 1.5}]
     incr strip_index
 }
-set device_bottom $y_top
 
 # Check that every finger of the table was drawn
 foreach {name type width length fingers drain gate source} $devices {
@@ -356,7 +356,7 @@ proc reach {net y} {
     if {$trunk_high($net) eq "" || $y > $trunk_high($net)} {set trunk_high($net) $y}
 }
 
-# Route each channel: one metal3 track a net, metal2 from each terminal
+# Route each channel with one metal3 track a net and metal2 up or down from each terminal
 foreach channel $channels {
     lassign $channel strip direction channel_nets edge
     set index 0
