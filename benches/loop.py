@@ -1,4 +1,5 @@
 """OCAB loop bench"""
+import re
 import sys
 from pathlib import Path
 
@@ -37,10 +38,37 @@ def probed_filter(index, mode, opamp_text):
     return extra + text
 
 
+def device_nodes(fields):
+    """Node fields of one netlist line: two for R, C and L, else all up to the model name."""
+    if fields[0][0].upper() in "RCL":
+        return range(1, 3)
+    named = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
+    return range(1, named - 1)
+
+
 def cm_probe_opamp(netlist):
-    opamp = benchlib.subckt_text(netlist, "ocab_opamp")
-    opamp = benchlib.rewire_instance(opamp, "X1", ("cmc",), ("cmcx",))
-    opamp = benchlib.rename_subckt(opamp, "ocab_opamp", "ocab_opamp_cmprobe", [])
+    """The op-amp with its CMFB output on cmcx and the first-stage load gates on cmc.
+
+    The split is made device by device, so that it holds for the schematic and for the
+    flat extracted netlist alike.
+    """
+    text = benchlib.subckt_text(netlist, "ocab_opamp")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    loads = 0
+    for number, line in enumerate(lines[1:-1], start=1):
+        fields = line.split()
+        if not fields or fields[0][0] in "*.":
+            continue
+        nodes = device_nodes(fields)
+        is_load = "sg13_lv_nmos" in fields and fields[1] in ("xa", "xb") and fields[2] == "cmc"
+        for index in nodes:
+            if fields[index] == "cmc" and not (is_load and index == 2):
+                fields[index] = "cmcx"
+        loads += is_load
+        lines[number] = " ".join(fields)
+    if loads != 2:
+        raise benchlib.BenchError(f"found {loads} first-stage loads on cmc in ocab_opamp, expected 2")
+    opamp = benchlib.rename_subckt("\n".join(lines) + "\n", "ocab_opamp", "ocab_opamp_cmprobe", [])
     # put the two probe nets first so that the filter line can name them
     return opamp.replace(".subckt ocab_opamp_cmprobe ", ".subckt ocab_opamp_cmprobe cmcx cmc ", 1)
 
