@@ -51,7 +51,7 @@ measure-test:
 blocks: netlists
 	scripts/run_blocks.sh
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
