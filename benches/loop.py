@@ -60,7 +60,9 @@ def cm_probe_opamp(netlist):
         if not fields or fields[0][0] in "*.":
             continue
         nodes = device_nodes(fields)
-        is_load = "sg13_lv_nmos" in fields and fields[1] in ("xa", "xb") and fields[2] == "cmc"
+        # an extracted device may list its source first
+        is_load = ("sg13_lv_nmos" in fields and fields[2] == "cmc"
+                   and bool({fields[1], fields[3]} & {"xa", "xb"}))
         for index in nodes:
             if fields[index] == "cmc" and not (is_load and index == 2):
                 fields[index] = "cmcx"

@@ -9,8 +9,8 @@ set devices {
     MKB  p 1    1    1  xb   vbp  vdd
     M3   n 3.5  2    1  xa   cmc  vss
     M4   n 3.5  2    1  xb   cmc  vss
-    MNA  n 2    1    1  outp xa   vss
-    MNB  n 2    1    1  outn xb   vss
+    MNA  n 2    1    2  outp xa   vss
+    MNB  n 2    1    2  outn xb   vss
     MPA  p 4    0.3  2  outp ya   vdd
     MPB  p 4    0.3  2  outn yb   vdd
     MDA  p 160  0.2  16 ya   vbp  vbp
@@ -50,7 +50,7 @@ set strips {
     {vdd {D CM1 CM2 CM2 CM1 D} {D CM3 CM4 CM4 CM3 D} {CMT1 CMT2}}
     {vdd {D M1 M2 M2 M1 M1 M2 M2 M1 D}}
     {vdd {MT MT MT MT MT MT} {MKA MKB} {D MPA MPB MPB MPA D} {MI2}}
-    {vss {D M3 M4 D} {D MNA MNB D} {CMD CMR} {MI1} {MR1} {MR3}}
+    {vss {D M3 M4 D} {D MNA MNB MNB MNA D} {CMD CMR} {MI1} {MR1} {MR3}}
     {vss {RZ1 RZ2}}
 }
 set ports {vdd vss inp inn vcm vbp init outp outn}

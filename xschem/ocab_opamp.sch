@@ -72,18 +72,18 @@ C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=RZ2 w=0.5u l=4u model=rhigh body=vss 
 C {lab_pin.sym} 1600 270 0 0 {name=l35 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1600 330 0 0 {name=l36 sig_type=std_logic lab=zb}
 T {12 kOhm, zero past the output pole} 1640 345 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNA l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.38p ps=5.36u pd=2.76u}
 C {lab_pin.sym} 2020 270 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 300 0 1 {name=l38 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 2020 330 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {output sink, long and narrow so xa keeps the loads saturated at 125 C} 2040 345 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {output sink, two fingers, long and narrow so xa keeps the loads saturated at 125 C} 2040 345 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNB l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.38p ps=5.36u pd=2.76u}
 C {lab_pin.sym} 20 570 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 600 0 1 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 20 630 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {output sink, long and narrow so xa keeps the loads saturated at 125 C} 40 645 0 0 0.18 0.18 {layer=4}
+T {output sink, two fingers, long and narrow so xa keeps the loads saturated at 125 C} 40 645 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPA l=0.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 420 630 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 600 0 1 {name=l46 sig_type=std_logic lab=ya}
