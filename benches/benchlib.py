@@ -226,6 +226,22 @@ def rewire_instance(text, instance, old_nets, new_nets, new_cell=None):
     return joined.replace(found[0], line)
 
 
+def device_nodes(fields):
+    """Indices of the node fields of one netlist line: two for R, C and L, else all up to the model."""
+    if fields[0][0].upper() in "RCL":
+        return range(1, 3)
+    named = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
+    return range(1, named - 1)
+
+
+def device_lines(text):
+    """Fields of each device line of a subcircuit's text, continuations joined."""
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] not in "*.":
+            yield fields
+
+
 def rename_subckt(text, old, new, extra_ports):
     header = re.compile(rf"^\.subckt\s+{old}\s(.*)$", re.I | re.M)
     if not header.search(text):

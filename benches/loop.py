@@ -38,14 +38,6 @@ def probed_filter(index, mode, opamp_text):
     return extra + text
 
 
-def device_nodes(fields):
-    """Node fields of one netlist line: two for R, C and L, else all up to the model name."""
-    if fields[0][0].upper() in "RCL":
-        return range(1, 3)
-    named = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
-    return range(1, named - 1)
-
-
 def cm_probe_opamp(netlist):
     """The op-amp with its CMFB output on cmcx and the first-stage load gates on cmc.
 
@@ -59,7 +51,7 @@ def cm_probe_opamp(netlist):
         fields = line.split()
         if not fields or fields[0][0] in "*.":
             continue
-        nodes = device_nodes(fields)
+        nodes = benchlib.device_nodes(fields)
         # an extracted device may list its source first
         is_load = ("sg13_lv_nmos" in fields and fields[2] == "cmc"
                    and bool({fields[1], fields[3]} & {"xa", "xb"}))

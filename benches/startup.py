@@ -11,20 +11,41 @@ BURST_AMPLITUDE = 0.5  # each side, so 2 Vpp differential
 WINDOW = (4.5e-3, 5.0e-3)
 CLIP_MARGIN = 0.15  # a clipped output comes this close to a rail
 BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
-OUTPUT_PMOS = [(opamp, device) for opamp in ("xop1", "xop2") for device in ("xmpa", "xmpb")]
+OUTPUT_PMOS = [(opamp, gate) for opamp in ("xop1", "xop2") for gate in ("ya", "yb")]
 
 
-def pmos_current(path, opamp, device):
-    return f"@n.{path}.{opamp}.{device}.nsg13_lv_pmos[ids]"
+def output_fingers(netlist):
+    """Instance names of each output PMOS's fingers, found by the battery node on their gates.
+
+    A drawn op-amp is extracted finger by finger under new names, so the names are read
+    from the netlist under test.
+    """
+    fingers = {"ya": [], "yb": []}
+    for fields in benchlib.device_lines(benchlib.subckt_text(netlist, "ocab_opamp")):
+        if "sg13_lv_pmos" in fields and fields[2] in fingers:
+            fingers[fields[2]].append(fields[0].lower())
+    if not fingers["ya"] or len(fingers["ya"]) != len(fingers["yb"]):
+        raise benchlib.BenchError(f"output PMOS fingers by gate: {fingers}")
+    return fingers
 
 
-def operating_point(corner, folder, codes, init, gmin):
+def finger_currents(path, opamp, fingers):
+    return [f"@n.{path}.{opamp}.{name}.nsg13_lv_pmos[ids]" for name in fingers]
+
+
+def pmos_current(path, opamp, fingers):
+    # a finger drawn with its source first reports a negative drain current
+    return " + ".join(f"abs({current})" for current in finger_currents(path, opamp, fingers))
+
+
+def operating_point(corner, folder, codes, init, gmin, fingers):
     """Supply current, battery offsets and output PMOS currents of the core at one init level."""
     ctl = dict(benchlib.NORMAL, init=init, bp=1)
     params = {"vdd": corner.vdd, **benchlib.trim_params(*codes)}
     prints = ["echo \"idd = $&i(vsup)\""]
     prints += [f"echo \"battery_{opamp}_{node} = $&v(xdut.{opamp}.{node}) $&v(xdut.vbp)\"" for opamp, node in BATTERIES]
-    prints += [f"echo \"pmos_{opamp}_{device} = $&{pmos_current('xdut', opamp, device)}\"" for opamp, device in OUTPUT_PMOS]
+    prints += [f"let pmos_{opamp}_{gate} = {pmos_current('xdut', opamp, fingers[gate])}" for opamp, gate in OUTPUT_PMOS]
+    prints += [f"echo \"pmos_{opamp}_{gate} = $&pmos_{opamp}_{gate}\"" for opamp, gate in OUTPUT_PMOS]
     deck = [benchlib.deck_head(corner, f"OCAB start-up operating point, init {init}", params),
             benchlib.filter_core(ctl), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6",
             f".option gmin={gmin}", ".control", "op", *prints, ".endc", ".end"]
@@ -52,8 +73,9 @@ def main():
     codes = (code1, code2)
 
     # operating points with the battery held and left to its leakage
-    idd_held, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12")
-    idd_float, pmos_float = operating_point(corner, corner.folder / "op", codes, 0, "1e-18")
+    fingers = output_fingers(corner.netlist)
+    idd_held, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12", fingers)
+    idd_float, pmos_float = operating_point(corner, corner.folder / "op", codes, 0, "1e-18", fingers)
 
     # power-up transient with the overload burst at the trimmed f0
     periods = round(BURST_LENGTH * f0)
@@ -67,8 +89,9 @@ def main():
                 benchlib.tone("vstopn", "stopn", 0, BURST_AMPLITUDE, f0, burst_end)]
     vectors = {"idd": "-i(vsup)", "cm1": "(v(bpp) + v(bpn)) / 2", "cm2": "(v(lpp) + v(lpn)) / 2",
                "bpmin": "min(v(bpp), v(bpn))", "bpmax": "max(v(bpp), v(bpn))"}
-    vectors.update({f"pmos{k}": pmos_current("xdut.xcore", o, d) for k, (o, d) in enumerate(OUTPUT_PMOS)})
-    saves = ["i(vsup)", "v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"] + [pmos_current("xdut.xcore", o, d) for o, d in OUTPUT_PMOS]
+    vectors.update({f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)})
+    saves = ["i(vsup)", "v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"]
+    saves += [current for o, g in OUTPUT_PMOS for current in finger_currents("xdut.xcore", o, fingers[g])]
     supply_ramp = f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})"
     t, idd, cm1, cm2, bpmin, bpmax, *pmos = benchlib.chip_transient(
         corner, corner.folder / "tran", "startup", codes, stimulus, WINDOW[1], 1 / (f0 * 64), vectors,
