@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
-from ocabmeas.spectrum import im3_dbc, thd_db, tone_phasor  # noqa: E402
+from ocabmeas.spectrum import im3_dbc, settle_pct, thd_db, tone_phasor  # noqa: E402
 
 F0 = 12e3
 F1, F2 = 11.6e3, 12.4e3
@@ -128,3 +128,61 @@ def test_tone_phasor_refuses_bad_input():
     v[10] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
         tone_phasor(t, v, 12e3, 6)
+
+
+# Settle check
+
+def stepped_tone(t, frequency, amplitude, step_time, ratio, phase=0.0):
+    # Scale the tone by ratio from step_time on
+    return np.where(t >= step_time, ratio, 1.0) * tone(t, frequency, amplitude, phase)
+
+
+def test_settle_steady_record():
+    t = uneven_time(3e-3, 1 / F0 / 400)
+    change = settle_pct(t, 0.6 + tone(t, F0, 0.25, 0.4), [F0], 10 / F0)
+    print(f"steady tone: {change:.5f} %")
+    assert abs(change) < 2e-3
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.002, 0.2), (0.996, -0.4)])
+def test_settle_known_step(ratio, expected):
+    # The last ten periods are scaled by ratio against the ten before them
+    window = 10 / F0
+    t = uneven_time(3e-3, 1 / F0 / 400)
+    v = stepped_tone(t, F0, 0.25, t[-1] - window, ratio)
+    change = settle_pct(t, v, [F0], window)
+    print(f"step {ratio}: {change:.4f} %")
+    assert change == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (1.003, 0.999, 0.3), (0.999, 1.003, 0.3), (0.997, 1.001, -0.3), (1.001, 0.997, -0.3)])
+def test_settle_two_tones_worst(first, second, expected):
+    window = 2.5e-3
+    t = uneven_time(5.5e-3, 1 / F2 / 400)
+    start = t[-1] - window
+    v = stepped_tone(t, F1, 0.0625, start, first) + stepped_tone(t, F2, 0.0625, start, second, 1.3)
+    change = settle_pct(t, v, [F1, F2], window)
+    print(f"tones scaled {first} and {second}: {change:.4f} %")
+    assert change == pytest.approx(expected, abs=0.01)
+
+
+def test_settle_refuses_bad_input():
+    window = 10 / F0
+    t = uneven_time(3e-3, 1 / F0 / 400)
+    v = tone(t, F0, 0.25)
+    with pytest.raises(ValueError, match="asked"):
+        settle_pct(t, v, [F0], 20 / F0)
+    with pytest.raises(ValueError, match="whole"):
+        settle_pct(t, v, [F0], 10.5 / F0)
+    with pytest.raises(ValueError, match="no tone to compare"):
+        settle_pct(t, v, [], window)
+    with pytest.raises(ValueError, match="no tone at"):
+        settle_pct(t, np.zeros_like(t), [F0], window)
+    with pytest.raises(ValueError, match="freq"):
+        settle_pct(t, v, ["12k"], window)
+    with pytest.raises(ValueError, match="lengths differ"):
+        settle_pct(t, v[:-1], [F0], window)
+    v[200] = np.inf
+    with pytest.raises(ValueError, match="non-finite"):
+        settle_pct(t, v, [F0], window)

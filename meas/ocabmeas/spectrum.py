@@ -68,6 +68,33 @@ def tone_phasor(t, v, freq, periods):
     return complex(2 * spectrum[periods])
 
 
+def settle_pct(t, v, freqs, window):
+    """Change of each tone's amplitude from the next-to-last window to the last, in percent.
+
+    Returns the change with the largest magnitude, with its sign (positive for a
+    growing tone). The window must hold whole periods of every tone.
+    """
+    t, v = _record(t, v)
+    window = positive_number("window", window)
+    freqs = [positive_number("freq", freq) for freq in freqs]
+    if not freqs:
+        raise ValueError("no tone to compare")
+
+    bins = [_whole(f"window x {freq:.6g} Hz", window * freq) for freq in freqs]
+    points = 1 << int(np.ceil(np.log2(POINTS_PER_PERIOD * max(bins))))
+    earlier = _spectrum(t, v, window, points, before=window)
+    last = _spectrum(t, v, window, points)
+
+    # Compare amplitudes tone by tone
+    changes = []
+    for freq, index in zip(freqs, bins):
+        reference = abs(earlier[index])
+        if reference == 0:
+            raise ValueError(f"no tone at {freq:.6g} Hz in the earlier window")
+        changes.append(100 * (abs(last[index]) / reference - 1))
+    return float(max(changes, key=abs))
+
+
 def _record(t, v):
     t = real_array("t", t, minimum_length=2)
     v = real_array("v", v, minimum_length=2)
@@ -87,11 +114,11 @@ def _bin_power(t, v, window, points):
     return 2 * np.abs(_spectrum(t, v, window, points)) ** 2
 
 
-def _spectrum(t, v, window, points):
-    # Take the window from the end of the record
-    start = t[-1] - window
+def _spectrum(t, v, window, points, before=0.0):
+    # Take the window from the end of the record, or the given time before it
+    start = t[-1] - before - window
     if start < t[0] - WHOLE_TOLERANCE * window:
-        raise ValueError(f"record holds {t[-1] - t[0]:.6g} s, {window:.6g} s asked")
+        raise ValueError(f"record holds {t[-1] - t[0]:.6g} s, {before + window:.6g} s asked")
     start = max(start, t[0])
 
     # Resample onto a uniform grid
