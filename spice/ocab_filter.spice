@@ -9,13 +9,13 @@ xbias vdd vss ibias vbn vbp vcm ocab_bias
 
 * first integrator, bandpass output
 xop1 vdd vss s1p s1n vcm vbp init bpp bpn ocab_opamp
-xc1p bpp s1n trim1_0 trim1_1 trim1_2 trim1_3 vss ocab_capbank
-xc1n bpn s1p trim1_0 trim1_1 trim1_2 trim1_3 vss ocab_capbank
+xc1p bpp s1n trim1_0 trim1_1 trim1_2 trim1_3 vdd vss ocab_capbank
+xc1n bpn s1p trim1_0 trim1_1 trim1_2 trim1_3 vdd vss ocab_capbank
 
 * second integrator, lowpass output
 xop2 vdd vss s2p s2n vcm vbp init lpp lpn ocab_opamp
-xc2p lpp s2n trim2_0 trim2_1 trim2_2 trim2_3 vss ocab_capbank
-xc2n lpn s2p trim2_0 trim2_1 trim2_2 trim2_3 vss ocab_capbank
+xc2p lpp s2n trim2_0 trim2_1 trim2_2 trim2_3 vdd vss ocab_capbank
+xc2n lpn s2p trim2_0 trim2_1 trim2_2 trim2_3 vdd vss ocab_capbank
 
 * input, damping, feedback and coupling resistors
 xres finp finn s1p s1n s2p s2n bpp bpn lpp lpn vss ocab_resistors

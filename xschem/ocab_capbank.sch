@@ -11,8 +11,9 @@ C {ipin.sym} -660 -440 0 0 {name=p3 lab=t0}
 C {ipin.sym} -660 -400 0 0 {name=p4 lab=t1}
 C {ipin.sym} -660 -360 0 0 {name=p5 lab=t2}
 C {ipin.sym} -660 -320 0 0 {name=p6 lab=t3}
-C {iopin.sym} -680 -280 0 1 {name=p7 lab=vss}
-T {C0 = 6 Cu + 0.41 Cu} -560 -220 0 0 0.45 0.45 {}
+C {iopin.sym} -680 -280 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -680 -240 0 1 {name=p7 lab=vss}
+T {C0 = 6 Cu + 0.41 Cu} -560 -230 0 0 0.45 0.45 {}
 T {C0U: 6 units of Cu. C0F: 19.42u square, 0.569 pF.
 C0 = 8.850 pF = 0.590 Cn (-0.003 %) at cap_typ.
 Bottom plates (c1) on a keep their parasitic off b.} -560 -180 0 0 0.3 0.3 {}
@@ -140,3 +141,86 @@ C {lab_pin.sym} -120 880 3 0 {name=lw5b sig_type=std_logic lab=vss}
 C {capa.sym} 0 850 0 0 {name=CW6 m=1 value=5f}
 C {lab_pin.sym} 0 820 1 0 {name=lw6a sig_type=std_logic lab=n3}
 C {lab_pin.sym} 0 880 3 0 {name=lw6b sig_type=std_logic lab=vss}
+C {capa.sym} 120 850 0 0 {name=CW7 m=1 value=2f}
+C {lab_pin.sym} 120 820 1 0 {name=lw7a sig_type=std_logic lab=tb0}
+C {lab_pin.sym} 120 880 3 0 {name=lw7b sig_type=std_logic lab=vss}
+C {capa.sym} 240 850 0 0 {name=CW8 m=1 value=2f}
+C {lab_pin.sym} 240 820 1 0 {name=lw8a sig_type=std_logic lab=tb1}
+C {lab_pin.sym} 240 880 3 0 {name=lw8b sig_type=std_logic lab=vss}
+C {capa.sym} 360 850 0 0 {name=CW9 m=1 value=2f}
+C {lab_pin.sym} 360 820 1 0 {name=lw9a sig_type=std_logic lab=tb2}
+C {lab_pin.sym} 360 880 3 0 {name=lw9b sig_type=std_logic lab=vss}
+C {capa.sym} 480 850 0 0 {name=CW10 m=1 value=2f}
+C {lab_pin.sym} 480 820 1 0 {name=lw10a sig_type=std_logic lab=tb3}
+C {lab_pin.sym} 480 880 3 0 {name=lw10b sig_type=std_logic lab=vss}
+T {Off-unit shorts} -560 960 0 0 0.45 0.45 {}
+T {An NMOS from each switch node to a, gated by the bit's complement, shorts an off unit.
+The unit then holds no charge and has no swing across it, and n0 to n3 have a DC path at
+every code. L = 0.2u for the bit switches' leakage reason. It only has to hold the switch
+node's few fF to a, so it is the least width and sets no Q.} -560 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=MH0 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 340 1070 1 0 {name=l201 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 340 1130 3 0 {name=l202 sig_type=std_logic lab=a}
+C {lab_pin.sym} 340 1100 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 1100 0 0 {name=l204 sig_type=std_logic lab=tb0}
+T {MH0: 0.15u, least width} 260 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1100 0 0 {name=MH1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 780 1070 1 0 {name=l205 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 780 1130 3 0 {name=l206 sig_type=std_logic lab=a}
+C {lab_pin.sym} 780 1100 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1100 0 0 {name=l208 sig_type=std_logic lab=tb1}
+T {MH1: 0.15u, least width} 700 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MH2 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 1070 1 0 {name=l209 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1220 1130 3 0 {name=l210 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1220 1100 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 1100 0 0 {name=l212 sig_type=std_logic lab=tb2}
+T {MH2: 0.15u, least width} 1140 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1100 0 0 {name=MH3 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1660 1070 1 0 {name=l213 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1660 1130 3 0 {name=l214 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1660 1100 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1100 0 0 {name=l216 sig_type=std_logic lab=tb3}
+T {MH3: 0.15u, least width} 1580 1170 0 0 0.3 0.3 {}
+T {Bit complements} -560 1300 0 0 0.45 0.45 {}
+T {Least sg13_lv inverter from vdd for each bit. It drives one short's gate only.} -560 1340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1440 0 0 {name=MIP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 340 1410 1 0 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1470 3 0 {name=l218 sig_type=std_logic lab=tb0}
+C {lab_pin.sym} 340 1440 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 1440 0 0 {name=l220 sig_type=std_logic lab=t0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=MIN0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 340 1530 1 0 {name=l221 sig_type=std_logic lab=tb0}
+C {lab_pin.sym} 340 1590 3 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1560 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 1560 0 0 {name=l224 sig_type=std_logic lab=t0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1440 0 0 {name=MIP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 780 1410 1 0 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1470 3 0 {name=l226 sig_type=std_logic lab=tb1}
+C {lab_pin.sym} 780 1440 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1440 0 0 {name=l228 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1560 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 780 1530 1 0 {name=l229 sig_type=std_logic lab=tb1}
+C {lab_pin.sym} 780 1590 3 0 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1560 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1560 0 0 {name=l232 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=MIP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 1410 1 0 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1470 3 0 {name=l234 sig_type=std_logic lab=tb2}
+C {lab_pin.sym} 1220 1440 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 1440 0 0 {name=l236 sig_type=std_logic lab=t2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 1530 1 0 {name=l237 sig_type=std_logic lab=tb2}
+C {lab_pin.sym} 1220 1590 3 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1560 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 1560 0 0 {name=l240 sig_type=std_logic lab=t2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1440 0 0 {name=MIP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1660 1410 1 0 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 1470 3 0 {name=l242 sig_type=std_logic lab=tb3}
+C {lab_pin.sym} 1660 1440 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1440 0 0 {name=l244 sig_type=std_logic lab=t3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1560 0 0 {name=MIN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1660 1530 1 0 {name=l245 sig_type=std_logic lab=tb3}
+C {lab_pin.sym} 1660 1590 3 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1560 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1560 0 0 {name=l248 sig_type=std_logic lab=t3}

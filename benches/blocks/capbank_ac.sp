@@ -1,4 +1,4 @@
-OCAB capacitor bank admittance and switch resistance
+OCAB capacitor bank admittance, switch resistance and plate levels
 * Hand runs use these kit sections and vdd; signoff replaces them per corner.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -8,28 +8,23 @@ OCAB capacitor bank admittance and switch resistance
 
 Vdd vdd 0 {vdd}
 
-* Drive codes 0, 5 and 15 from a at 0.4 V plus AC 1, each into its own b source at 0.4 V
+* Drive codes 0, 5 and 15 from a at 0.4 V plus AC 1, each into its own b source at 0.42 V
+* b sits 20 mV above a, so an off plate tied to a reads apart from an on plate tied to b.
 Va a 0 dc 0.4 ac 1
-Vb0 b0 0 0.4
-Vb5 b5 0 0.4
-Vb15 b15 0 0.4
-xcode0 a b0 0 0 0 0 0 ocab_capbank
-xcode5 a b5 vdd 0 vdd 0 0 ocab_capbank
-xcode15 a b15 vdd vdd vdd vdd 0 ocab_capbank
-
-* Close every switch in one bank and open every switch in another, with b at 0.42 V
-Vbon bon 0 0.42
-Vboff boff 0 0.42
-xon a bon vdd vdd vdd vdd 0 ocab_capbank
-xoff a boff 0 0 0 0 0 ocab_capbank
+Vb0 b0 0 0.42
+Vb5 b5 0 0.42
+Vb15 b15 0 0.42
+xcode0 a b0 0 0 0 0 vdd 0 ocab_capbank
+xcode5 a b5 vdd 0 vdd 0 vdd 0 ocab_capbank
+xcode15 a b15 vdd vdd vdd vdd vdd 0 ocab_capbank
 
 .control
 echo "capbank_ac: switch resistance"
 op
-let ron0_kohm = 1e-3 / @n.xon.xms0.nsg13_lv_nmos[gds]
-let ron1_kohm = 1e-3 / @n.xon.xms1.nsg13_lv_nmos[gds]
-let ron2_kohm = 1e-3 / @n.xon.xms2.nsg13_lv_nmos[gds]
-let ron3_kohm = 1e-3 / @n.xon.xms3.nsg13_lv_nmos[gds]
+let ron0_kohm = 1e-3 / @n.xcode15.xms0.nsg13_lv_nmos[gds]
+let ron1_kohm = 1e-3 / @n.xcode15.xms1.nsg13_lv_nmos[gds]
+let ron2_kohm = 1e-3 / @n.xcode15.xms2.nsg13_lv_nmos[gds]
+let ron3_kohm = 1e-3 / @n.xcode15.xms3.nsg13_lv_nmos[gds]
 print ron0_kohm ron1_kohm ron2_kohm ron3_kohm
 
 * Scale to one Cu for the 100 kOhm budget
@@ -39,12 +34,35 @@ let ron2_per_cu_kohm = ron2_kohm * 4
 let ron3_per_cu_kohm = ron3_kohm * 8
 print ron0_per_cu_kohm ron1_per_cu_kohm ron2_per_cu_kohm ron3_per_cu_kohm
 
-* Report where the open switch nodes settle
-let voff0 = v(xoff.n0)
-let voff1 = v(xoff.n1)
-let voff2 = v(xoff.n2)
-let voff3 = v(xoff.n3)
-print voff0 voff1 voff2 voff3
+echo "capbank_ac: switch-side plates against the summing node, mV"
+* An on plate must sit on b (0 mV) and an off plate on a (-20 mV). A plate with no
+* DC path reads whatever gmin makes of it, near -420 mV.
+let code0_n0_mv = (v(xcode0.n0) - v(b0)) * 1e3
+let code0_n1_mv = (v(xcode0.n1) - v(b0)) * 1e3
+let code0_n2_mv = (v(xcode0.n2) - v(b0)) * 1e3
+let code0_n3_mv = (v(xcode0.n3) - v(b0)) * 1e3
+let code5_n0_mv = (v(xcode5.n0) - v(b5)) * 1e3
+let code5_n1_mv = (v(xcode5.n1) - v(b5)) * 1e3
+let code5_n2_mv = (v(xcode5.n2) - v(b5)) * 1e3
+let code5_n3_mv = (v(xcode5.n3) - v(b5)) * 1e3
+let code15_n0_mv = (v(xcode15.n0) - v(b15)) * 1e3
+let code15_n1_mv = (v(xcode15.n1) - v(b15)) * 1e3
+let code15_n2_mv = (v(xcode15.n2) - v(b15)) * 1e3
+let code15_n3_mv = (v(xcode15.n3) - v(b15)) * 1e3
+print code0_n0_mv code0_n1_mv code0_n2_mv code0_n3_mv
+print code5_n0_mv code5_n1_mv code5_n2_mv code5_n3_mv
+print code15_n0_mv code15_n1_mv code15_n2_mv code15_n3_mv
+
+* Count plates more than 1 mV from where their bit puts them
+let off_mv = (v(a) - v(b0)) * 1e3
+let failures = 0
+let failures = failures + (abs(code0_n0_mv - off_mv) gt 1) + (abs(code0_n1_mv - off_mv) gt 1)
+let failures = failures + (abs(code0_n2_mv - off_mv) gt 1) + (abs(code0_n3_mv - off_mv) gt 1)
+let failures = failures + (abs(code5_n0_mv) gt 1) + (abs(code5_n1_mv - off_mv) gt 1)
+let failures = failures + (abs(code5_n2_mv) gt 1) + (abs(code5_n3_mv - off_mv) gt 1)
+let failures = failures + (abs(code15_n0_mv) gt 1) + (abs(code15_n1_mv) gt 1)
+let failures = failures + (abs(code15_n2_mv) gt 1) + (abs(code15_n3_mv) gt 1)
+print failures
 
 echo "capbank_ac: admittance at 12 kHz"
 ac lin 1 12k 12k
