@@ -6,19 +6,31 @@ from ocabmeas import spectrum
 SETTLE = 2e-3
 PERIODS = 10
 AMPLITUDE = 0.125  # each side, so 0.5 Vpp differential
+SETTLE_LIMIT_PCT = 0.1
 
 
 def main():
     corner = benchlib.Corner()
     code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
-    stop = SETTLE + PERIODS / f0
+
+    # Run two windows past the settling time
+    window = PERIODS / f0
     stimulus = [*benchlib.idle_port(corner.vdd),
                 benchlib.tone("vdrvp", "drvp", 0.6, AMPLITUDE, f0),
                 benchlib.tone("vdrvn", "drvn", 0.6, -AMPLITUDE, f0)]
-    t, vbp = benchlib.bandpass_transient(corner, "thd", (code1, code2), stimulus, stop, 1 / (f0 * 256))
+    t, vbp = benchlib.bandpass_transient(corner, "thd", (code1, code2), stimulus, SETTLE + 2 * window,
+                                         1 / (f0 * 256))
+
+    # Check that the record is steady before reading its harmonics
+    settle = spectrum.settle_pct(t, vbp, [f0], window)
+    benchlib.report(thd_settle_pct=settle)
     thd = spectrum.thd_db(t, vbp, f0, PERIODS)
     amplitude = abs(spectrum.tone_phasor(t, vbp, f0, PERIODS))
-    benchlib.log(f"bandpass {2 * amplitude:.3f} Vpp differential at {f0:.1f} Hz, THD {thd:.1f} dB")
+    benchlib.log(f"bandpass {2 * amplitude:.3f} Vpp differential at {f0:.1f} Hz, fundamental moved "
+                 f"{settle:+.3f}% over the last window, THD {thd:.1f} dB")
+    if abs(settle) > SETTLE_LIMIT_PCT:
+        raise benchlib.BenchError(f"record not steady, fundamental moved {settle:+.3f}% "
+                                  f"(limit {SETTLE_LIMIT_PCT}%)")
     benchlib.report(thd_db=thd)
 
 
