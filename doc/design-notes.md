@@ -58,8 +58,63 @@ The differential Tian probe read a loop gain of about -3.5e4 at 1 Hz. Below f0 t
 
 ## IM3 stretch row missed, THD lower than in the first runs
 
-`signoff sim signoff/ocab.toml im3 --corner typ_1p20V_27C` read -58.1 dBc with 2 ms of settling and -56.9 dBc with 4 ms, against -60 dBc, and the CI run of commit d9ab05e read -51.8 dBc after the battery and bank changes above. The longer settling ruled out the start-up ring of the resonance. The spectrum also holds components at 11.2, 12.0 and 12.8 kHz, about 64 dB down, which are no third-order products and point to a slow modulation of the gain. In the same CI run the typical THD read -72.7 dB, against -80.4 dB before those changes. The diode in the vbp well conducts about 14 nS at 27 C, which puts the battery's high-pass corner near 2.4 kHz, so less of the signal reaches the output PMOS gate at 12 kHz. That is a likely cause but was not confirmed by a run. The cause of the IM3 miss is not found yet.
+`signoff sim signoff/ocab.toml im3 --corner typ_1p20V_27C` read -58.1 dBc with 2 ms of settling and -56.9 dBc with 4 ms, against -60 dBc, and the CI run of commit d9ab05e read -51.8 dBc after the battery and bank changes above. The longer settling ruled out the start-up ring of the resonance. The spectrum also holds components at 11.2, 12.0 and 12.8 kHz, about 64 dB down, which are no third-order products and point to a slow modulation of the gain. In the same CI run the typical THD read -72.7 dB, against -80.4 dB before those changes. The diode in the vbp well conducts about 14 nS at 27 C, which puts the battery's high-pass corner near 2.4 kHz, so less of the signal reaches the output PMOS gate at 12 kHz. The runs in the next section rule that out, because the same op-amp reads -85.8 dBc once the bank is repaired. The slow modulation was the creep of the off bank units.
 
 ## init lifts vcm while rst_n is low
 
 While init is high, its switches tie all four op-amp outputs and summing nodes to vcm, and the op-amps then drive the 261 kOhm divider up to about 0.64 V (doc/startup.png). The common mode settles at 0.32 vdd within a few microseconds of the release, and the recovery and start-up rows hold, so it is left as it is. Switches that short each pair of nodes to each other, not to vcm, would avoid it.
+
+## Off bank units floated and crept
+
+Each bank unit of 1, 2, 4 or 8 Cu runs from the op-amp output (port a) to its switch node (n0 to n3), and an NMOS gated by the bit joins that node to the summing node (port b). In the first cut an off unit's switch node had no DC path. Its level was set by junction and gate leakage and by the charge that the start left on it, and it carried the full output swing.
+
+With init tying the outputs and summing nodes to vcm (commit d9ab05e), the operating point put the off plates at about 0.24 V and the summing node at 0.63 V. At the release of rst_n the summing node fell to 0.41 V and took the off plates with it, to 0.40 V below the summing node. Their negative peaks then reached -0.07 V, where the off switch and its drain junction conduct, so the plates charged up slowly and the integrator capacitance changed with them. The thd and im3 records read this creep as distortion.
+
+The run that showed it is the deck that `signoff sim signoff/ocab.toml thd --corner typ_1p20V_27C --samples 0` writes, rerun by ngspice for 8 ms with the op-amp netlist of commit d9ab05e and the first-cut bank, with v(xdut.xcore.s1n) and the switch nodes of bank xc1p saved. The pair is (5,4), so n1 and n3 of bank 1 are off. Amplitudes are half the peak-to-peak value over one period.
+
+| Period | Bandpass amplitude, differential | n1 against s1n, mean | n1 minimum |
+|---|---|---|---|
+| 5 | 0.1886 V | -405 mV | -0.072 V |
+| 20 | 0.2294 V | -381 mV | -0.055 V |
+| 40 | 0.2345 V | -363 mV | -0.038 V |
+| 94 | 0.2379 V | -340 mV | -0.015 V |
+
+The im3 deck of the same bench, rerun in the same way, moved its tones by 0.86% between its last two 2.5 ms windows and read -57.0 dBc. With the repaired bank and the same op-amp it moved them by 0.008% and read -85.8 dBc, so the bank was the whole of the IM3 miss.
+
+Since commit 07d36d1, init shorts each pair of nodes to each other and the operating point already has the summing nodes near vcm. The same 8 ms thd run with the first-cut bank then starts the off plates at their leakage balance, 179 mV below the summing node and never below 0.146 V, and the record is steady (THD -97.8 dB). The plates still had no DC path, though. A node held by leakage alone can take seconds to settle at -40 C after a code change or a supply step, so the bank was repaired all the same. That case was not run.
+
+### Fix
+
+An NMOS from each switch node to a, gated by the complement of its bit, shorts every off unit. The complement comes from a minimum sg13_lv inverter inside the bank, so the bank has a vdd port. An off unit then holds no charge and has no swing across it, and both plates of every unit sit on a or b at every code. The on units and their switches are unchanged. The short only has to hold the switch node's few femtofarads to a, so it is the least width at L = 0.2 um and sets no Q.
+
+The bank bench (benches/blocks/capbank_ac.sp) holds b 20 mV above a and prints every switch node against the summing node at codes 0, 5 and 15. An on plate must read 0 mV and an off plate -20 mV, and the bench counts as a failure every plate more than 1 mV away. The first-cut bank read -189 to -182 mV for its off plates there (6 failures), and the repaired bank reads -20.0 mV and 0.0 mV (no failures).
+
+### Options compared
+
+Three ways to give every plate a DC path were run at typical with `signoff sim signoff/ocab.toml BENCH --corner typ_1p20V_27C --samples 0` for trim, loop and thd. The two options that were not kept were run from edited copies of the bank netlist and are not kept in the project. The trim search picked pair (5,4) for each.
+
+| Bank | f0 | Q | Peak | Differential margins (op-amp 1, 2) | CMFB margins (op-amp 1, 2) | THD |
+|---|---|---|---|---|---|---|
+| First cut, off plates floating | 11.943 kHz | 10.08 | -0.33 dB | 93.7, 94.1 deg | 81.2, 81.5 deg | -97.8 dB |
+| Off unit shorted to the output (kept) | 11.943 kHz | 10.08 | -0.33 dB | 93.7, 94.0 deg | 81.2, 81.5 deg | -111.0 dB |
+| Off plate tied to vcm through an NMOS | 11.941 kHz | 10.12 | -0.30 dB | 85.6, 81.9 deg | 121.2, 86.5 deg | -93.5 dB |
+| Switch on the output side, other plate on the summing node | 11.943 kHz | 10.08 | -0.33 dB | 93.7, 94.0 deg | 81.2, 81.5 deg | -88.4 dB |
+
+The vcm tie loads each output with its off units (10 and 11 Cu at this pair, up to 15 Cu at code 0), which costs 8 to 12 degrees of differential margin at this pair. Lower codes load the output more and were not run. Its plates also hang on vcm, which comes from a 261 kOhm divider. With the switch on the output side, an on switch carries the output swing, so its resistance moves with the signal and THD is 23 dB worse than the short. Its gate drive also falls as the output rises, so the switch sizes, which were set for a source at 0.42 V, would have to be checked again at the slow corner. The short keeps f0, Q and the margins of the first cut and gives the lowest distortion, so it was kept.
+
+### Steady records
+
+thd and im3 now compare the amplitude of each tone over the last two windows of their length (ten periods of f0 for thd, 2.5 ms for im3) and fail when it moves by more than 0.1%. They print the change as thd_settle_pct and im3_settle_pct. Each record is 2 ms of settling, 7.5 time constants of the resonance, followed by two windows, so thd runs for 3.67 ms and im3 for 7 ms.
+
+| Bench | Corner | Figures with the repaired bank |
+|---|---|---|
+| thd | typical | thd_db -111.0, thd_settle_pct 0.017 |
+| thd | slow | thd_db -83.5, thd_settle_pct 0.026 |
+| thd | fast | thd_db -105.5, thd_settle_pct 0.006 |
+| im3 | typical | im3_dbc -85.8, im3_settle_pct 0.008 |
+| trim | slow | pair (1,0), f0 11.82 kHz, Q 10.49, peak -0.19 dB |
+| trim | typical | pair (5,4), f0 11.94 kHz, Q 10.08, peak -0.33 dB |
+| trim | fast | pair (14,13), f0 12.08 kHz, Q 9.04, peak -1.10 dB |
+| loop | typical | margins 93.7 and 94.0 deg differential, 81.2 and 81.5 deg CMFB |
+
+Each row came from `signoff sim signoff/ocab.toml BENCH --corner CORNER --samples 0`.
