@@ -62,7 +62,7 @@ let failures = failures + (abs(code5_n0_mv) gt 1) + (abs(code5_n1_mv - off_mv) g
 let failures = failures + (abs(code5_n2_mv) gt 1) + (abs(code5_n3_mv - off_mv) gt 1)
 let failures = failures + (abs(code15_n0_mv) gt 1) + (abs(code15_n1_mv) gt 1)
 let failures = failures + (abs(code15_n2_mv) gt 1) + (abs(code15_n3_mv) gt 1)
-print failures
+echo "failures = $&failures"
 
 echo "capbank_ac: admittance at 12 kHz"
 ac lin 1 12k 12k
