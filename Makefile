@@ -12,7 +12,7 @@ NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testre
 .PHONY: all netlists test measure-test blocks signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 	signoff sim signoff/ocab.toml chip --corner typ_1p20V_27C
 
 netlists: $(NETLISTS)

@@ -126,10 +126,12 @@ def filter_core(ctl):
     """The filter core under test with its control lines held by the fixture."""
     params = {f"ctl_{key}": value for key, value in ctl.items()}
     text = "".join(f".param {key}={value}\n" for key, value in params.items())
-    text += f".include {ROOT / 'benches' / 'fixture_ctrl.inc'}\n"
+    # The kit draws mismatch instance by instance in netlist order, so the core comes
+    # first here as in the whole-chip decks, and every deck of one sample sees one chip.
     text += ("xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn\n"
              "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
              "+ init en_lp en_bp en_op en_inj en_in ocab_filter\n")
+    text += f".include {ROOT / 'benches' / 'fixture_ctrl.inc'}\n"
     return text
 
 

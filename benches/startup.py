@@ -9,6 +9,9 @@ SELECT_BANDPASS = 0b010
 BURST_START, BURST_LENGTH = 0.5e-3, 1.0e-3
 BURST_AMPLITUDE = 0.5  # each side, so 2 Vpp differential
 WINDOW = (4.5e-3, 5.0e-3)
+HELD_WINDOW = (60e-6, 95e-6)  # init high, supply settled
+HELD_TOLERANCE = 0.02
+SETTLE_LIMIT_PCT = 0.5
 CLIP_MARGIN = 0.15  # a clipped output comes this close to a rail
 BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
 OUTPUT_PMOS = [(opamp, gate) for opamp in ("xop1", "xop2") for gate in ("ya", "yb")]
@@ -104,8 +107,21 @@ def main():
         raise benchlib.BenchError(f"the burst did not clip the bandpass output ({lowest:.3f} to {highest:.3f} V)")
     benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V")
 
-    # idle figures from the window after the burst
+    # check that the held operating point is the chip of the transient before release
+    before = benchlib.window_means(t, HELD_WINDOW, *pmos)
+    worst = max(abs(now / held - 1) for now, held in zip(before, pmos_held))
+    if worst > HELD_TOLERANCE:
+        raise benchlib.BenchError(f"output PMOS before release differs from the held operating point by "
+                                  f"{100 * worst:.1f}% (" + ", ".join(f"{1e6 * i:.2f}" for i in before) + " uA)")
+
+    # idle figures from the window after the burst, once both halves agree
     idd_after, cm1_idle, cm2_idle, *pmos_after = benchlib.window_means(t, WINDOW, idd, cm1, cm2, *pmos)
+    middle = sum(WINDOW) / 2
+    first = benchlib.window_means(t, (WINDOW[0], middle), idd, *pmos)
+    second = benchlib.window_means(t, (middle, WINDOW[1]), idd, *pmos)
+    settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
+    if settle > SETTLE_LIMIT_PCT:
+        raise benchlib.BenchError(f"idle currents still move by {settle:.2f}% between the halves of the window")
     cm_error = max(abs(cm - 0.32 * corner.vdd) for cm in (cm1_idle, cm2_idle))
     ratio = supply.idd_ratio(idd_held, idd_after, idd_float)
     branch = supply.branch_ratios(pmos_held + pmos_held, pmos_after + pmos_float)
@@ -114,7 +130,8 @@ def main():
     benchlib.log("output PMOS held " + ", ".join(f"{1e6 * i:.2f}" for i in pmos_held) + " uA; after burst "
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_after) + " uA; floating "
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_float) + " uA")
-    benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch)
+    benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch,
+                    idle_settle_pct=settle)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 OCAB design review
 ==================
 
-The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The status column gives the state of the schematic design after the typical-corner work, and the benches named here are those in signoff/ocab.toml unless another file is named.
+The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The benches named here are those in signoff/ocab.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,43 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - Bit 2 is shifted in first and bit 0 last, as the port table of the README states.
      - chip writes 001 and 100 in that order, so the other order fails the tap and injection rows. benches/blocks/testreg_tran.sp checks the same at transistor level. The logic bench is not built yet.
+   * - F1
+     - Typical corner, pair (5,4). Each off bank unit's switch-side plate has no DC path. It starts about 0.40 V below its summing node, carries the output swing and creeps up by 60 mV in 8 ms, while the bandpass amplitude grows by 3.7%.
+     - serious
+     - An NMOS gated by the bit's complement shorts every off unit to the op-amp output, so every plate sits on the output or the summing node at every code.
+     - benches/blocks/capbank_ac.sp, which prints every switch node against the summing node at codes 0, 5 and 15 and fails on a plate more than 1 mV from its level. thd and im3 with their steady-record check.
+   * - F2
+     - Typical corner. The thd record's fundamental moves by 0.4% between windows and the im3 record's rms grows by 0.5% every beat period, so THD read -72.7 dB and IM3 -51.8 dBc.
+     - serious
+     - thd and im3 compare each tone over their last two windows and fail on a change over 0.1%, which they print.
+     - thd (thd_settle_pct) at every corner and im3 (im3_settle_pct) at typical.
+   * - F3
+     - Every corner. init ties the outputs and summing nodes to vcm against the op-amps, which lifts vcm to about 0.64 V, and the first-stage output steps by 8 mV at release.
+     - serious
+     - init resets each integrator, one switch from each output to the opposite summing node (see G1). The battery ties stay.
+     - recover from a latched start, and startup's operating points with init high and low, at every corner.
+   * - F4
+     - Slow corner, init low. The output PMOS gate tunnelling outweighs the cut-off diode, the battery rests 23.5 mV above vbp and each output branch falls to 0.62 of its held value.
+     - serious
+     - Three recorded attempts (doc/design-notes.md). The third, a 160/0.2 um diode in 16 fingers with the battery doubled to 1.85 pF, meets the row.
+     - startup (iq_branch, iq_hold) at every corner.
+   * - F5
+     - Fast corner. The op-amps' DC gain falls to 45 dB at 125 C, and Q reads 9.04 with the peak at -1.10 dB.
+     - minor
+     - The output NMOS is 2/1 um in two fingers, so the first-stage output sits higher and the first-stage loads stay saturated at 125 C.
+     - trim and loop at the fast corner.
+   * - G1
+     - Slow corner, pair (1,0), with an input offset source in series with one input of op-amp 1 (.op and transient decks). Shorting outp to outn and inp to inn opens the differential loop while init is high, so 1 mV of offset moves xa by -25 and +17 mV, and at release the battery carries it onto the output PMOS gates (0.73 and 1.19 of the held current).
+     - serious
+     - init closes a switch from each output to the opposite summing node, which resets the integrator and keeps every op-amp in unity-gain feedback. With that change xa stays within 0.2 mV of its level for offsets up to 5 mV.
+     - recover and startup at every corner, and q_mismatch (30 mismatch samples at the slow corner), whose samples carry real offsets. A run of startup on mismatch samples was not made.
+   * - G2
+     - Fast corner, pair (14,13). The first-stage load sits at 0.175 V of drain voltage, below its 0.204 V saturation voltage, so lengthening the loads lowers the gain further (Q 8.51 and peak -1.71 dB in the review's AC runs).
+     - serious
+     - The loads keep their size, and the output NMOS runs at a higher gate voltage (2/1 um), which raises the first-stage output to 0.29 V.
+     - trim and loop at the fast corner.
+   * - G3
+     - Fast corner. Every bank unit has exactly one off NMOS between the summing node and the output. Off devices of 0.2 um length, 3.2 um wide in all, would conduct about 2 nS and lower Q by about 2%.
+     - minor
+     - The off-unit shorts are the least width and 1 um long.
+     - trim at the fast corner.

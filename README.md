@@ -68,7 +68,7 @@ Write 000 before you change between a tap and injection. The tap drivers open a 
 
 ## Start-up and trim
 
-Hold rst_n low until vdd has settled. While rst_n is low, init pulls every op-amp output and summing node to the common mode and ties each battery to the PMOS bias line, so the filter starts from a known state whatever it held before. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
+Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state whatever it held before, and nothing steps at the release. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
 
 The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (5, 4).
 
@@ -81,27 +81,40 @@ You need these tools on the machine:
 | signoff | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
+| Magic, with the kit's magicrc | the op-amp layout, drawn by layout/ocab_opamp.tcl, and its extraction inside signoff |
+| Netgen and KLayout | LVS and DRC inside signoff |
 | Yosys | synthesis of the test register onto the kit's standard cells |
 | Python 3 with NumPy and pytest | bench scripts and the measurement tests |
 | matplotlib | only for scripts/plot_datasheet.py, which redraws the datasheet plots from a signoff run |
+| Python klayout module | scripts/resistor_layers.py, which adds the rhigh marker layers to the op-amp's GDS, and scripts/plot_layout.py |
 | IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
 
 Two commands do all the work on a fresh machine:
 
-- `make` builds every netlist from source and runs the whole-circuit bench (chip) at the typical corner, printing its figures.
+- `make` builds every netlist and the op-amp layout from source and runs the whole-circuit bench (chip) at the typical corner, printing its figures.
 - `make test` runs everything that CI runs: the netlists, the measurement tests, `signoff run` on each configuration in signoff/, and the pending list.
 
 .ci/run installs the packages that these use and then calls `make test`.
+
+These targets run outside CI, and their results are recorded in the files named:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make layout-plot` | redraws the layout picture | doc/ocab_opamp_layout.png |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml | doc/crossings.md |
+| `make supply-step` | a late release and a 0.12 V supply step at -40 C | doc/design-notes.md |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ocab_opamp with ocab_cmfb, ocab_bias, ocab_capbank, ocab_resistors, ocab_testmux |
+| layout/ | the Magic script that draws ocab_opamp with its CMFB |
 | spice/ | compositions: ocab_filter and the top cell ocab |
 | rtl/ | the test register in SystemVerilog and its synthesis script |
 | benches/ | signoff's benches, their fixture and block benches in blocks/ |
 | meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios) |
 | signoff/ | configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` only |
 | doc/ | datasheet, design review table and design notes |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
+| tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -137,3 +137,9 @@ thd and im3 now compare the amplitude of each tone over the last two windows of 
 | loop | typical | margins 93.7 and 94.0 deg differential, 81.2 and 81.5 deg CMFB |
 
 Each row came from `signoff sim signoff/ocab.toml BENCH --corner CORNER --samples 0`.
+
+## Mismatch samples drew a different chip in each deck
+
+A run of startup over mismatch samples at the slow corner read a branch ratio of 1.216 on sample 2 (`signoff sim signoff/ocab.toml startup --corner slow_1p08V_m40C --samples 2`, on the tree of commit fec8433 with the sample row added). Each output PMOS read 4.26, 3.86, 4.17 and 4.12 uA in the held operating point, but 4.98, 4.74, 4.88 and 4.63 uA in the transient before rst_n was released, where the circuit is in the same state. The kit draws mismatch with agauss instance by instance in netlist order. The operating-point and trim decks placed the fixture's kit buffers ahead of the filter, while the whole-chip transient placed the filter first, so the two decks of one sample simulated two different chips.
+
+Fix: every deck places the filter core first, and startup fails when the transient before release differs from the held operating point by more than 2%. Five samples then read branch ratios from 0.877 to 0.880 with the held values matching the transient (same command with `--samples 5`, on the tree after the fix).
