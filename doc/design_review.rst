@@ -121,7 +121,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - Slow corner, pair (1,0), with an input offset source in series with one input of op-amp 1 (.op and transient decks). Shorting outp to outn and inp to inn opens the differential loop while init is high, so 1 mV of offset moves xa by -25 and +17 mV, and at release the battery carries it onto the output PMOS gates (0.73 and 1.19 of the held current).
      - serious
      - init closes a switch from each output to the opposite summing node, which resets the integrator and keeps every op-amp in unity-gain feedback. With that change xa stays within 0.2 mV of its level for offsets up to 5 mV.
-     - recover and startup at every corner, and q_mismatch (30 mismatch samples at the slow corner), whose samples carry real offsets. A run of startup on mismatch samples was not made.
+     - startup over five mismatch samples at the slow corner (project row iq_branch_mismatch), whose op-amps carry real offsets, and recover and startup at every corner.
    * - G2
      - Fast corner, pair (14,13). The first-stage load sits at 0.175 V of drain voltage, below its 0.204 V saturation voltage, so lengthening the loads lowers the gain further (Q 8.51 and peak -1.71 dB in the review's AC runs).
      - serious
