@@ -1,15 +1,14 @@
-* ocab_testmux on-resistance, off leakage and switching order, typical corner
+* ocab_testmux on-resistance, off leakage and switching order
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vsupply=1.2
-.temp 27
+.param vdd=1.2
 .include ../../build/netlist/ocab_testmux.spice
 
 .options method=gear reltol=1e-4
 
-vvdd vdd 0 {vsupply}
+vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * on-resistance, input pass gate and lp tap closed with 1 mV across each
@@ -21,7 +20,7 @@ vron_tap sig ron_lpp 0
 eron_bus ron_bus_ref 0 sig 0 1
 vron_bus ron_bus_ref ron_tbusp 1m
 vron_rest ron_rest 0 0.4
-vron_on ron_on 0 {vsupply}
+vron_on ron_on 0 {vdd}
 xron vdd vss ron_inp ron_rest ron_finp ron_rest ron_lpp ron_rest ron_rest ron_rest ron_rest ron_rest
 + ron_tbusp ron_rest ron_on vss vss vss ron_on ocab_testmux
 
@@ -31,15 +30,15 @@ vleak_lpn leak_lpn_src 0 0.4
 vleak_finp leak_finp_src 0 0.4
 vleak_finn leak_finn_src 0 0.4
 vleak_rest leak_rest 0 0.4
-vleak_high leak_high 0 {vsupply}
+vleak_high leak_high 0 {vdd}
 xleak vdd vss leak_rest leak_rest leak_finp_src leak_finn_src leak_lpp_src leak_lpn_src leak_rest leak_rest
 + leak_rest leak_rest vss leak_high vss vss vss vss vss ocab_testmux
 
 * switching from lp to bp at 100 ns, to injection at 400 ns and back at 700 ns
-ven_lp en_lp_src 0 pwl(0 {vsupply} 100n {vsupply} 101n 0)
-ven_bp en_bp_src 0 pwl(0 0 100n 0 101n {vsupply})
-ven_in en_in_src 0 pwl(0 {vsupply} 400n {vsupply} 401n 0 700n 0 701n {vsupply})
-ven_inj en_inj_src 0 pwl(0 0 400n 0 401n {vsupply} 700n {vsupply} 701n 0)
+ven_lp en_lp_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+ven_bp en_bp_src 0 pwl(0 0 100n 0 101n {vdd})
+ven_in en_in_src 0 pwl(0 {vdd} 400n {vdd} 401n 0 700n 0 701n {vdd})
+ven_inj en_inj_src 0 pwl(0 0 400n 0 401n {vdd} 700n {vdd} 701n 0)
 ren_lp en_lp_src sw_en_lp 1k
 ren_bp en_bp_src sw_en_bp 1k
 ren_in en_in_src sw_en_in 1k

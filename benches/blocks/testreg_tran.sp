@@ -1,4 +1,4 @@
-* ocab_testreg transistor-level write and decode, typical corner
+* ocab_testreg transistor-level write and decode
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -6,28 +6,27 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/netlist/ocab_testreg.spice
 
-.param vsupply=1.2
-.temp 27
+.param vdd=1.2
 .options method=gear
 
 * supply
-vvdd vdd 0 {vsupply}
+vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * serial port and reset, each through 1 kOhm with 1 ns edges
 * tclk rises at 0.5 us past each microsecond. Each write lowers tcs_n for three
 * rising edges, then one more edge passes with tcs_n high.
-vrst rst_src 0 pwl(0 0 1u 0 1.001u {vsupply} 18.2u {vsupply} 18.201u 0)
-vclk tclk_src 0 pulse(0 {vsupply} 0.5u 1n 1n 499n 1u)
-vcs tcs_src 0 pwl(0 {vsupply}
-+ 2.2u {vsupply} 2.201u 0 5.2u 0 5.201u {vsupply}
-+ 6.2u {vsupply} 6.201u 0 9.2u 0 9.201u {vsupply}
-+ 10.2u {vsupply} 10.201u 0 13.2u 0 13.201u {vsupply}
-+ 14.2u {vsupply} 14.201u 0 17.2u 0 17.201u {vsupply})
+vrst rst_src 0 pwl(0 0 1u 0 1.001u {vdd} 18.2u {vdd} 18.201u 0)
+vclk tclk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+vcs tcs_src 0 pwl(0 {vdd}
++ 2.2u {vdd} 2.201u 0 5.2u 0 5.201u {vdd}
++ 6.2u {vdd} 6.201u 0 9.2u 0 9.201u {vdd}
++ 10.2u {vdd} 10.201u 0 13.2u 0 13.201u {vdd}
++ 14.2u {vdd} 14.201u 0 17.2u 0 17.201u {vdd})
 vdi tdi_src 0 pwl(0 0
-+ 3.1u 0 3.101u {vsupply} 4.1u {vsupply} 4.101u 0
-+ 8.1u 0 8.101u {vsupply} 11.1u {vsupply} 11.101u 0
-+ 15.1u 0 15.101u {vsupply} 17.1u {vsupply} 17.101u 0)
++ 3.1u 0 3.101u {vdd} 4.1u {vdd} 4.101u 0
++ 8.1u 0 8.101u {vdd} 11.1u {vdd} 11.101u 0
++ 15.1u 0 15.101u {vdd} 17.1u {vdd} 17.101u 0)
 rrst rst_src rst_n 1k
 rclk tclk_src tclk 1k
 rcs tcs_src tcs_n 1k
