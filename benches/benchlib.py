@@ -91,6 +91,18 @@ def deck_head(corner, title, params, supply=None):
     return "\n".join(lines) + "\n"
 
 
+def input_cm():
+    """Input common mode in volts, 0.6 unless OCAB_INPUT_CM sets another within 0.3 to 0.7."""
+    text = os.environ.get("OCAB_INPUT_CM", "0.6")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"OCAB_INPUT_CM is not a number: {text!r}") from None
+    if not 0.3 <= value <= 0.7:
+        raise BenchError(f"OCAB_INPUT_CM {value} V lies outside the input range of 0.3 to 0.7 V")
+    return value
+
+
 def trim_params(code1, code2):
     bits = {}
     for bank, code in ((1, code1), (2, code2)):
@@ -149,8 +161,8 @@ def trim_search(corner, folder, pairs=None, points_per_decade=400):
     pairs = pairs or trim.pairs("both")
     body = [deck_head(corner, "OCAB trim search", {"vdd": corner.vdd, **trim_params(0, 0)}),
             filter_core(NORMAL),
-            "vdrvp drvp vss dc 0.6 ac 0.5",
-            "vdrvn drvn vss dc 0.6 ac -0.5",
+            f"vdrvp drvp vss dc {input_cm()} ac 0.5",
+            f"vdrvn drvn vss dc {input_cm()} ac -0.5",
             ".control"]
     for code1, code2 in pairs:
         body += alter_trim(code1, code2, corner.vdd)
@@ -177,8 +189,8 @@ def trim_search(corner, folder, pairs=None, points_per_decade=400):
         raise BenchError("no trim pair gave a bandpass peak")
     best = trim.pick([row[:4] for row in table])
     chosen = next(row for row in table if row[:2] == best[:2])
-    log(f"trim at {corner.name}: pair ({chosen[0]},{chosen[1]}), f0 {chosen[2]:.1f} Hz, Q {chosen[3]:.2f}, "
-        f"peak {chosen[4]:.2f} dB")
+    log(f"trim at {corner.name}, input at {input_cm()} V: pair ({chosen[0]},{chosen[1]}), "
+        f"f0 {chosen[2]:.1f} Hz, Q {chosen[3]:.2f}, peak {chosen[4]:.2f} dB")
     return chosen
 
 

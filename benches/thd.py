@@ -12,9 +12,10 @@ def main():
     corner = benchlib.Corner()
     code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
     stop = SETTLE + PERIODS / f0
+    offset = benchlib.input_cm()
     stimulus = [*benchlib.idle_port(corner.vdd),
-                benchlib.tone("vdrvp", "drvp", 0.6, AMPLITUDE, f0),
-                benchlib.tone("vdrvn", "drvn", 0.6, -AMPLITUDE, f0)]
+                benchlib.tone("vdrvp", "drvp", offset, AMPLITUDE, f0),
+                benchlib.tone("vdrvn", "drvn", offset, -AMPLITUDE, f0)]
     t, vbp = benchlib.bandpass_transient(corner, "thd", (code1, code2), stimulus, stop, 1 / (f0 * 256))
     thd = spectrum.thd_db(t, vbp, f0, PERIODS)
     amplitude = abs(spectrum.tone_phasor(t, vbp, f0, PERIODS))

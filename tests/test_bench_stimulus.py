@@ -39,3 +39,22 @@ def test_serial_shifts_bit_2_first(code, expected):
 def test_pwl_edges_and_ramp():
     assert benchlib.pwl([(0.0, 0.0), (5e-6, 1.2)]) == "pwl(0 0 4.999e-06 0 5e-06 1.2)"
     assert benchlib.pwl([(0.0, 1.2), (20e-6, 0.0)], ramp=(10e-6, 1.2)) == "pwl(0 0 1e-05 1.2 1.9999e-05 1.2 2e-05 0)"
+
+
+# Input common mode from the environment
+
+def test_input_cm_defaults_to_0v6(monkeypatch):
+    monkeypatch.delenv("OCAB_INPUT_CM", raising=False)
+    assert benchlib.input_cm() == 0.6
+
+
+def test_input_cm_takes_the_variable(monkeypatch):
+    monkeypatch.setenv("OCAB_INPUT_CM", "0.7")
+    assert benchlib.input_cm() == 0.7
+
+
+@pytest.mark.parametrize("text", ["", "0,7", "high", "0.9", "0.2"])
+def test_input_cm_refuses_garbage_and_out_of_range(monkeypatch, text):
+    monkeypatch.setenv("OCAB_INPUT_CM", text)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.input_cm()
