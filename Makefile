@@ -4,12 +4,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 CONFIGS := signoff/ocab_opamp.toml signoff/ocab.toml
+CROSSING_JOBS ?= 2
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
-.PHONY: all netlists test measure-test blocks signoff pending clean
+.PHONY: all netlists test measure-test blocks signoff pending crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -43,6 +44,10 @@ signoff: netlists
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) scripts/run_crossings.py --jobs $(CROSSING_JOBS)
 
 pending:
 	@echo "== signoff/pending"
