@@ -32,10 +32,14 @@ rclk tclk_src tclk 1k
 rcs tcs_src tcs_n 1k
 rdi tdi_src tdi 1k
 
-* load rst_n with 0.5 pF
+* load every digital pin with 0.5 pF
 * Without it ngspice stops with 'timestep too small' on rst_n, where eight
-* gates hang on the 1 kOhm source. A pad and its wiring carry as much.
+* gates hang on the 1 kOhm source, and at 1.32 V and -40 C it stops on a tclk
+* edge unless the other pins carry it too. A pad and its wiring carry as much.
 crst rst_n 0 0.5p
+cclk tclk 0 0.5p
+ccs tcs_n 0 0.5p
+cdi tdi 0 0.5p
 
 * register under test, each output loaded by a driver input
 xreg vdd vss rst_n tclk tcs_n tdi tdo init en_lp en_bp en_op en_inj en_in ocab_testreg
