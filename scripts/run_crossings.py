@@ -18,6 +18,8 @@ MAX_JOBS = 3
 # Start the long transients first, so that the short decks fill the gaps at the end
 ORDER = ("startup", "thd", "thd_cm0p7", "trim", "trim_cm0p7")
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
+# benches that have a make target of their own
+OWN_TARGETS = {"supply_step": "make supply-step"}
 
 
 def log(message):
@@ -38,6 +40,8 @@ def plan(config):
     corners = [corner["name"] for corner in config["corner"]]
     jobs = {}
     for bench in config["bench"]:
+        if bench["name"] in OWN_TARGETS:
+            continue
         rows = [row for row in config["spec"] if row["figure"].split(".")[0] == bench["name"]]
         if not rows:
             raise SystemExit(f"crossings: bench {bench['name']} has no row in {CONFIG}")
@@ -93,12 +97,11 @@ def outcome(run, row):
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = ", ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    else:
+        text = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+    text += f" {row['unit']}" if "unit" in row else ""
     return text + (" (printed only)" if row.get("stretch") else "")
 
 
@@ -128,11 +131,17 @@ def write_table(config, runs, commit, wall):
     failures, missed = [], 0
     for row in config["spec"]:
         bench = row["figure"].split(".")[0]
+        if bench in OWN_TARGETS:
+            continue
         cells = []
         for corner in corners:
             run = by_key.get((bench, corner))
-            if run is None:
+            if corner not in row.get("corners", corners):
                 cells.append("not run")
+                continue
+            if run is None:
+                cells.append("failed")
+                failures.append((bench, corner, row["name"], "no run of the bench at this corner"))
                 continue
             value, status, detail = outcome(run, row)
             if status == "failed":
@@ -143,7 +152,9 @@ def write_table(config, runs, commit, wall):
                 if status == "missed" and not row.get("stretch"):
                     missed += 1
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
-    lines += ["", "A cell reads \"not run\" where the row's own corners leave that corner out."]
+    lines += ["", "A cell reads \"not run\" where the row's own corners leave that corner out. "
+              + " ".join(f"The {bench} bench runs by `{target}` and is not in this table."
+                         for bench, target in OWN_TARGETS.items())]
 
     # trim pairs picked by the search
     pairs = []
