@@ -1,0 +1,153 @@
+"""OCAB supply-step bench"""
+import copy
+import math
+
+import numpy as np
+
+import benchlib
+import startup
+from ocabmeas import supply
+
+RAMP = 100e-6
+RELEASE_LEVEL = 0.97
+STEP_TIME, STEP = 1.0e-3, 0.12
+SMALL_STEP_TIME, SMALL_STEP = 3.0e-3, 0.02
+EDGE = 10e-6
+PULSE = (2.0e-3, 2.02e-3)
+STOP = 4.0e-3
+MAX_STEP = 2e-6
+# each window ends 50 us before the next supply or reset event
+WINDOWS = {
+    "release": (0.55e-3, 0.95e-3),
+    "step": (1.55e-3, 1.95e-3),
+    "pulse": (2.55e-3, 2.95e-3),
+    "small_step": (3.55e-3, 3.95e-3),
+}
+# a window is steady when each current moves by less than this between its halves
+STEADY_PCT = 0.1
+BATTERIES = startup.BATTERIES
+OUTPUT_PMOS = startup.OUTPUT_PMOS
+
+
+def half_means(t, window, vector):
+    """Means of a vector over the first and second halves of a window."""
+    middle = (window[0] + window[1]) / 2
+    first, second = benchlib.window_means(t, (window[0], middle), vector)[0], \
+        benchlib.window_means(t, (middle, window[1]), vector)[0]
+    return first, second
+
+
+def drift(t, window, currents, batteries):
+    """Worst current change in percent and battery change in mV, each per ms, between a window's halves."""
+    spacing = (window[1] - window[0]) / 2 / 1e-3
+    worst_pct = 0.0
+    for vector in currents:
+        first, second = half_means(t, window, vector)
+        if first <= 0 or second <= 0:
+            raise benchlib.BenchError(f"a current is not positive in the window {window}")
+        change = 100 * (second - first) / first / spacing
+        worst_pct = change if abs(change) > abs(worst_pct) else worst_pct
+    worst_mv = 0.0
+    for vector in batteries:
+        first, second = half_means(t, window, vector)
+        change = 1e3 * (second - first) / spacing
+        worst_mv = change if abs(change) > abs(worst_mv) else worst_mv
+    return worst_pct, worst_mv
+
+
+def furthest(values):
+    """The value furthest from zero, with its sign."""
+    return max(values, key=abs)
+
+
+def supply_points(vdd):
+    release = RAMP * RELEASE_LEVEL / vdd
+    top, stepped = vdd + STEP, vdd + STEP + SMALL_STEP
+    points = [(0.0, 0.0), (RAMP, vdd), (STEP_TIME, vdd), (STEP_TIME + EDGE, top),
+              (SMALL_STEP_TIME, top), (SMALL_STEP_TIME + EDGE, stepped)]
+    return release, points
+
+
+def level_at(points, time):
+    return float(np.interp(time, [point[0] for point in points], [point[1] for point in points]))
+
+
+def text(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
+def reset_points(points, release):
+    """rst_n low until the release, then at the supply, with a second pulse low after the step."""
+    edge = benchlib.EDGE
+    reset = [(0.0, 0.0), (release, 0.0), (release + edge, level_at(points, release + edge))]
+    reset += [point for point in points if release + edge < point[0] < PULSE[0]]
+    reset += [(PULSE[0], level_at(points, PULSE[0])), (PULSE[0] + edge, 0.0), (PULSE[1], 0.0),
+              (PULSE[1] + edge, level_at(points, PULSE[1] + edge))]
+    reset += [point for point in points if point[0] > PULSE[1] + edge]
+    return reset
+
+
+def main():
+    corner = benchlib.Corner()
+    if corner.vdd <= RELEASE_LEVEL:
+        raise benchlib.BenchError(f"the supply {corner.vdd} V never reaches the release level {RELEASE_LEVEL} V")
+    codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
+
+    # operating points with the battery held, at each supply level
+    held = {}
+    for name, level in (("release", corner.vdd), ("step", corner.vdd + STEP),
+                        ("small_step", corner.vdd + STEP + SMALL_STEP)):
+        at_level = copy.copy(corner)
+        at_level.vdd = level
+        held[name] = startup.operating_point(at_level, corner.folder / f"op_{name}", codes, 1, "1e-12")
+        benchlib.log(f"held at {level:.2f} V: idd {1e6 * held[name][0]:.2f} uA, output PMOS "
+                     + ", ".join(f"{1e6 * i:.2f}" for i in held[name][1]) + " uA")
+    held["pulse"] = held["step"]
+
+    # late release, supply step, second pulse, then a small step
+    release, points = supply_points(corner.vdd)
+    supply_line = f"vsup vdd 0 {text(points)}"
+    stimulus = [f"vrst s_rst vss {text(reset_points(points, release))}", "rrst s_rst rst_n 1k",
+                f"vtcs s_tcs vss {text(points)}", "rtcs s_tcs tcs_n 1k",
+                "vtclk tclk vss 0", "vtdi tdi vss 0",
+                "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
+    vectors = {"idd": "-i(vsup)"}
+    vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
+    vectors.update({f"pmos{k}": startup.pmos_current("xdut.xcore", o, d) for k, (o, d) in enumerate(OUTPUT_PMOS)})
+    saves = ["i(vsup)", "v(xdut.xcore.vbp)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
+    saves += [startup.pmos_current("xdut.xcore", o, d) for o, d in OUTPUT_PMOS]
+    benchlib.log(f"rst_n released at {1e6 * release:.1f} us ({RELEASE_LEVEL} V), step to {corner.vdd + STEP:.2f} V "
+                 f"at {1e3 * STEP_TIME:.1f} ms, pulse at {1e3 * PULSE[0]:.2f} ms")
+    t, idd, *rest = benchlib.chip_transient(corner, corner.folder / "tran", "supply_step", codes, stimulus, STOP,
+                                            MAX_STEP, vectors, saves, supply=supply_line, uic=True)
+    batteries = [vector.real for vector in rest[:len(BATTERIES)]]
+    pmos = [vector.real for vector in rest[len(BATTERIES):]]
+    idd = idd.real
+    if t[-1] < STOP * 0.999:
+        raise benchlib.BenchError(f"the transient stopped at {t[-1]:.6g} s")
+
+    # each window against the held operating point at its supply
+    figures = {}
+    for name, window in WINDOWS.items():
+        idd_mean, *means = benchlib.window_means(t, window, idd, *pmos)
+        offsets = benchlib.window_means(t, window, *batteries)
+        idd_held, pmos_held = held[name]
+        figures[f"{name}_branch_ratio"] = supply.branch_ratios(pmos_held, means)
+        figures[f"{name}_idd_ratio"] = idd_mean / idd_held
+        figures[f"{name}_battery_mv"] = 1e3 * furthest(offsets)
+        drift_pct, drift_mv = drift(t, window, [idd, *pmos], batteries)
+        figures[f"{name}_drift_pct_per_ms"] = drift_pct
+        figures[f"{name}_battery_drift_mv_per_ms"] = drift_mv
+        steady = abs(drift_pct) * (window[1] - window[0]) / 2 / 1e-3 < STEADY_PCT
+        figures[f"{name}_steady"] = int(steady)
+        benchlib.log(f"{name}: output PMOS " + ", ".join(f"{1e6 * i:.2f}" for i in means) + " uA, batteries "
+                     + ", ".join(f"{1e3 * v:+.1f}" for v in offsets) + " mV from vbp, "
+                     + ("steady" if steady else "NOT steady") + f", still moving {drift_pct:+.3f} %/ms "
+                     f"and {drift_mv:+.3f} mV/ms")
+        if not math.isfinite(figures[f"{name}_branch_ratio"]):
+            raise benchlib.BenchError(f"{name}: no branch ratio")
+    benchlib.report(**figures)
+
+
+if __name__ == "__main__":
+    benchlib.run("supply_step", main)
