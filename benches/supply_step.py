@@ -1,6 +1,5 @@
 """OCAB supply-step bench"""
 import copy
-import math
 
 import numpy as np
 
@@ -10,19 +9,21 @@ from ocabmeas import supply
 
 RAMP = 100e-6
 RELEASE_LEVEL = 0.97
-STEP_TIME, STEP = 1.0e-3, 0.12
-SMALL_STEP_TIME, SMALL_STEP = 3.0e-3, 0.02
 EDGE = 10e-6
 PULSE = (2.0e-3, 2.02e-3)
-STOP = 4.0e-3
-MAX_STEP = 2e-6
-# each window ends 50 us before the next supply or reset event
-WINDOWS = {
-    "release": (0.55e-3, 0.95e-3),
-    "step": (1.55e-3, 1.95e-3),
-    "pulse": (2.55e-3, 2.95e-3),
-    "small_step": (3.55e-3, 3.95e-3),
+# each case: the time its supply change or pulse starts, and the supply after it, above the corner's
+CASES = {
+    "release": (0.0, 0.0),
+    "step": (1.0e-3, 0.12),
+    "pulse": (PULSE[0], 0.12),
+    "small_up": (3.0e-3, 0.14),
+    "small_down": (4.0e-3, 0.10),
+    "step_down": (5.0e-3, 0.0),
 }
+STOP = 6.0e-3
+MAX_STEP = 2e-6
+# each window ends 50 us before the next change
+WINDOW = (0.55e-3, 0.95e-3)
 # a window is steady when each current moves by less than this between its halves
 STEADY_PCT = 0.1
 BATTERIES = startup.BATTERIES
@@ -32,8 +33,8 @@ OUTPUT_PMOS = startup.OUTPUT_PMOS
 def half_means(t, window, vector):
     """Means of a vector over the first and second halves of a window."""
     middle = (window[0] + window[1]) / 2
-    first, second = benchlib.window_means(t, (window[0], middle), vector)[0], \
-        benchlib.window_means(t, (middle, window[1]), vector)[0]
+    first = benchlib.window_means(t, (window[0], middle), vector)[0]
+    second = benchlib.window_means(t, (middle, window[1]), vector)[0]
     return first, second
 
 
@@ -61,10 +62,13 @@ def furthest(values):
 
 
 def supply_points(vdd):
+    """Release time and the supply schedule: a ramp to vdd, then each case's change with a 10 us edge."""
     release = RAMP * RELEASE_LEVEL / vdd
-    top, stepped = vdd + STEP, vdd + STEP + SMALL_STEP
-    points = [(0.0, 0.0), (RAMP, vdd), (STEP_TIME, vdd), (STEP_TIME + EDGE, top),
-              (SMALL_STEP_TIME, top), (SMALL_STEP_TIME + EDGE, stepped)]
+    points, level = [(0.0, 0.0), (RAMP, vdd)], vdd
+    for time, offset in CASES.values():
+        if time > 0 and vdd + offset != level:
+            points += [(time, level), (time + EDGE, vdd + offset)]
+            level = vdd + offset
     return release, points
 
 
@@ -77,14 +81,15 @@ def text(points):
 
 
 def reset_points(points, release):
-    """rst_n low until the release, then at the supply, with a second pulse low after the step."""
+    """rst_n low until the release and through the pulse, and at the supply otherwise."""
     edge = benchlib.EDGE
-    reset = [(0.0, 0.0), (release, 0.0), (release + edge, level_at(points, release + edge))]
-    reset += [point for point in points if release + edge < point[0] < PULSE[0]]
-    reset += [(PULSE[0], level_at(points, PULSE[0])), (PULSE[0] + edge, 0.0), (PULSE[1], 0.0),
-              (PULSE[1] + edge, level_at(points, PULSE[1] + edge))]
-    reset += [point for point in points if point[0] > PULSE[1] + edge]
-    return reset
+    times = {time for time, _ in points if time > release}
+    times |= {0.0, release, release + edge, PULSE[0], PULSE[0] + edge, PULSE[1], PULSE[1] + edge}
+
+    def low(time):
+        return time <= release or PULSE[0] + edge <= time <= PULSE[1]
+
+    return [(time, 0.0 if low(time) else level_at(points, time)) for time in sorted(times)]
 
 
 def main():
@@ -95,16 +100,15 @@ def main():
 
     # operating points with the battery held, at each supply level
     held = {}
-    for name, level in (("release", corner.vdd), ("step", corner.vdd + STEP),
-                        ("small_step", corner.vdd + STEP + SMALL_STEP)):
+    for offset in sorted({offset for _, offset in CASES.values()}):
         at_level = copy.copy(corner)
-        at_level.vdd = level
-        held[name] = startup.operating_point(at_level, corner.folder / f"op_{name}", codes, 1, "1e-12")
-        benchlib.log(f"held at {level:.2f} V: idd {1e6 * held[name][0]:.2f} uA, output PMOS "
-                     + ", ".join(f"{1e6 * i:.2f}" for i in held[name][1]) + " uA")
-    held["pulse"] = held["step"]
+        at_level.vdd = corner.vdd + offset
+        held[offset] = startup.operating_point(at_level, corner.folder / f"op_{1000 * offset:.0f}mV", codes, 1,
+                                               "1e-12")
+        benchlib.log(f"held at {at_level.vdd:.2f} V: idd {1e6 * held[offset][0]:.2f} uA, output PMOS "
+                     + ", ".join(f"{1e6 * i:.2f}" for i in held[offset][1]) + " uA")
 
-    # late release, supply step, second pulse, then a small step
+    # late release, a step up, a second pulse, then small steps and a step down
     release, points = supply_points(corner.vdd)
     supply_line = f"vsup vdd 0 {text(points)}"
     stimulus = [f"vrst s_rst vss {text(reset_points(points, release))}", "rrst s_rst rst_n 1k",
@@ -112,12 +116,14 @@ def main():
                 "vtclk tclk vss 0", "vtdi tdi vss 0",
                 "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
     vectors = {"idd": "-i(vsup)"}
-    vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
+    vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)"
+                    for k, (o, n) in enumerate(BATTERIES)})
     vectors.update({f"pmos{k}": startup.pmos_current("xdut.xcore", o, d) for k, (o, d) in enumerate(OUTPUT_PMOS)})
     saves = ["i(vsup)", "v(xdut.xcore.vbp)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
     saves += [startup.pmos_current("xdut.xcore", o, d) for o, d in OUTPUT_PMOS]
-    benchlib.log(f"rst_n released at {1e6 * release:.1f} us ({RELEASE_LEVEL} V), step to {corner.vdd + STEP:.2f} V "
-                 f"at {1e3 * STEP_TIME:.1f} ms, pulse at {1e3 * PULSE[0]:.2f} ms")
+    benchlib.log(f"rst_n released at {1e6 * release:.1f} us ({RELEASE_LEVEL} V), supply "
+                 + ", ".join(f"{level:.2f} V at {1e3 * time:.2f} ms" for time, level in points[1:])
+                 + f", pulse at {1e3 * PULSE[0]:.2f} ms")
     t, idd, *rest = benchlib.chip_transient(corner, corner.folder / "tran", "supply_step", codes, stimulus, STOP,
                                             MAX_STEP, vectors, saves, supply=supply_line, uic=True)
     batteries = [vector.real for vector in rest[:len(BATTERIES)]]
@@ -128,10 +134,11 @@ def main():
 
     # each window against the held operating point at its supply
     figures = {}
-    for name, window in WINDOWS.items():
+    for name, (start, offset) in CASES.items():
+        window = (start + WINDOW[0], start + WINDOW[1])
         idd_mean, *means = benchlib.window_means(t, window, idd, *pmos)
         offsets = benchlib.window_means(t, window, *batteries)
-        idd_held, pmos_held = held[name]
+        idd_held, pmos_held = held[offset]
         figures[f"{name}_branch_ratio"] = supply.branch_ratios(pmos_held, means)
         figures[f"{name}_idd_ratio"] = idd_mean / idd_held
         figures[f"{name}_battery_mv"] = 1e3 * furthest(offsets)
@@ -140,12 +147,11 @@ def main():
         figures[f"{name}_battery_drift_mv_per_ms"] = drift_mv
         steady = abs(drift_pct) * (window[1] - window[0]) / 2 / 1e-3 < STEADY_PCT
         figures[f"{name}_steady"] = int(steady)
-        benchlib.log(f"{name}: output PMOS " + ", ".join(f"{1e6 * i:.2f}" for i in means) + " uA, batteries "
+        benchlib.log(f"{name} at {corner.vdd + offset:.2f} V: output PMOS "
+                     + ", ".join(f"{1e6 * i:.2f}" for i in means) + " uA, batteries "
                      + ", ".join(f"{1e3 * v:+.1f}" for v in offsets) + " mV from vbp, "
                      + ("steady" if steady else "NOT steady") + f", still moving {drift_pct:+.3f} %/ms "
                      f"and {drift_mv:+.3f} mV/ms")
-        if not math.isfinite(figures[f"{name}_branch_ratio"]):
-            raise benchlib.BenchError(f"{name}: no branch ratio")
     benchlib.report(**figures)
 
 

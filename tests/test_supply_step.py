@@ -57,7 +57,13 @@ def test_drift_refuses_a_current_that_is_not_positive():
 def test_release_at_0v97_of_the_ramp():
     release, points = supply_step.supply_points(1.08)
     assert supply_step.level_at(points, release) == pytest.approx(0.97)
-    assert supply_step.level_at(points, supply_step.STEP_TIME + supply_step.EDGE) == pytest.approx(1.20)
+
+
+@pytest.mark.parametrize("time, level", [(0.5e-3, 1.08), (1.5e-3, 1.20), (2.5e-3, 1.20), (3.5e-3, 1.22),
+                                         (4.5e-3, 1.18), (5.5e-3, 1.08)])
+def test_supply_levels_of_each_case(time, level):
+    _, points = supply_step.supply_points(1.08)
+    assert supply_step.level_at(points, time) == pytest.approx(level)
 
 
 def test_reset_follows_the_supply_and_pulses_once():
@@ -68,4 +74,6 @@ def test_reset_follows_the_supply_and_pulses_once():
     assert supply_step.level_at(reset, release / 2) == 0.0
     assert supply_step.level_at(reset, 1.5e-3) == pytest.approx(1.20)
     assert supply_step.level_at(reset, sum(supply_step.PULSE) / 2) == 0.0
-    assert supply_step.level_at(reset, 3.5e-3) == pytest.approx(1.22)
+    assert supply_step.level_at(reset, 4.5e-3) == pytest.approx(1.18)
+    lows = [time for time, level in reset if time > release + 1e-6 and level == 0.0]
+    assert lows and min(lows) >= supply_step.PULSE[0] and max(lows) <= supply_step.PULSE[1]
