@@ -93,6 +93,11 @@ Two commands do all the work on a fresh machine:
 
 .ci/run installs the packages that these use and then calls `make test`.
 
+Two more targets run outside CI and their results are committed:
+
+- `make crossings` runs each block's shortest bench at the crossing corners of process, supply, temperature and passives in crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), and rewrites doc/crossings.md. It takes about 18 minutes, and it fails when a bench fails or a row that is not printed only is missed.
+- `make supply-step` releases rst_n late and steps vdd at ss, 1.08 V, -40 C, in about a minute. The design notes give its figures.
+
 ## Repository
 
 | Folder | Contents |
@@ -103,5 +108,6 @@ Two commands do all the work on a fresh machine:
 | benches/ | signoff's benches, their fixture and block benches in blocks/ |
 | meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios) |
 | signoff/ | configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners and the supply-step bench, outside CI |
 | doc/ | datasheet, design review table and design notes |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |

@@ -63,3 +63,24 @@ The differential Tian probe read a loop gain of about -3.5e4 at 1 Hz. Below f0 t
 ## init lifts vcm while rst_n is low
 
 While init is high, its switches tie all four op-amp outputs and summing nodes to vcm, and the op-amps then drive the 261 kOhm divider up to about 0.64 V (doc/startup.png). The common mode settles at 0.32 vdd within a few microseconds of the release, and the recovery and start-up rows hold, so it is left as it is. Switches that short each pair of nodes to each other, not to vcm, would avoid it.
+
+## Late release and supply steps at -40 C
+
+At ss, 1.08 V and -40 C the battery diode conducts too little to move the battery node within a millisecond, so each output PMOS keeps whatever gate voltage the node held when init went low. `make supply-step` shows what that does. It runs `signoff sim crossings/ocab_crossings.toml supply_step --corner slow_1p32V_m40C --out build/supply_step --samples 0`, whose rows bring that corner (ss, rhigh and cap_cmim at wcs, -40 C) down to 1.08 V, and takes about a minute.
+
+The bench trims the filter, ramps vdd from zero to 1.08 V in 100 us and releases rst_n when vdd passes 0.97 V. It then steps vdd to 1.20 V at 1 ms, pulses rst_n low for 20 us at 2 ms, and without further pulses moves vdd to 1.22 V, 1.18 V and back to 1.08 V at 3, 4 and 5 ms. Every step has a 10 us edge. Each case is read over 0.4 ms that end 50 us before the next change, and each ratio is taken against an operating point at the same supply with the battery held at vbp by init. That point carries 4.21, 4.46, 4.51 and 4.55 uA in each output PMOS at 1.08, 1.18, 1.20 and 1.22 V. A record counts as steady when every current moves by less than 0.1% between the two halves of its window. The drift columns give how fast it still moves.
+
+| Case | vdd | Output PMOS, worst branch over held | Supply current over held | Battery from vbp | Steady | Current drift | Battery drift |
+|---|---|---|---|---|---|---|---|
+| rst_n released at 0.97 V in the ramp | 1.08 V | 4.94 | 2.50 | -112.2 mV | no | -0.69 %/ms | +0.67 mV/ms |
+| 0.12 V step up, no pulse | 1.20 V | 7.66 | 3.59 | -163.3 mV | no | -0.69 %/ms | +0.84 mV/ms |
+| after a 20 us rst_n pulse | 1.20 V | 0.996 | 0.999 | +0.2 mV | yes | -0.17 %/ms | +0.09 mV/ms |
+| 20 mV above the pulse, no pulse | 1.22 V | 1.172 | 1.067 | -8.4 mV | yes | -0.31 %/ms | +0.17 mV/ms |
+| 20 mV below the pulse, no pulse | 1.18 V | 0.834 | 0.935 | +9.0 mV | yes | +0.07 %/ms | -0.03 mV/ms |
+| 0.12 V below the pulse, no pulse | 1.08 V | 0.290 | 0.724 | +50.9 mV | no | +5.1 %/ms | -1.73 mV/ms |
+
+The three records marked "no" are not steady. In each of them the battery drifts back towards vbp through its diode at the rate given, so these figures describe the first millisecond after the event and not a settled state.
+
+A late release or a 0.12 V step leaves each output PMOS at five to eight times its design current (20.8 and 34.5 uA), and the supply current at 2.5 and 3.6 times its held value (108 and 164 uA). A 0.12 V step down starves each output PMOS to 1.23 uA, 0.29 of its held value. One 20 us pulse of rst_n after the step brings every branch back to within 0.4% of its held value. A supply change of 20 mV either way moves the output stage by a factor of 0.83 to 1.17, inside the 0.8 to 1.25 band of the iq_hold row, so small drifts of the supply need no pulse.
+
+For you this means the start-up rule holds as written. Hold rst_n low until vdd has settled, and pulse it again after a supply step. The phase margin of the starved output stage after a step down was not simulated, and neither was any corner other than this one.
