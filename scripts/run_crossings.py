@@ -36,7 +36,7 @@ def commit_name():
 
 
 def plan(config):
-    """Each bench with the corners that its rows name; a row without corners takes them all."""
+    """Each bench with the corners that its rows name, all of them for a row that names none."""
     corners = [corner["name"] for corner in config["corner"]]
     jobs = {}
     for bench in config["bench"]:
@@ -83,7 +83,7 @@ def bench_line(run):
 
 
 def outcome(run, row):
-    """Figure and signoff's verdict of one row in one run; a run that judged nothing is a failure."""
+    """Figure and signoff's verdict of one row in one run, a failure where signoff judged nothing."""
     values = read_values(run["out"])
     for line in run["text"].splitlines():
         found = ROW_LINE.match(line)
