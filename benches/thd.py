@@ -15,9 +15,10 @@ def main():
 
     # Run two windows past the settling time
     window = PERIODS / f0
+    offset = benchlib.input_cm()
     stimulus = [*benchlib.idle_port(corner.vdd),
-                benchlib.tone("vdrvp", "drvp", 0.6, AMPLITUDE, f0),
-                benchlib.tone("vdrvn", "drvn", 0.6, -AMPLITUDE, f0)]
+                benchlib.tone("vdrvp", "drvp", offset, AMPLITUDE, f0),
+                benchlib.tone("vdrvn", "drvn", offset, -AMPLITUDE, f0)]
     t, vbp = benchlib.bandpass_transient(corner, "thd", (code1, code2), stimulus, SETTLE + 2 * window,
                                          1 / (f0 * 256))
 

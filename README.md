@@ -101,8 +101,8 @@ These targets run outside CI, and their results are recorded in the files named:
 | Target | Runs | Record |
 |---|---|---|
 | `make layout-plot` | redraws the layout picture | doc/ocab_opamp_layout.png |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml | doc/crossings.md |
-| `make supply-step` | a late release and a 0.12 V supply step at -40 C | doc/design-notes.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 18 minutes; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
+| `make supply-step` | a late release of rst_n and supply steps at ss, 1.08 V, -40 C, about a minute | doc/design-notes.md |
 
 ## Repository
 
@@ -115,6 +115,6 @@ These targets run outside CI, and their results are recorded in the files named:
 | benches/ | signoff's benches, their fixture and block benches in blocks/ |
 | meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios) |
 | signoff/ | configurations, the locked limits and the pending list |
-| crossings/ | the configuration of the crossing corners, run by `make crossings` only |
+| crossings/ | the configuration of the crossing corners and the supply-step bench, outside CI |
 | doc/ | datasheet, design review table and design notes |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
