@@ -60,11 +60,11 @@ signoff: netlists layout
 	done; exit $$status
 
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) scripts/run_crossings.py --jobs $(CROSSING_JOBS)
 
 # Late rst_n release and a supply step at ss, 1.08 V, -40 C; the corner's own supply is overridden by its rows
-supply-step: netlists
+supply-step: netlists layout
 	signoff sim crossings/ocab_crossings.toml supply_step --corner slow_1p32V_m40C --out build/supply_step --samples 0 -j 1
 
 pending:

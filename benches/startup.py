@@ -1,7 +1,7 @@
 """OCAB start-up bench"""
 
 import benchlib
-from ocabmeas import supply
+from ocabmeas import spectrum, supply
 
 RAMP = 10e-6
 RELEASE = 100e-6
@@ -12,7 +12,8 @@ WINDOW = (4.5e-3, 5.0e-3)
 HELD_WINDOW = (60e-6, 95e-6)  # init high, supply settled
 HELD_TOLERANCE = 0.02
 SETTLE_LIMIT_PCT = 0.5
-CLIP_MARGIN = 0.15  # a clipped output comes this close to a rail
+OVERLOAD_PERIODS = 5
+OVERLOAD_THD_DB = -40  # an overloaded output distorts by 1% or more
 BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
 OUTPUT_PMOS = [(opamp, gate) for opamp in ("xop1", "xop2") for gate in ("ya", "yb")]
 
@@ -91,21 +92,23 @@ def main():
                 benchlib.tone("vdrvn", "drvn", 0.6, -BURST_AMPLITUDE, f0, BURST_START, ref="stopn"),
                 benchlib.tone("vstopn", "stopn", 0, BURST_AMPLITUDE, f0, burst_end)]
     vectors = {"idd": "-i(vsup)", "cm1": "(v(bpp) + v(bpn)) / 2", "cm2": "(v(lpp) + v(lpn)) / 2",
-               "bpmin": "min(v(bpp), v(bpn))", "bpmax": "max(v(bpp), v(bpn))"}
+               "bpmin": "min(v(bpp), v(bpn))", "bpmax": "max(v(bpp), v(bpn))", "bpd": "v(bpp) - v(bpn)"}
     vectors.update({f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)})
     saves = ["i(vsup)", "v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"]
     saves += [current for o, g in OUTPUT_PMOS for current in finger_currents("xdut.xcore", o, fingers[g])]
     supply_ramp = f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})"
-    t, idd, cm1, cm2, bpmin, bpmax, *pmos = benchlib.chip_transient(
+    t, idd, cm1, cm2, bpmin, bpmax, bpd, *pmos = benchlib.chip_transient(
         corner, corner.folder / "tran", "startup", codes, stimulus, WINDOW[1], 1 / (f0 * 64), vectors,
         saves, supply=supply_ramp, uic=True)
 
-    # the burst must clip the bandpass output, or it tests nothing
-    burst = (t > BURST_START) & (t < burst_end)
+    # check that the burst overloads the bandpass output, or it tests nothing
+    burst = (t > BURST_START) & (t <= burst_end)
     lowest, highest = bpmin.real[burst].min(), bpmax.real[burst].max()
-    if lowest > CLIP_MARGIN and highest < corner.vdd - CLIP_MARGIN:
-        raise benchlib.BenchError(f"the burst did not clip the bandpass output ({lowest:.3f} to {highest:.3f} V)")
-    benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V")
+    distortion = spectrum.thd_db(t[t <= burst_end], bpd.real[t <= burst_end], f0, OVERLOAD_PERIODS)
+    benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V, THD {distortion:.1f} dB "
+                 f"over its last {OVERLOAD_PERIODS} periods")
+    if distortion < OVERLOAD_THD_DB:
+        raise benchlib.BenchError(f"the burst did not overload the bandpass output (THD {distortion:.1f} dB)")
 
     # check that the held operating point is the chip of the transient before release
     before = benchlib.window_means(t, HELD_WINDOW, *pmos)

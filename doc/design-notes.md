@@ -164,3 +164,11 @@ The three records marked "no" are not steady. In each of them the battery drifts
 A late release or a 0.12 V step leaves each output PMOS at five to eight times its design current (20.8 and 34.5 uA), and the supply current at 2.5 and 3.6 times its held value (108 and 164 uA). A 0.12 V step down starves each output PMOS to 1.23 uA, 0.29 of its held value. One 20 us pulse of rst_n after the step brings every branch back to within 0.4% of its held value. A supply change of 20 mV either way moves the output stage by a factor of 0.83 to 1.17, inside the 0.8 to 1.25 band of the iq_hold row, so small drifts of the supply need no pulse.
 
 For you this means the start-up rule holds as written. Hold rst_n low until vdd has settled, and pulse it again after a supply step. The phase margin of the starved output stage after a step down was not simulated, and neither was any corner other than this one.
+
+## Burst check at the slow-MOS, fast-passive crossing
+
+startup asked that the bandpass pins come within 0.15 V of a rail during the overload burst, to be sure that the burst drives the output stage beyond its linear range. At ss MOS with bcs passives, 1.08 V and -40 C the pins swung from 0.316 to 0.928 V, 2 mV short of that, although the output was plainly overloaded (`signoff sim crossings/ocab_crossings.toml startup --corner slowmos_fastrc_1p08V_m40C --samples 0`, commit 61f736d). Fix: the bench now measures the distortion of the differential bandpass output over the last five periods of the burst and fails below 1% (-40 dB). That corner reads -20.3 dB and typical -34.8 dB, while a burst that stays linear, as in the first plan's 0.5 Vpp burst, reads tens of dB lower.
+
+## Block decks at the crossings
+
+The testmux and testreg decks carried their own `.temp 27` and supply, so under a crossing corner they still ran at 27 C and 1.2 V. They now take both from the corner. At 1.32 V and -40 C the testreg deck then stopped with "timestep too small" on a tclk edge from its 1 kOhm source. Fix: every digital pin of that deck carries 0.5 pF of pad capacitance, as in the whole-chip benches.
