@@ -167,7 +167,7 @@ For you this means the start-up rule holds as written. Hold rst_n low until vdd 
 
 ## Burst check at the slow-MOS, fast-passive crossing
 
-startup asked that the bandpass pins come within 0.15 V of a rail during the overload burst, to be sure that the burst drives the output stage beyond its linear range. At ss MOS with bcs passives, 1.08 V and -40 C the pins swung from 0.316 to 0.928 V, 2 mV short of that, although the output was plainly overloaded (`signoff sim crossings/ocab_crossings.toml startup --corner slowmos_fastrc_1p08V_m40C --samples 0`, commit 61f736d). Fix: the bench now measures the distortion of the differential bandpass output over the last five periods of the burst and fails below 1% (-40 dB). That corner reads -20.3 dB and typical -34.8 dB, while a burst that stays linear, as in the first plan's 0.5 Vpp burst, reads tens of dB lower.
+startup asked that the bandpass pins come within 0.15 V of a rail during the overload burst, to be sure that the burst drives the output stage beyond its linear range. At ss MOS with bcs passives, 1.08 V and -40 C the pins swung from 0.316 to 0.928 V, 2 mV short of that, although the output was plainly overloaded (`signoff sim crossings/ocab_crossings.toml startup --corner slowmos_fastrc_1p08V_m40C --samples 0`, commit 61f736d). Fix: the bench now measures the distortion of the differential bandpass output over the last five periods of the burst and fails below 1% (-40 dB). That corner reads -20.3 dB and typical -34.8 dB (`signoff sim signoff/ocab.toml startup --corner typ_1p20V_27C --samples 0`, commit 70450c5 with this change). For comparison, the 0.5 Vpp tone of the thd bench, which stays linear, reads -85.3 dB at typical (commit fec8433).
 
 ## Block decks at the crossings
 
