@@ -92,20 +92,22 @@ def main():
                 benchlib.tone("vdrvn", "drvn", 0.6, -BURST_AMPLITUDE, f0, BURST_START, ref="stopn"),
                 benchlib.tone("vstopn", "stopn", 0, BURST_AMPLITUDE, f0, burst_end)]
     vectors = {"idd": "-i(vsup)", "cm1": "(v(bpp) + v(bpn)) / 2", "cm2": "(v(lpp) + v(lpn)) / 2",
-               "bpmin": "min(v(bpp), v(bpn))", "bpmax": "max(v(bpp), v(bpn))", "bpd": "v(bpp) - v(bpn)"}
+               "bpmin": "min(v(bpp), v(bpn))", "bpmax": "max(v(bpp), v(bpn))", "bpp": "v(bpp)"}
     vectors.update({f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)})
     saves = ["i(vsup)", "v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"]
     saves += [current for o, g in OUTPUT_PMOS for current in finger_currents("xdut.xcore", o, fingers[g])]
     supply_ramp = f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})"
-    t, idd, cm1, cm2, bpmin, bpmax, bpd, *pmos = benchlib.chip_transient(
+    t, idd, cm1, cm2, bpmin, bpmax, bpp, *pmos = benchlib.chip_transient(
         corner, corner.folder / "tran", "startup", codes, stimulus, WINDOW[1], 1 / (f0 * 64), vectors,
         saves, supply=supply_ramp, uic=True)
 
-    # check that the burst overloads the bandpass output, or it tests nothing
+    # check that the burst overloads the output stage, or it tests nothing
+    # One pin is judged, because the output stage's overload is mostly even-order and
+    # cancels in the differential output.
     burst = (t > BURST_START) & (t <= burst_end)
     lowest, highest = bpmin.real[burst].min(), bpmax.real[burst].max()
-    distortion = spectrum.thd_db(t[t <= burst_end], bpd.real[t <= burst_end], f0, OVERLOAD_PERIODS)
-    benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V, THD {distortion:.1f} dB "
+    distortion = spectrum.thd_db(t[t <= burst_end], bpp.real[t <= burst_end], f0, OVERLOAD_PERIODS)
+    benchlib.log(f"burst took the bandpass pins from {lowest:.3f} to {highest:.3f} V, THD of bpp {distortion:.1f} dB "
                  f"over its last {OVERLOAD_PERIODS} periods")
     if distortion < OVERLOAD_THD_DB:
         raise benchlib.BenchError(f"the burst did not overload the bandpass output (THD {distortion:.1f} dB)")

@@ -167,7 +167,7 @@ For you this means the start-up rule holds as written. Hold rst_n low until vdd 
 
 ## Burst check at the slow-MOS, fast-passive crossing
 
-startup asked that the bandpass pins come within 0.15 V of a rail during the overload burst, to be sure that the burst drives the output stage beyond its linear range. At ss MOS with bcs passives, 1.08 V and -40 C the pins swung from 0.316 to 0.928 V, 2 mV short of that, although the output was plainly overloaded (`signoff sim crossings/ocab_crossings.toml startup --corner slowmos_fastrc_1p08V_m40C --samples 0`, commit 61f736d). Fix: the bench now measures the distortion of the differential bandpass output over the last five periods of the burst and fails below 1% (-40 dB). That corner reads -20.3 dB and typical -34.8 dB (`signoff sim signoff/ocab.toml startup --corner typ_1p20V_27C --samples 0`, commit 70450c5 with this change). For comparison, the 0.5 Vpp tone of the thd bench, which stays linear, reads -85.3 dB at typical (commit fec8433).
+startup asked that the bandpass pins come within 0.15 V of a rail during the overload burst, to be sure that the burst drives the output stage beyond its linear range. At ss MOS with bcs passives, 1.08 V and -40 C the pins swung from 0.316 to 0.928 V, 2 mV short of that, although the output was plainly overloaded (`signoff sim crossings/ocab_crossings.toml startup --corner slowmos_fastrc_1p08V_m40C --samples 0`, commit 61f736d). Fix: the bench now measures the distortion of one bandpass pin (bpp) over the last five periods of the burst and fails below 1% (-40 dB). An overloaded class-AB stage pushes each pin far towards vdd and hardly below the common mode, so most of its distortion is even-order. It cancels in the differential output, which read only -34.8 dB at typical and -53.1 dB at fast on the same bursts, so one pin is judged. The pin reads -6.5 dB at that crossing, -7.3 dB at typical and -9.2 dB at fast (`signoff sim` of startup at each corner, on the tree of commit a7e1404 with this change).
 
 ## Block decks at the crossings
 
