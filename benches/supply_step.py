@@ -99,12 +99,13 @@ def main():
     codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
 
     # operating points with the battery held, at each supply level
+    fingers = startup.output_fingers(corner.netlist)
     held = {}
     for offset in sorted({offset for _, offset in CASES.values()}):
         at_level = copy.copy(corner)
         at_level.vdd = corner.vdd + offset
         held[offset] = startup.operating_point(at_level, corner.folder / f"op_{1000 * offset:.0f}mV", codes, 1,
-                                               "1e-12")
+                                               "1e-12", fingers)
         benchlib.log(f"held at {at_level.vdd:.2f} V: idd {1e6 * held[offset][0]:.2f} uA, output PMOS "
                      + ", ".join(f"{1e6 * i:.2f}" for i in held[offset][1]) + " uA")
 
@@ -118,9 +119,9 @@ def main():
     vectors = {"idd": "-i(vsup)"}
     vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)"
                     for k, (o, n) in enumerate(BATTERIES)})
-    vectors.update({f"pmos{k}": startup.pmos_current("xdut.xcore", o, d) for k, (o, d) in enumerate(OUTPUT_PMOS)})
+    vectors.update({f"pmos{k}": startup.pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)})
     saves = ["i(vsup)", "v(xdut.xcore.vbp)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
-    saves += [startup.pmos_current("xdut.xcore", o, d) for o, d in OUTPUT_PMOS]
+    saves += [current for o, g in OUTPUT_PMOS for current in startup.finger_currents("xdut.xcore", o, fingers[g])]
     benchlib.log(f"rst_n released at {1e6 * release:.1f} us ({RELEASE_LEVEL} V), supply "
                  + ", ".join(f"{level:.2f} V at {1e3 * time:.2f} ms" for time, level in points[1:])
                  + f", pulse at {1e3 * PULSE[0]:.2f} ms")

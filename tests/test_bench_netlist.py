@@ -1,0 +1,59 @@
+"""Bench netlist reading tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import benchlib  # noqa: E402
+import loop  # noqa: E402
+import startup  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "netlists"
+
+
+# Output PMOS fingers by their gate
+
+def test_fingers_found_by_battery_node():
+    fingers = startup.output_fingers(CASES / "opamp_extracted.spice")
+    assert fingers == {"ya": ["x17", "x79"], "yb": ["x27", "x65"]}
+
+
+def test_finger_currents_are_summed_as_magnitudes():
+    text = startup.pmos_current("xdut", "xop1", ["x17", "x79"])
+    assert text == ("abs(@n.xdut.xop1.x17.nsg13_lv_pmos[ids]) + abs(@n.xdut.xop1.x79.nsg13_lv_pmos[ids])")
+
+
+def test_one_sided_output_stage_fails():
+    with pytest.raises(benchlib.BenchError):
+        startup.output_fingers(CASES / "opamp_one_side.spice")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(FileNotFoundError):
+        startup.output_fingers(CASES / "no_such_netlist.spice")
+
+
+# CMFB probe split
+
+def test_probe_moves_cmfb_side_only():
+    text = loop.cm_probe_opamp(CASES / "opamp_extracted.spice")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] in "XC"}
+    assert lines["X3"][1:5] == ["vss", "cmc", "xa", "vss"]
+    assert lines["X7"][1:5] == ["xb", "cmc", "vss", "vss"]
+    assert lines["X9"][1:4] == ["cmcx", "cmcx", "vss"]
+    assert lines["X12"][1] == "cmcx"
+    assert lines["C0"][1] == "cmcx"
+    assert text.splitlines()[0].startswith(".subckt ocab_opamp_cmprobe cmcx cmc vdd vss")
+
+
+def test_probe_needs_both_loads():
+    with pytest.raises(benchlib.BenchError):
+        loop.cm_probe_opamp(CASES / "opamp_one_load.spice")
+
+
+def test_device_nodes_by_kind():
+    assert list(benchlib.device_nodes("C1 a b 1f".split())) == [1, 2]
+    assert list(benchlib.device_nodes("X1 d g s b sg13_lv_nmos w=1u l=1u".split())) == [1, 2, 3, 4]
+    assert list(benchlib.device_nodes("X1 a b c ocab_cmfb".split())) == [1, 2, 3]
