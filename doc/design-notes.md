@@ -152,16 +152,18 @@ The bench trims the filter, ramps vdd from zero to 1.08 V in 100 us and releases
 
 | Case | vdd | Output PMOS, worst branch over held | Supply current over held | Battery from vbp | Steady | Current drift | Battery drift |
 |---|---|---|---|---|---|---|---|
-| rst_n released at 0.97 V in the ramp | 1.08 V | 4.94 | 2.50 | -112.2 mV | no | -0.69 %/ms | +0.67 mV/ms |
-| 0.12 V step up, no pulse | 1.20 V | 7.66 | 3.59 | -163.3 mV | no | -0.69 %/ms | +0.84 mV/ms |
-| after a 20 us rst_n pulse | 1.20 V | 0.996 | 0.999 | +0.2 mV | yes | -0.17 %/ms | +0.09 mV/ms |
-| 20 mV above the pulse, no pulse | 1.22 V | 1.172 | 1.067 | -8.4 mV | yes | -0.31 %/ms | +0.17 mV/ms |
-| 20 mV below the pulse, no pulse | 1.18 V | 0.834 | 0.935 | +9.0 mV | yes | +0.07 %/ms | -0.03 mV/ms |
-| 0.12 V below the pulse, no pulse | 1.08 V | 0.290 | 0.724 | +50.9 mV | no | +5.1 %/ms | -1.73 mV/ms |
+| rst_n released at 0.97 V in the ramp | 1.08 V | 4.81 | 2.45 | -109.7 mV | no | -0.57 %/ms | +0.54 mV/ms |
+| 0.12 V step up, no pulse | 1.20 V | 7.49 | 3.51 | -160.5 mV | no | -0.57 %/ms | +0.69 mV/ms |
+| after a 20 us rst_n pulse | 1.20 V | 0.996 | 0.999 | +0.2 mV | yes | -0.14 %/ms | +0.07 mV/ms |
+| 20 mV above the pulse, no pulse | 1.22 V | 1.172 | 1.067 | -8.4 mV | yes | -0.28 %/ms | +0.15 mV/ms |
+| 20 mV below the pulse, no pulse | 1.18 V | 0.835 | 0.935 | +8.9 mV | yes | +0.07 %/ms | -0.04 mV/ms |
+| 0.12 V below the pulse, no pulse | 1.08 V | 0.293 | 0.725 | +50.6 mV | no | +4.8 %/ms | -1.65 mV/ms |
+
+These figures come from `make supply-step` on commit 69dde7a, with the op-amp's extracted layout and the other blocks' schematics.
 
 The three records marked "no" are not steady. In each of them the battery drifts back towards vbp through its diode at the rate given, so these figures describe the first millisecond after the event and not a settled state.
 
-A late release or a 0.12 V step leaves each output PMOS at five to eight times its design current (20.8 and 34.5 uA), and the supply current at 2.5 and 3.6 times its held value (108 and 164 uA). A 0.12 V step down starves each output PMOS to 1.23 uA, 0.29 of its held value. One 20 us pulse of rst_n after the step brings every branch back to within 0.4% of its held value. A supply change of 20 mV either way moves the output stage by a factor of 0.83 to 1.17, inside the 0.8 to 1.25 band of the iq_hold row, so small drifts of the supply need no pulse.
+A late release or a 0.12 V step leaves each output PMOS at five to seven and a half times its design current (up to 20.3 and 33.8 uA), and the supply current at 2.4 and 3.5 times its held value. A 0.12 V step down starves each output PMOS to 1.23 uA, 0.29 of its held value. One 20 us pulse of rst_n after the step brings every branch back to within 0.4% of its held value. A supply change of 20 mV either way moves the output stage by a factor of 0.83 to 1.17, inside the 0.8 to 1.25 band of the iq_hold row, so small drifts of the supply need no pulse.
 
 For you this means the start-up rule holds as written. Hold rst_n low until vdd has settled, and pulse it again after a supply step. The phase margin of the starved output stage after a step down was not simulated, and neither was any corner other than this one.
 
@@ -172,3 +174,7 @@ startup asked that the bandpass pins come within 0.15 V of a rail during the ove
 ## Block decks at the crossings
 
 The testmux and testreg decks carried their own `.temp 27` and supply, so under a crossing corner they still ran at 27 C and 1.2 V. They now take both from the corner. At 1.32 V and -40 C the testreg deck then stopped with "timestep too small" on a tclk edge from its 1 kOhm source. Fix: every digital pin of that deck carries 0.5 pF of pad capacitance, as in the whole-chip benches.
+
+## Op-amp bandwidth at 125 C
+
+`make crossings` on commit f63f890 read an open-loop unity-gain frequency of 3.91, 3.72 and 3.68 MHz at the three 125 C crossings (benches/blocks/opamp_ol.sp, the op-amp extracted), against the 5 MHz budget of the architecture. The input pair runs in weak inversion, so its transconductance falls with absolute temperature while the Miller capacitors stay put, and the 1.08 V crossings lose a little more. The budget exists to keep the Q error from the op-amps' phase lag under 5%. Q reads 9.69 to 10.20 at those crossings and 9.77 at the fast corner, so the filter keeps its response. An open-loop run with Miller capacitors 22% smaller (31 um instead of 35 um square, schematic) raised the fast corner from 4.33 to 5.27 MHz, which would still leave the 1.08 V crossings short, at a cost in loop margin. The capacitors were kept, and the budget miss stands in signoff/pending.
