@@ -19,28 +19,30 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-Every figure below is a transistor-level simulation of the schematics with junction areas and estimated wire loads, not of a drawn layout. None comes from the model, which is not built yet.
+Both op-amps are simulated as the extraction of the drawn ocab_opamp, and the other blocks as schematics with junction areas and estimated wire loads. None of the figures comes from the model, which is not built yet. The drawn op-amp with its CMFB takes 12944 um2, as the LVS check reports it (doc/ocab_opamp_layout.png).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| f0 at the best trim pair | 11.52 to 12.48 kHz | 11.82 kHz | slow | met |
-| Q | 8.5 to 11.5 | 9.04 | fast | met |
-| Bandpass peak gain | -1.5 to 1.5 dB | -1.10 dB | fast | met |
-| Q over 30 mismatch samples | 8 to 12 | 10.54 | slow | met |
-| Phase margin, differential loops | at least 55 deg | 78.8 deg | fast | met |
-| Phase margin, CMFB loops | at least 45 deg | 74.4 deg | fast | met |
-| THD, 0.5 Vpp at f0 | at most -55 dB | -72.7 dB | typical | met |
-| IM3 (stretch) | at most -60 dBc | -51.8 dBc | typical | missed |
-| Output noise, 10 to 14 kHz (stretch, from .noise) | at most 150 uV | 125.5 uV | typical | met |
-| Supply current | at most 80 uA | 50.5 uA | typical | met |
-| Output common mode after power-up | at most 50 mV | 20.0 mV | slow | met |
-| Quiescent current held by the battery | 0.8 to 1.25 | 0.879 | slow | met |
-| Whole chip, 12 kHz onto the bus | -4.3 to 1.5 dB | -1.11 dB | fast | met |
-| Each output PMOS held by its battery (project row) | 0.8 to 1.25 | 0.621 | slow | missed, pending |
+| Row | Limit | Worst figure | Where | Margin | Status |
+|---|---|---|---|---|---|
+| f0 at the best trim pair | 11.52 to 12.48 kHz | 11.82 kHz | slow | 0.30 kHz | met |
+| Q | 8.5 to 11.5 | 10.53 | slow | 0.97 | met |
+| Bandpass peak gain | -1.5 to 1.5 dB | -0.42 dB | fast | 1.08 dB | met |
+| Q over 30 mismatch samples | 8 to 12 | 10.60 | slow | 1.40 | met |
+| Phase margin, differential loops | at least 55 deg | 66.9 deg | fast | 11.9 deg | met |
+| Phase margin, CMFB loops | at least 45 deg | 62.9 deg | typical | 17.9 deg | met |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 67.3 deg | fast | 12.3 deg | met |
+| THD, 0.5 Vpp at f0 | at most -55 dB | -76.0 dB | slow | 21.0 dB | met |
+| IM3 (stretch) | at most -60 dBc | -87.3 dBc | typical | 27.3 dB | met |
+| Output noise, 10 to 14 kHz (stretch, from .noise) | at most 150 uV | 126.1 uV | typical | 23.9 uV | met |
+| Supply current | at most 80 uA | 50.5 uA | typical | 29.5 uA | met |
+| Output common mode after power-up | at most 50 mV | 22.0 mV | slow | 28.0 mV | met |
+| Quiescent current held by the battery | 0.8 to 1.25 | 0.952 | slow | 0.152 | met |
+| Whole chip, 12 kHz onto the bus | -4.3 to 1.5 dB | -0.36 dB | typical | 1.86 dB | met |
+| Each output PMOS held by its battery (project row) | 0.8 to 1.25 | 0.879 | slow | 0.079 | met |
+| The same over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.877 | slow | 0.077 | met |
 
-Every figure comes from the schematic. They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit d9ab05e on 2026-12-23. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection.
+They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit ae000b0 on 2026-12-23, which took 687 s on 8 cores. signoff/ocab_opamp.toml signs off (`SIGNOFF PASS`): DRC, LVS and extraction of the drawn op-amp pass and its margin holds on the extraction at every corner. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection, and the results at the crossings of the corners.
 
-Only `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet. That list is printed at the end of every CI run.
+Only `SIGNOFF PASS` is signed off. The verdict of signoff/ocab.toml is `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet. That list is printed at the end of every CI run.
 
 ## Ports
 

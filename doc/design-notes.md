@@ -163,7 +163,7 @@ These figures come from `make supply-step` on commit 69dde7a, with the op-amp's 
 
 The three records marked "no" are not steady. In each of them the battery drifts back towards vbp through its diode at the rate given, so these figures describe the first millisecond after the event and not a settled state.
 
-A late release or a 0.12 V step leaves each output PMOS at five to seven and a half times its design current (up to 20.3 and 33.8 uA), and the supply current at 2.4 and 3.5 times its held value. A 0.12 V step down starves each output PMOS to 1.23 uA, 0.29 of its held value. One 20 us pulse of rst_n after the step brings every branch back to within 0.4% of its held value. A supply change of 20 mV either way moves the output stage by a factor of 0.83 to 1.17, inside the 0.8 to 1.25 band of the iq_hold row, so small drifts of the supply need no pulse.
+A late release or a 0.12 V step leaves each output PMOS at five to seven and a half times its design current (up to 20.3 and 33.8 uA), and the supply current at 2.4 and 3.5 times its held value. A 0.12 V step down starves each output PMOS to 1.23 uA, 0.29 of its held value. One 20 us pulse of rst_n after the step brings every branch back to within 0.4% of its held value. A supply change of 20 mV either way moves the output stage by a factor of 0.84 to 1.17, inside the 0.8 to 1.25 band of the iq_hold row, so small drifts of the supply need no pulse.
 
 For you this means the start-up rule holds as written. Hold rst_n low until vdd has settled, and pulse it again after a supply step. The phase margin of the starved output stage after a step down was not simulated, and neither was any corner other than this one.
 
