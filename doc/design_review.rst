@@ -21,7 +21,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - Slow corner with a 0.9 V input common mode leaves 8 mV of headroom for the PMOS input pair.
      - serious
      - vcm is 0.32 vdd and the input range is 0.3 to 0.7 V.
-     - Every bench drives a 0.6 V input common mode. The slow-corner repeat of trim and thd at 0.7 V belongs to the corner crossings, which are not run yet (pending row crossings).
+     - Every bench drives a 0.6 V input common mode. `make crossings` repeats trim and thd at a 0.7 V input at the three slow-process crossings (doc/crossings.md, commit f63f890), all met.
    * - R3
      - A 0.5 Vpp start-up burst moves the class-AB stage by 0.3 uA, so idd_ratio reads 1.00 for any battery.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - Slow corner, rst_n released during the ramp or vdd stepped by 0.12 V. The battery keeps its old voltage for seconds.
      - serious
      - rst_n holds init until vdd has settled, and the datasheet asks for a new rst_n pulse after a supply step.
-     - A make target at -40 C with a late release and a 0.12 V step, not built yet (pending row supply-step).
+     - `make supply-step` at ss, 1.08 V, -40 C with a late release, a 0.12 V step each way and a second rst_n pulse (doc/design-notes.md, commit 69dde7a). The datasheet quotes its figures.
    * - R6
      - Code (0,0) gave 12.50 kHz at the slow corner, 4% margin instead of 5%.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - The area budget was short.
      - minor
      - 0.17 mm2 in all. No row limits area.
-     - The drawn op-amp's area figure, not drawn yet (pending row opamp-layout).
+     - The drawn op-amp's area, 12944 um2 from the LVS check of signoff/ocab_opamp.toml. The banks, resistors and the rest stay schematic, so the whole area is not known yet.
    * - S1
      - 1.08 V, -40 C, all four outputs near vdd after a supply dip. The PMOS input pairs are off, nothing pulls the first-stage outputs up, and rst_n only resets the batteries.
      - serious
