@@ -12,6 +12,7 @@ SETTLE = 2e-3
 PERIODS = 6
 WRITE = 10e-6  # two serial writes, 000 then the new code
 TESTER = 1e3  # the tester's driver on each bus wire while it injects
+SETTLE_LIMIT_PCT = 0.5
 
 # start of each write, in the order written; each measurement ends where the next write starts
 BANDPASS, LOWPASS, OPAMP, INJECT = 0b010, 0b001, 0b011, 0b100
@@ -32,6 +33,12 @@ def window_end(code):
 def phasor(t, v, code):
     keep = t <= window_end(code) + 1e-12
     return spectrum.tone_phasor(t[keep], v[keep], FREQ, PERIODS)
+
+
+def settle(t, v, code):
+    """Change of the tone from the next-to-last window of one code to its last, in percent."""
+    keep = t <= window_end(code) + 1e-12
+    return spectrum.settle_pct(t[keep], v[keep], [FREQ], PERIODS / FREQ)
 
 
 def main():
@@ -61,6 +68,12 @@ def main():
          "vin": "v(inp) - v(inn)"},
         ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", "v(tbusp)", "v(tbusn)", "v(inp)", "v(inn)"])
     vbus, vbp, vlp, vin = (signal.real for signal in signals)
+
+    # check that the filter has settled in the windows that follow a long transient
+    moved = max((settle(t, v, code) for v, code in ((vbus, BANDPASS), (vbp, BANDPASS), (vbp, INJECT))), key=abs)
+    benchlib.report(chip_settle_pct=moved)
+    if abs(moved) > SETTLE_LIMIT_PCT:
+        raise benchlib.BenchError(f"record not steady, a tone moved {moved:+.3f}% (limit {SETTLE_LIMIT_PCT}%)")
 
     # bandpass onto the bus, against the source
     bus_bp = phasor(t, vbus, BANDPASS)
