@@ -12,6 +12,7 @@ WINDOW = (4.5e-3, 5.0e-3)
 HELD_WINDOW = (60e-6, 95e-6)  # init high, supply settled
 HELD_TOLERANCE = 0.02
 SETTLE_LIMIT_PCT = 0.5
+SETTLE_LIMIT_MV = 1.0
 OVERLOAD_PERIODS = 5
 OVERLOAD_THD_DB = -40  # an overloaded output distorts by 1% or more
 BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
@@ -127,6 +128,11 @@ def main():
     settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
     if settle > SETTLE_LIMIT_PCT:
         raise benchlib.BenchError(f"idle currents still move by {settle:.2f}% between the halves of the window")
+    cm_first = benchlib.window_means(t, (WINDOW[0], middle), cm1, cm2)
+    cm_second = benchlib.window_means(t, (middle, WINDOW[1]), cm1, cm2)
+    cm_moved = max(abs(b - a) for a, b in zip(cm_first, cm_second))
+    if cm_moved > SETTLE_LIMIT_MV * 1e-3:
+        raise benchlib.BenchError(f"common mode still moves by {1e3 * cm_moved:.2f} mV between the halves of the window")
     cm_error = max(abs(cm - 0.32 * corner.vdd) for cm in (cm1_idle, cm2_idle))
     ratio = supply.idd_ratio(idd_held, idd_after, idd_float)
     branch = supply.branch_ratios(pmos_held + pmos_held, pmos_after + pmos_float)
@@ -136,7 +142,7 @@ def main():
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_after) + " uA; floating "
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_float) + " uA")
     benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch,
-                    idle_settle_pct=settle)
+                    idle_settle_pct=settle, idle_cm_settle_mv=1e3 * cm_moved)
 
 
 if __name__ == "__main__":
