@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Performance
 
-Both op-amps are simulated as the capacitance extraction of the drawn ocab_opamp layout. The bias cell, the banks, the resistors and the test mux are schematics with junction areas and estimated wire loads, and the register is its synthesised kit cells at transistor level. No figure comes from the model, which is not built yet. All figures were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in one run of .ci/run on a fresh clone of commit ae000b0 on 2026-12-23. signoff labels the rows of signoff/ocab.toml "on the schematic" because the other blocks stay schematics, and the run folders' cells.spice files show the extracted op-amp in every bench.
+Both op-amps are simulated as the capacitance extraction of the drawn ocab_opamp layout. The bias cell, the banks, the resistors and the test mux are schematics with junction areas and estimated wire loads, and the register is its synthesised kit cells at transistor level. No figure comes from the model, which is not built yet. All figures were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in one run of .ci/run on a fresh clone of commit dfbd9a1 on 2026-12-23. signoff labels the rows of signoff/ocab.toml "on the schematic" because the other blocks stay schematics, and the run folders' cells.spice files show the extracted op-amp in every bench.
 
 The last column gives the figure nearest to a limit, its corner and its distance to that limit.
 
@@ -45,7 +45,7 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Injection against the input pins, gain | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.04 dB | fast, 0.96 dB |
 | Injection against the input pins, phase | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.21 deg | fast, 9.79 deg |
 
-The rows from iq_branch down are the project's own, added by the reviews of the plan and of the first cut. The IM3 and noise rows are stretch rows and are simulated at typical only. The supply current and the first whole-chip row are set at typical alone. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every idle figure of the start-up run from a window whose two halves agree within 0.5%.
+The rows from iq_branch down are the project's own, added by the reviews of the plan and of the first cut. The IM3 and noise rows are stretch rows and are simulated at typical only. The supply current and the first whole-chip row are set at typical alone. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV.
 
 Not measured yet: the model's f0 against the transistors, the register's logic bench and reset test, and its flow slack and routing. These stand in signoff/pending with every other open item.
 
