@@ -335,6 +335,12 @@ def window_means(t, window, *vectors):
     return [float(np.mean(vector.real[inside])) for vector in vectors]
 
 
+def half_means(t, window, *vectors):
+    """Means of each vector over the first and the second half of a window, as two lists."""
+    middle = (window[0] + window[1]) / 2
+    return window_means(t, (window[0], middle), *vectors), window_means(t, (middle, window[1]), *vectors)
+
+
 def bandpass_transient(corner, name, codes, stimulus, stop, max_step):
     """Time and differential bandpass output of the whole chip through one transient."""
     t, vbp = chip_transient(corner, corner.folder / "tran", name, codes, stimulus, stop, max_step,

@@ -23,9 +23,7 @@ def main():
         ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)"])
 
     # check that the common mode has settled over the window
-    middle = sum(WINDOW) / 2
-    first = benchlib.window_means(t, (WINDOW[0], middle), cm1, cm2)
-    second = benchlib.window_means(t, (middle, WINDOW[1]), cm1, cm2)
+    first, second = benchlib.half_means(t, WINDOW, cm1, cm2)
     moved = max(abs(b - a) for a, b in zip(first, second))
     if moved > SETTLE_LIMIT_MV * 1e-3:
         raise benchlib.BenchError(f"common mode still moves by {1e3 * moved:.2f} mV between the window's halves")

@@ -122,14 +122,11 @@ def main():
 
     # idle figures from the window after the burst, once both halves agree
     idd_after, cm1_idle, cm2_idle, *pmos_after = benchlib.window_means(t, WINDOW, idd, cm1, cm2, *pmos)
-    middle = sum(WINDOW) / 2
-    first = benchlib.window_means(t, (WINDOW[0], middle), idd, *pmos)
-    second = benchlib.window_means(t, (middle, WINDOW[1]), idd, *pmos)
+    first, second = benchlib.half_means(t, WINDOW, idd, *pmos)
     settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
     if settle > SETTLE_LIMIT_PCT:
         raise benchlib.BenchError(f"idle currents still move by {settle:.2f}% between the halves of the window")
-    cm_first = benchlib.window_means(t, (WINDOW[0], middle), cm1, cm2)
-    cm_second = benchlib.window_means(t, (middle, WINDOW[1]), cm1, cm2)
+    cm_first, cm_second = benchlib.half_means(t, WINDOW, cm1, cm2)
     cm_moved = max(abs(b - a) for a, b in zip(cm_first, cm_second))
     if cm_moved > SETTLE_LIMIT_MV * 1e-3:
         raise benchlib.BenchError(f"common mode still moves by {1e3 * cm_moved:.2f} mV between the halves of the window")

@@ -30,27 +30,19 @@ BATTERIES = startup.BATTERIES
 OUTPUT_PMOS = startup.OUTPUT_PMOS
 
 
-def half_means(t, window, vector):
-    """Means of a vector over the first and second halves of a window."""
-    middle = (window[0] + window[1]) / 2
-    first = benchlib.window_means(t, (window[0], middle), vector)[0]
-    second = benchlib.window_means(t, (middle, window[1]), vector)[0]
-    return first, second
-
-
 def drift(t, window, currents, batteries):
     """Worst current change in percent and battery change in mV, each per ms, between a window's halves."""
     spacing = (window[1] - window[0]) / 2 / 1e-3
     worst_pct = 0.0
     for vector in currents:
-        first, second = half_means(t, window, vector)
+        (first,), (second,) = benchlib.half_means(t, window, vector)
         if first <= 0 or second <= 0:
             raise benchlib.BenchError(f"a current is not positive in the window {window}")
         change = 100 * (second - first) / first / spacing
         worst_pct = change if abs(change) > abs(worst_pct) else worst_pct
     worst_mv = 0.0
     for vector in batteries:
-        first, second = half_means(t, window, vector)
+        (first,), (second,) = benchlib.half_means(t, window, vector)
         change = 1e3 * (second - first) / spacing
         worst_mv = change if abs(change) > abs(worst_mv) else worst_mv
     return worst_pct, worst_mv
