@@ -335,6 +335,12 @@ def window_means(t, window, *vectors):
     return [float(np.mean(vector.real[inside])) for vector in vectors]
 
 
+def require_steady(moved_pct, limit_pct, what="a tone"):
+    """Fail a bench whose tone moved more than the limit between its last two windows."""
+    if abs(moved_pct) > limit_pct:
+        raise BenchError(f"record not steady, {what} moved {moved_pct:+.3f}% (limit {limit_pct}%)")
+
+
 def half_means(t, window, *vectors):
     """Means of each vector over the first and the second half of a window, as two lists."""
     middle = (window[0] + window[1]) / 2

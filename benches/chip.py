@@ -72,8 +72,7 @@ def main():
     # check that the filter has settled in the windows that follow a long transient
     moved = max((settle(t, v, code) for v, code in ((vbus, BANDPASS), (vbp, BANDPASS), (vbp, INJECT))), key=abs)
     benchlib.report(chip_settle_pct=moved)
-    if abs(moved) > SETTLE_LIMIT_PCT:
-        raise benchlib.BenchError(f"record not steady, a tone moved {moved:+.3f}% (limit {SETTLE_LIMIT_PCT}%)")
+    benchlib.require_steady(moved, SETTLE_LIMIT_PCT)
 
     # bandpass onto the bus, against the source
     bus_bp = phasor(t, vbus, BANDPASS)

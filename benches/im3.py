@@ -27,8 +27,7 @@ def main():
     benchlib.report(im3_settle_pct=settle)
     im3 = spectrum.im3_dbc(t, vbp, F1, F2, WINDOW)
     benchlib.log(f"tones moved up to {settle:+.3f}% over the last window, IM3 {im3:.1f} dBc")
-    if abs(settle) > SETTLE_LIMIT_PCT:
-        raise benchlib.BenchError(f"record not steady, a tone moved {settle:+.3f}% (limit {SETTLE_LIMIT_PCT}%)")
+    benchlib.require_steady(settle, SETTLE_LIMIT_PCT)
     benchlib.report(im3_dbc=im3)
 
 

@@ -29,9 +29,7 @@ def main():
     amplitude = abs(spectrum.tone_phasor(t, vbp, f0, PERIODS))
     benchlib.log(f"bandpass {2 * amplitude:.3f} Vpp differential at {f0:.1f} Hz, fundamental moved "
                  f"{settle:+.3f}% over the last window, THD {thd:.1f} dB")
-    if abs(settle) > SETTLE_LIMIT_PCT:
-        raise benchlib.BenchError(f"record not steady, fundamental moved {settle:+.3f}% "
-                                  f"(limit {SETTLE_LIMIT_PCT}%)")
+    benchlib.require_steady(settle, SETTLE_LIMIT_PCT, "the fundamental")
     benchlib.report(thd_db=thd)
 
 

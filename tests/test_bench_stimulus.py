@@ -58,3 +58,16 @@ def test_input_cm_refuses_garbage_and_out_of_range(monkeypatch, text):
     monkeypatch.setenv("OCAB_INPUT_CM", text)
     with pytest.raises(benchlib.BenchError):
         benchlib.input_cm()
+
+
+# Steady-record check
+
+@pytest.mark.parametrize("moved", [0.05, -0.05, 0.1, -0.1])
+def test_steady_record_passes(moved):
+    benchlib.require_steady(moved, 0.1)
+
+
+@pytest.mark.parametrize("moved", [0.2, -0.2])
+def test_moving_record_fails_either_way(moved):
+    with pytest.raises(benchlib.BenchError, match="not steady"):
+        benchlib.require_steady(moved, 0.1)
