@@ -40,7 +40,7 @@ Both op-amps are simulated as the extraction of the drawn ocab_opamp, and the ot
 | Each output PMOS held by its battery (project row) | 0.8 to 1.25 | 0.879 | slow | 0.079 | met |
 | The same over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.877 | slow | 0.077 | met |
 
-They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit 0158b1d on 2026-12-23, which took 645 s on 8 cores. signoff/ocab_opamp.toml signs off (`SIGNOFF PASS`): DRC, LVS and extraction of the drawn op-amp pass and its margin holds on the extraction at every corner. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection, and the results at the crossings of the corners.
+They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit c4e3023 on 2026-12-23, which took 644 s on 8 cores. signoff/ocab_opamp.toml signs off (`SIGNOFF PASS`): DRC, LVS and extraction of the drawn op-amp pass and its margin holds on the extraction at every corner. doc/datasheet.md gives each row at every corner, with the project's own rows for recovery, the bus taps and injection, and the results at the crossings of the corners.
 
 Only `SIGNOFF PASS` is signed off. The verdict of signoff/ocab.toml is `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet. That list is printed at the end of every CI run.
 

@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Performance
 
-Both op-amps are simulated as the capacitance extraction of the drawn ocab_opamp layout. The bias cell, the banks, the resistors and the test mux are schematics with junction areas and estimated wire loads, and the register is its synthesised kit cells at transistor level. No figure comes from the model, which is not built yet. All figures were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in one run of .ci/run on a fresh clone of commit 0158b1d on 2026-12-23. signoff labels the rows of signoff/ocab.toml "on the schematic" because the other blocks stay schematics, and the run folders' cells.spice files show the extracted op-amp in every bench.
+Both op-amps are simulated as the capacitance extraction of the drawn ocab_opamp layout. The bias cell, the banks, the resistors and the test mux are schematics with junction areas and estimated wire loads, and the register is its synthesised kit cells at transistor level. No figure comes from the model, which is not built yet. All figures were printed by `signoff run signoff/ocab.toml` and `signoff run signoff/ocab_opamp.toml` in one run of .ci/run on a fresh clone of commit c4e3023 on 2026-12-23. signoff labels the rows of signoff/ocab.toml "on the schematic" because the other blocks stay schematics, and the run folders' cells.spice files show the extracted op-amp in every bench.
 
 The last column gives the figure nearest to a limit, its corner and its distance to that limit.
 
