@@ -73,3 +73,23 @@ def _crossing(x, y, level, start, step):
             return x[inner] + fraction * (x[outer] - x[inner])
         index = outer
     raise ValueError(f"no {side} -3 dB point inside the sweep")
+
+
+def rejection_db(freq, supply, output, at):
+    """Rejection in dB of a supply tone at one frequency: |supply| over |output|.
+
+    Both responses come from one sweep, which must span the frequency asked for.
+    The magnitude ratio is interpolated in dB between the two nearest points.
+    """
+    freq = real_array("freq", freq, minimum_length=2)
+    supply = complex_array("supply", supply, minimum_length=2)
+    output = complex_array("output", output, minimum_length=2)
+    same_length(freq=freq, supply=supply, output=output)
+    increasing("freq", freq)
+    positive("|supply|", np.abs(supply))
+    positive("|output|", np.abs(output))
+    at = float(at)
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:.6g} Hz lies outside the sweep ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+    ratio_db = 20 * np.log10(np.abs(supply) / np.abs(output))
+    return float(np.interp(at, freq, ratio_db))
