@@ -6,13 +6,14 @@ PYTHON ?= python3
 CONFIGS := signoff/ocab_opamp.toml signoff/ocab.toml
 CROSSING_JOBS ?= 2
 MODEL_JOBS ?= 3
+MISMATCH_JOBS ?= 4
 MAP_CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
-.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step flow plots results model-map schematic-plots clean
+.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step psrr-mismatch flow plots results model-map schematic-plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -68,6 +69,10 @@ crossings: netlists layout
 # Late rst_n release and a supply step at ss, 1.08 V, -40 C; the corner's own supply is overridden by its rows
 supply-step: netlists layout
 	signoff sim crossings/ocab_crossings.toml supply_step --corner slow_1p32V_m40C --out build/supply_step --samples 0 -j 1
+
+# Supply rejection over 30 mismatch samples at typical, outside CI
+psrr-mismatch: netlists layout
+	signoff sim mismatch/ocab_psrr.toml psrr --corner typ_1p20V_27C --samples 30 --out build/psrr_mismatch -j $(MISMATCH_JOBS)
 
 # The test register through the stock OpenROAD flow, timed at slow and fast
 flow:

@@ -12,11 +12,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/ocab_crossings.toml"
+SIGNOFF_CONFIG = "signoff/ocab.toml"
 RUNS = Path("build/crossings")
 TABLE = Path("doc/crossings.md")
 MAX_JOBS = 3
 # Start the long transients first, so that the short decks fill the gaps at the end
-ORDER = ("startup", "thd", "thd_cm0p7", "trim", "trim_cm0p7")
+ORDER = ("startup", "thd", "thd_cm0p7", "loop", "trim", "trim_cm0p7")
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
 # benches that have a make target of their own
 OWN_TARGETS = {"supply_step": "make supply-step"}
@@ -105,6 +106,16 @@ def limit_text(row):
     return text + (" (printed only)" if row.get("stretch") else "")
 
 
+def by_bench(runs):
+    return {run["bench"] for run in runs}
+
+
+def not_run(config):
+    """Benches of the sign-off configuration that this configuration leaves out."""
+    signoff_benches = {bench["name"] for bench in tomllib.loads((ROOT / SIGNOFF_CONFIG).read_text())["bench"]}
+    return sorted(signoff_benches - {bench["name"] for bench in config["bench"]})
+
+
 def write_table(config, runs, commit, wall):
     corners = [corner["name"] for corner in config["corner"]]
     by_key = {(run["bench"], run["corner"]): run for run in runs}
@@ -119,6 +130,10 @@ def write_table(config, runs, commit, wall):
         f"`signoff sim {CONFIG} BENCH --corner NAME --samples 0`. "
         "The configuration's comments say which rows carry the specification's limits and which are the "
         "project's working limits. These corners are not part of CI.",
+        "",
+        f"Benches run here: {', '.join(sorted(by_bench(runs)))}. "
+        f"Benches of {SIGNOFF_CONFIG} that did not run at these corners: "
+        f"{', '.join(not_run(config)) or 'none'}. Only the rows in the table below were judged here.",
         "",
         "| Corner | MOS | Supply | Temperature | rhigh and cap_cmim |",
         "|---|---|---|---|---|",
