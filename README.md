@@ -127,6 +127,7 @@ These targets run outside CI, and their results are recorded in the files named:
 | `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |
 | `make results RUN=folder RUN_NAME="CI run of commit ..."` | every row at every corner from such a run, with its worst figure, margin and source | doc/results.md |
 | `make model-map` | the model's f0 at all 256 trim pairs of each corner, its parameters from block runs there, three Icarus runs at a time (`MODEL_JOBS`), about 27 minutes | doc/model_f0_map.png |
+| `make psrr-mismatch` | the supply-rejection bench over 30 mismatch samples at typical, from mismatch/ocab_psrr.toml, four simulations at a time (`MISMATCH_JOBS`) | doc/datasheet.md |
 | `make flow` | the register through the stock OpenROAD flow and its timing at slow and fast, as the flow bench runs it, about a minute | build/flow |
 
 ## Repository
@@ -142,5 +143,6 @@ These targets run outside CI, and their results are recorded in the files named:
 | meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables) |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the supply-step bench, outside CI |
+| mismatch/ | the configuration of the supply-rejection spread over mismatch samples, outside CI |
 | doc/ | datasheet, design review table and design notes |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
