@@ -81,47 +81,99 @@ def passives(corner, folder, codes):
     return resistance, capacitance
 
 
-def opamp(corner, folder):
-    """Open-loop gain, unity-gain frequency and differential output limit of the op-amp."""
-    lines = [block_head(corner, "OCAB model op-amp"),
-             "ibias vdd ibias 5u",
-             "xbias vdd vss ibias vbn vbp vcmb ocab_bias",
-             ".nodeset v(ibias)=0.4 v(vbn)=0.4 v(vbp)=0.6",
-             # open loop, closed at DC only and loaded as in the filter
-             "xol vdd vss olp oln vcmb vbp vss olop olon ocab_opamp",
-             "clop olop vss 2.2p", "clon olon vss 2.2p",
-             "rlop olop vcmb 420k", "rlon olon vcmb 420k",
-             "lfbp olop oln 1e9", "lfbn olon olp 1e9",
-             "vacp acp vss dc 0 ac 0.5", "vacn acn vss dc 0 ac -0.5",
-             "cinp acp olp 1", "cinn acn oln 1",
-             # inverting gain of ten, swept through both rails
-             "ecm cmx vss vcmb vss 1",
-             "vsd ldp cmx dc 0",
-             "esn ldn cmx ldp cmx -1",
-             "xlim vdd vss lip lin vcmb vbp vss lop lon ocab_opamp",
-             "rinp ldp lin 100k", "rinn ldn lip 100k",
-             "rfbp lop lin 1meg", "rfbn lon lip 1meg",
-             "clop2 lop vss 2.2p", "clon2 lon vss 2.2p",
-             ".control",
-             "ac dec 40 1 1g",
-             "let gain = (v(olop) - v(olon)) / (v(acp) - v(acn))",
-             "wrdata openloop.txt gain",
-             "destroy all",
-             "dc vsd -0.2 0.2 0.005",
-             "let vin = 2 * v(ldp, cmx)",
-             "let vout = v(lop) - v(lon)",
-             "wrdata limit.txt vin vout",
-             ".endc", ".end"]
-    benchlib.run_ngspice(folder, "opamp", "\n".join(lines) + "\n")
+def open_loop_lines(index, summing, output):
+    """One op-amp open at AC, its DC loop closed at the summing-node level of one integrator.
+
+    A source in series with each feedback choke lifts the inputs above the outputs by as
+    much as the filter's summing nodes sit above its outputs.
+    """
+    name = f"ol{index}"
+    shift = f"(v(xdut.{summing}p) + v(xdut.{summing}n) - v({output}p) - v({output}n)) / 2"
+    return [f"x{name} vdd vss {name}p {name}n ol_vcm ol_vbp vss {name}op {name}on ocab_opamp",
+            f"c{name}p {name}op vss 2.2p", f"c{name}n {name}on vss 2.2p",
+            f"r{name}p {name}op ol_vcm 420k", f"r{name}n {name}on ol_vcm 420k",
+            f"l{name}p {name}op {name}fn 1e9", f"l{name}n {name}on {name}fp 1e9",
+            f"b{name}p {name}p {name}fp v={shift}", f"b{name}n {name}n {name}fn v={shift}",
+            f"v{name}acp {name}acp vss dc 0 ac 0.5", f"v{name}acn {name}acn vss dc 0 ac -0.5",
+            f"c{name}inp {name}acp {name}p 1", f"c{name}inn {name}acn {name}n 1"]
+
+
+OPERATING_POINTS = {1: ("s1", "bp"), 2: ("s2", "lp")}
+OPERATING_POINT_TOLERANCE = 1e-3
+
+
+def check_operating_points(output):
+    """Each open-loop op-amp's input and output common mode against its integrator's in the filter."""
+    values = {}
+    for line in output.splitlines():
+        name, _, number = line.partition(" = ")
+        if name.startswith("cm_"):
+            values[name] = float(number)
+    for index, (summing, node) in OPERATING_POINTS.items():
+        pairs = {"input": (f"cm_ol{index}_in", f"cm_{summing}"), "output": (f"cm_ol{index}_out", f"cm_{node}")}
+        for side, (bench, reference) in pairs.items():
+            if bench not in values or reference not in values:
+                raise benchlib.BenchError(f"operating point printed no {bench} or {reference}")
+            benchlib.log(f"op-amp {index} {side} common mode {values[bench]:.4f} V, in the filter {values[reference]:.4f} V")
+            if abs(values[bench] - values[reference]) > OPERATING_POINT_TOLERANCE:
+                raise benchlib.BenchError(f"op-amp {index} {side} common mode is "
+                                          f"{1e3 * (values[bench] - values[reference]):+.1f} mV from the filter's")
+
+
+def opamp(corner, folder, codes):
+    """Open-loop sweeps of the op-amp at both integrators' operating points, its unity-gain
+    frequency and its differential output limit.
+
+    The trimmed filter in the same deck sets each op-amp's operating point. Its bias lines
+    reach the op-amps under test through controlled sources, so their loads can't pull vcm.
+    """
+    params = {"vdd": corner.vdd, **benchlib.trim_params(*codes)}
+    lines = [benchlib.deck_head(corner, "OCAB model op-amp", params),
+             benchlib.filter_core(benchlib.NORMAL),
+             f"vdrvp drvp vss {benchlib.input_cm()}", f"vdrvn drvn vss {benchlib.input_cm()}",
+             "evcm ol_vcm vss xdut.vcm vss 1", "evbp ol_vbp vss xdut.vbp vss 1"]
+    for index, (summing, output) in OPERATING_POINTS.items():
+        lines += open_loop_lines(index, summing, output)
+
+    # inverting gain of ten, swept through both rails
+    lines += ["vsd ldp ol_vcm dc 0",
+              "esn ldn ol_vcm ldp ol_vcm -1",
+              "xlim vdd vss lip lin ol_vcm ol_vbp vss lop lon ocab_opamp",
+              "rinp ldp lin 100k", "rinn ldn lip 100k",
+              "rfbp lop lin 1meg", "rfbn lon lip 1meg",
+              "clop2 lop vss 2.2p", "clon2 lon vss 2.2p"]
+
+    prints = {"cm_s1": "(v(xdut.s1p) + v(xdut.s1n)) / 2", "cm_s2": "(v(xdut.s2p) + v(xdut.s2n)) / 2",
+              "cm_bp": "(v(bpp) + v(bpn)) / 2", "cm_lp": "(v(lpp) + v(lpn)) / 2"}
+    for index in OPERATING_POINTS:
+        prints[f"cm_ol{index}_in"] = f"(v(ol{index}p) + v(ol{index}n)) / 2"
+        prints[f"cm_ol{index}_out"] = f"(v(ol{index}op) + v(ol{index}on)) / 2"
+    lines += [".control", "op",
+              *[f"let {name} = {expression}" for name, expression in prints.items()],
+              *[f"echo \"{name} = $&{name}\"" for name in prints],
+              "destroy all",
+              "ac dec 40 1 1g",
+              *[f"let gain{index} = (v(ol{index}op) - v(ol{index}on)) / (v(ol{index}acp) - v(ol{index}acn))"
+                for index in OPERATING_POINTS],
+              "wrdata openloop.txt " + " ".join(f"gain{index}" for index in OPERATING_POINTS),
+              "destroy all",
+              "dc vsd -0.2 0.2 0.005",
+              "let vin = 2 * v(ldp, ol_vcm)",
+              "let vout = v(lop) - v(lon)",
+              "wrdata limit.txt vin vout",
+              ".endc", ".end"]
+    output = benchlib.run_ngspice(folder, "opamp", "\n".join(lines) + "\n")
+    check_operating_points(output)
+
     data = io.read_wrdata(Path(folder) / "openloop.txt")
-    freq, gain = io.require(data, "frequency", "gain")
-    margin = loop.phase_margin(freq.real, gain)
-    dc_gain = float(abs(gain[0]))
+    freq, *gains = io.require(data, "frequency", *(f"gain{index}" for index in OPERATING_POINTS))
+    sweeps = [(freq.real, gain) for gain in gains]
+    gbw = min(loop.phase_margin(freq.real, gain).f_unity_hz for gain in gains)
     data = io.read_wrdata(Path(folder) / "limit.txt")
     vin, vout = io.require(data, "vin", "vout")
     # the inverting stage puts the swept input in falling order of output
     limit = model.output_limit(vin.real, -vout.real)
-    return dc_gain, margin.f_unity_hz, limit
+    return sweeps, gbw, limit
 
 
 def tone_list(f0, span, per_decade):
@@ -166,19 +218,20 @@ def model_response(folder, parameters, span=TONE_SPAN, per_decade=TONES_PER_DECA
     return ac.bandpass(freq, gain)
 
 
-def blocks(corner, folder, codes):
+def blocks(corner, folder, codes, trimmed):
     resistance, capacitance = passives(corner, folder, codes)
-    gain, gbw, limit = opamp(corner, folder)
+    sweeps, gbw, limit = opamp(corner, folder, trimmed)
+    gains = ", ".join(f"{20 * math.log10(abs(gain[0])):.1f}" for _, gain in sweeps)
     benchlib.log(f"blocks at {corner.name}: R1 {resistance[1] / 1e6:.4f} M, R2 {resistance[2] / 1e6:.4f} M, "
-                 f"R3 {resistance[3] / 1e3:.1f} k, R4 {resistance[4] / 1e3:.1f} k, op-amp gain {20 * math.log10(gain):.1f} dB, "
+                 f"R3 {resistance[3] / 1e3:.1f} k, R4 {resistance[4] / 1e3:.1f} k, op-amp gain at 1 Hz {gains} dB, "
                  f"GBW {gbw / 1e6:.3f} MHz, output limit {limit:.3f} V")
-    return resistance, capacitance, gain, gbw, limit
+    return resistance, capacitance, sweeps, limit
 
 
 def parameters_at(blocks_run, code1, code2):
-    resistance, capacitance, gain, gbw, limit = blocks_run
+    resistance, capacitance, sweeps, limit = blocks_run
     return model.biquad_parameters(resistance[1], resistance[2], resistance[3], resistance[4],
-                                   capacitance[code1], capacitance[code2], gain, gbw, limit)
+                                   capacitance[code1], capacitance[code2], *sweeps, limit)
 
 
 def f0_map(corner, folder, blocks_run, jobs):
@@ -214,10 +267,14 @@ def main():
     # Blocks at this corner
     sweep_all = os.environ.get("OCAB_MODEL_MAP") == "1"
     codes = range(16) if sweep_all else (code1, code2)
-    blocks_run = blocks(corner, corner.folder / "blocks", codes)
+    blocks_run = blocks(corner, corner.folder / "blocks", codes, (code1, code2))
 
     # Model at the trimmed pair
     parameters = parameters_at(blocks_run, code1, code2)
+    for index, (freq, gain) in enumerate(blocks_run[2], start=1):
+        inverse = model.inverse_gain(freq, gain, parameters["F0_HZ"])
+        benchlib.log(f"op-amp {index} at f0: |A| {1 / abs(inverse):.1f} at {-math.degrees(math.atan2(inverse.imag, inverse.real)):.1f} deg, "
+                     f"1/A = {inverse.real:.5f} + j {inverse.imag:.5f}")
     benchlib.log("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in parameters.items()))
     response = model_response(corner.folder / "model", parameters)
     benchlib.log(f"model f0 {response.f0:.1f} Hz, Q {response.q:.2f}; transistors f0 {f0_transistors:.1f} Hz, "

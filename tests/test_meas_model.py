@@ -105,9 +105,62 @@ def test_output_limit_unsaturated_end_fails():
         model.output_limit(vin[::-1], np.clip(10 * vin, -0.9, 0.9))
 
 
+SWEEP = np.logspace(0, 9, 361)
+
+
+def single_pole(a0, gbw, freq=SWEEP):
+    """Open-loop sweep of a single-pole amplifier, lagging as ngspice's phasors do."""
+    return freq, a0 / (1 + 1j * freq * a0 / gbw)
+
+
+def linear_inverse(a0, slope_real, slope_imag, freq=SWEEP):
+    """A sweep whose 1/A is 1/a0 + (slope_real + j slope_imag) f, so its loss grows with f."""
+    return freq, 1 / (1 / a0 + (slope_real + 1j * slope_imag) * freq)
+
+
+IDEAL = single_pole(1e12, 1e21)
+
+
+def test_inverse_gain_single_pole():
+    freq, gain = single_pole(420, 5.5e6)
+    inverse = model.inverse_gain(freq, gain, 11.94e3)
+    print(f"1/A at 11.94 kHz: {inverse:.6g}")
+    assert inverse.real == pytest.approx(1 / 420, rel=1e-9)
+    assert inverse.imag == pytest.approx(11.94e3 / 5.5e6, rel=1e-9)
+
+
+def test_inverse_gain_between_points_and_at_the_ends():
+    freq, gain = linear_inverse(400, 3e-8, 1.5e-7)
+    for f in (1.0, 12345.6, 1e9):
+        inverse = model.inverse_gain(freq, gain, f)
+        assert inverse.real == pytest.approx(1 / 400 + 3e-8 * f, rel=1e-9)
+        assert inverse.imag == pytest.approx(1.5e-7 * f, rel=1e-9)
+
+
+def test_inverse_gain_garbled_fails():
+    freq, gain = single_pole(420, 5.5e6)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        model.inverse_gain(freq[:100], gain[:100], 12e3)
+    with pytest.raises(ValueError, match="not positive"):
+        model.inverse_gain(freq, -gain, 12e3)
+    with pytest.raises(ValueError, match="increasing"):
+        model.inverse_gain(freq[::-1], gain, 12e3)
+    with pytest.raises(ValueError, match="lengths differ"):
+        model.inverse_gain(freq, gain[1:], 12e3)
+    broken = gain.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        model.inverse_gain(freq, broken, 12e3)
+    broken[10] = 0
+    with pytest.raises(ValueError, match="zero"):
+        model.inverse_gain(freq, broken, 12e3)
+    with pytest.raises(ValueError, match="not a numeric"):
+        model.inverse_gain(freq, ["gain"] * len(freq), 12e3)
+
+
 def test_biquad_parameters_ideal():
     r, c = 884e3, 15e-12
-    parameters = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, 1e12, 1e15, 1.0)
+    parameters = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
     print(parameters)
     assert parameters["F0_HZ"] == pytest.approx(1 / (2 * math.pi * r * c), rel=1e-9)
     assert parameters["Q"] == pytest.approx(10.0, rel=1e-6)
@@ -116,23 +169,62 @@ def test_biquad_parameters_ideal():
 
 
 def test_biquad_parameters_unequal_capacitors():
-    parameters = model.biquad_parameters(8e6, 8e6, 1e6, 1e6, 20e-12, 5e-12, 1e12, 1e15, 1.0)
+    parameters = model.biquad_parameters(8e6, 8e6, 1e6, 1e6, 20e-12, 5e-12, IDEAL, IDEAL, 1.0)
     assert parameters["F0_HZ"] == pytest.approx(1 / (2 * math.pi * 1e6 * 10e-12), rel=1e-9)
     assert parameters["Q"] == pytest.approx(16.0, rel=1e-6)
 
 
-def test_biquad_parameters_opamp_terms():
+def test_biquad_parameters_single_pole_gives_the_old_formula():
     r, c = 884e3, 15e-12
     f0 = 1 / (2 * math.pi * r * c)
-    lag = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, 1e12, 50 * f0 * 10, 1.0)
-    assert lag["Q"] == pytest.approx(1 / (0.1 - 2 / 500), rel=1e-6)
-    assert lag["PEAK_GAIN"] == pytest.approx(-lag["Q"] / 10, rel=1e-6)
-    loss = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, 400, 1e15, 1.0)
-    assert loss["Q"] == pytest.approx(1 / (0.1 + 2 / 400), rel=1e-6)
+    for a0, gbw in ((400, 1e15), (1e12, 500 * f0), (420, 5.5e6), (60, 3e6)):
+        opamp = single_pole(a0, gbw)
+        q = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, opamp, opamp, 1.0)["Q"]
+        print(f"A0 {a0:g}, GBW {gbw:.4g} Hz: Q {q:.6f}")
+        assert q == pytest.approx(1 / (0.1 + 2 / a0 - 2 * f0 / gbw), rel=1e-6)
+
+
+def test_biquad_parameters_take_the_gain_at_f0():
+    # The real part of 1/A at f0 is twice its DC value here, and Q must follow it.
+    r, c = 884e3, 15e-12
+    f0 = 1 / (2 * math.pi * r * c)
+    a, b = 0.005, 0.003
+    opamp = linear_inverse(400, (a - 1 / 400) / f0, b / f0)
+    parameters = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, opamp, opamp, 1.0)
+    print(parameters)
+    assert parameters["Q"] == pytest.approx(1 / (0.1 + 2 * a - 2 * b), rel=1e-6)
+    assert parameters["PEAK_GAIN"] == pytest.approx(-parameters["Q"] / 10, rel=1e-6)
+    for wrong in (1 / (0.1 + 4 * a - 2 * b), 1 / (0.1 + a - 2 * b), 1 / (0.1 + 2 * a + 2 * b),
+                  1 / (0.1 + 2 * a - 4 * b), 1 / (0.1 + 2 / 400 - 2 * b)):
+        assert abs(parameters["Q"] / wrong - 1) > 0.01
+
+
+def test_biquad_parameters_each_integrator_counts_once():
+    r, c = 884e3, 15e-12
+    f0 = 1 / (2 * math.pi * r * c)
+    lossy = linear_inverse(200, 0, 0.001 / f0)
+    lagging = linear_inverse(1e12, 0, 0.004 / f0)
+    expected = 1 / (0.1 + (1 / 200 - 0.001) + (0 - 0.004))
+    for first, second in ((lossy, lagging), (lagging, lossy)):
+        q = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, first, second, 1.0)["Q"]
+        assert q == pytest.approx(expected, rel=1e-6)
+
+
+def test_biquad_parameters_garbled_fails():
+    r, c = 884e3, 15e-12
+    f0 = 1 / (2 * math.pi * r * c)
     with pytest.raises(ValueError, match="phase lag"):
-        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, 1e12, 10 * f0, 1.0)
+        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, single_pole(1e12, 10 * f0),
+                                single_pole(1e12, 10 * f0), 1.0)
     with pytest.raises(ValueError, match="r2"):
-        model.biquad_parameters(8.84e6, -1, r, r, c, c, 1e12, 1e15, 1.0)
+        model.biquad_parameters(8.84e6, -1, r, r, c, c, IDEAL, IDEAL, 1.0)
+    with pytest.raises(ValueError, match="opamp2: expected a sweep"):
+        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, IDEAL, 420, 1.0)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, single_pole(420, 5.5e6, SWEEP[:100]), IDEAL, 1.0)
+    freq, gain = single_pole(420, 5.5e6)
+    with pytest.raises(ValueError, match="not positive"):
+        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, IDEAL, (freq, -gain), 1.0)
 
 
 def test_error_pct_both_orders():

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ._checks import increasing, positive_number, real_array, same_length
+from ._checks import complex_array, increasing, positive, positive_number, real_array, same_length
 
 SATURATED_SLOPE = 0.1
 
@@ -37,24 +37,60 @@ def output_limit(vin, vout):
     return min(high, -low)
 
 
-def biquad_parameters(r1, r2, r3, r4, c1, c2, gain, gbw_hz, limit_v):
+def inverse_gain(freq, gain, f):
+    """1/A of an open-loop sweep at f, each part interpolated linearly in frequency.
+
+    The phasors follow ngspice, so an amplifier that lags has a positive imaginary part,
+    and a single-pole amplifier gives exactly 1/A0 + j f/GBW.
+    """
+    freq = real_array("freq", freq, minimum_length=2)
+    gain = complex_array("gain", gain, minimum_length=2)
+    same_length(freq=freq, gain=gain)
+    increasing("freq", freq)
+    positive("freq", freq)
+    positive("|gain|", np.abs(gain))
+    f = positive_number("f", f)
+    if not freq[0] <= f <= freq[-1]:
+        raise ValueError(f"{f:.6g} Hz lies outside the sweep ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+
+    # An inverted sweep would flip both terms
+    if gain[0].real <= 0:
+        raise ValueError(f"gain at {freq[0]:.6g} Hz is {gain[0]:.4g}, not positive (outputs or inputs swapped)")
+
+    inverse = 1 / gain
+    return complex(np.interp(f, freq, inverse.real), np.interp(f, freq, inverse.imag))
+
+
+def biquad_parameters(r1, r2, r3, r4, c1, c2, opamp1, opamp2, limit_v):
     """f0, Q, peak gain, lowpass gain and output limits of the filter from its blocks.
 
     The composition puts R1 (input), R2 (damping) and R3 (crossed lowpass feedback)
     on the first integrator's summing node and R4 between the integrators, so the
-    bandpass inverts at f0 and the lowpass follows the input at DC. The op-amps' DC
-    gain lowers Q and their phase lag raises it (1/Q = 1/Q0 + 2/A0 - 2 f0/GBW); f0 is
-    taken as unchanged by them.
+    bandpass inverts at f0 and the lowpass follows the input at DC. opamp1 and opamp2
+    are the open-loop sweeps (freq, gain) of the op-amp at each integrator's operating
+    point. With 1/A(j w0) = a + j b, an op-amp's loss a lowers Q and its lag b raises
+    it, 1/Q = 1/Q0 + (a1 - b1) + (a2 - b2). Two single-pole op-amps give the familiar
+    1/Q0 + 2/A0 - 2 f0/GBW. f0 is taken as unchanged by them.
     """
-    names = ("r1", "r2", "r3", "r4", "c1", "c2", "gain", "gbw_hz", "limit_v")
-    values = [positive_number(name, value) for name, value in zip(names, (r1, r2, r3, r4, c1, c2, gain, gbw_hz, limit_v))]
-    r1, r2, r3, r4, c1, c2, gain, gbw_hz, limit_v = values
+    names = ("r1", "r2", "r3", "r4", "c1", "c2", "limit_v")
+    values = [positive_number(name, value) for name, value in zip(names, (r1, r2, r3, r4, c1, c2, limit_v))]
+    r1, r2, r3, r4, c1, c2, limit_v = values
 
     f0 = 1 / (2 * math.pi * math.sqrt(r3 * r4 * c1 * c2))
     q_ideal = 2 * math.pi * f0 * r2 * c1
-    inverse_q = 1 / q_ideal + 2 / gain - 2 * f0 / gbw_hz
+
+    # Loss and lag of each integrator at f0
+    inverse_q = 1 / q_ideal
+    for name, sweep in (("opamp1", opamp1), ("opamp2", opamp2)):
+        try:
+            freq, gain = sweep
+        except (TypeError, ValueError):
+            raise ValueError(f"{name}: expected a sweep (freq, gain)") from None
+        inverse = inverse_gain(freq, gain, f0)
+        inverse_q += inverse.real - inverse.imag
     if inverse_q <= 0:
-        raise ValueError(f"the op-amps' phase lag cancels the damping (GBW {gbw_hz:.4g} Hz)")
+        raise ValueError(f"the op-amps' phase lag cancels the damping (1/Q {inverse_q:.4g})")
+
     q = 1 / inverse_q
     return {"F0_HZ": f0,
             "Q": q,
