@@ -109,6 +109,8 @@ def check_operating_points(output):
         name, _, number = line.partition(" = ")
         if name.startswith("cm_"):
             values[name] = float(number)
+            if not math.isfinite(values[name]):
+                raise benchlib.BenchError(f"operating point printed {line.strip()}")
     for index, (summing, node) in OPERATING_POINTS.items():
         pairs = {"input": (f"cm_ol{index}_in", f"cm_{summing}"), "output": (f"cm_ol{index}_out", f"cm_{node}")}
         for side, (bench, reference) in pairs.items():
