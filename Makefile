@@ -6,13 +6,13 @@ PYTHON ?= python3
 CONFIGS := signoff/ocab_opamp.toml signoff/ocab.toml
 CROSSING_JOBS ?= 2
 MODEL_JOBS ?= 3
-MAP_CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
+CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
-.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step flow plots results model-map schematic-plots clean
+.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step recover-hold flow plots results model-map schematic-plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -69,6 +69,18 @@ crossings: netlists layout
 supply-step: netlists layout
 	signoff sim crossings/ocab_crossings.toml supply_step --corner slow_1p32V_m40C --out build/supply_step --samples 0 -j 1
 
+# The recovery bench without its rst_n pulse at each corner, outside CI
+# signoff sim calls the recover row not measured, because this run prints no recovery
+# figure, so the target judges the bench's own lines instead.
+recover-hold: netlists layout
+	@rm -rf build/recover_hold
+	@for corner in $(CORNERS); do \
+	  echo "== recover without a pulse at $$corner"; \
+	  OCAB_RECOVER_HOLD=1 signoff sim signoff/ocab.toml recover --corner $$corner --samples 0 \
+	    --out build/recover_hold/$$corner; \
+	  grep -q '^hold_latch_ns = ' build/recover_hold/$$corner/spec/recover/$$corner/command.log || exit 1; \
+	done
+
 # The test register through the stock OpenROAD flow, timed at slow and fast
 flow:
 	flow/run_flow.sh build/flow
@@ -80,7 +92,7 @@ RUN_NAME ?=
 # Model f0 at every trim pair of each corner, outside CI; writes doc/model_f0_map.png
 model-map: netlists layout
 	@rm -rf build/model_map
-	@for corner in $(MAP_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  echo "== model map at $$corner"; \
 	  OCAB_MODEL_MAP=1 OCAB_MODEL_JOBS=$(MODEL_JOBS) signoff sim signoff/ocab.toml model --corner $$corner \
 	    --samples 0 --out build/model_map/$$corner || exit 1; \
