@@ -66,7 +66,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - 1.08 V, -40 C, all four outputs near vdd after a supply dip. The PMOS input pairs are off, nothing pulls the first-stage outputs up, and rst_n only resets the batteries.
      - serious
      - A 0.5 uA PMOS bleed into each first-stage output turns the output NMOS on whenever the input pair is off, and init pulls every op-amp output and summing node to vcm.
-     - recover (project row recover), which starts with outputs and summing nodes at vdd and pulses rst_n, at every corner.
+     - recover (project row recover), which holds the outputs and summing nodes at vdd in its operating point with rst_n already low, fails unless init meets them there, and reads the common mode after the pulse, at every corner. `make recover-hold` shows that without a pulse the outputs leave vdd within 1 ns (doc/design-notes.md).
    * - S2
      - With the typical trim pair the 2 Vpp burst gives about 0.2 Vpp at the bandpass output at the slow and fast corners, so the battery diode never conducts.
      - serious

@@ -124,6 +124,7 @@ These targets run outside CI, and their results are recorded in the files named:
 | `make schematic-plots` | exports the op-amp and CMFB drawings from xschem under Xvfb | doc/ocab_opamp_schematic.png, doc/ocab_cmfb_schematic.png |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 18 minutes; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
 | `make supply-step` | a late release of rst_n and supply steps at ss, 1.08 V, -40 C, about a minute | doc/design-notes.md |
+| `make recover-hold` | the recovery bench without its rst_n pulse at each corner, about three minutes | doc/design-notes.md |
 | `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |
 | `make results RUN=folder RUN_NAME="CI run of commit ..."` | every row at every corner from such a run, with its worst figure, margin and source | doc/results.md |
 | `make model-map` | the model's f0 at all 256 trim pairs of each corner, its parameters from block runs there, three Icarus runs at a time (`MODEL_JOBS`), about 27 minutes | doc/model_f0_map.png |

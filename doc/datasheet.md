@@ -40,7 +40,7 @@ The bandpass output peaks at f0 and inverts there. The lowpass output follows th
 
 ## Trim
 
-Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The search takes 31 AC sweeps in simulation.
+Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The search takes 46 AC sweeps in simulation.
 
 ![Model f0 at every trim pair of each corner](model_f0_map.png)
 
@@ -93,6 +93,8 @@ Hold rst_n low until vdd has settled. While rst_n is low, init resets both integ
 
 Power-up at typical: vdd ramps in 10 us, rst_n is released at 100 us and the bandpass is routed onto the bus, and a 2 Vpp differential burst at f0 runs from 0.5 to 1.5 ms. While rst_n is low the common mode already sits at 0.32 vdd. The burst pushes each pin towards vdd, which lifts the output common mode, and both settle again within 0.5 ms of its end.
 
+The recovery row starts the chip with the outputs and summing nodes held at vdd in the operating point and rst_n already low, so init meets that latched state when the transient starts. The bench fails unless both output common modes read within 50 mV of vdd there, and it reads the common mode over 0.8 to 1 ms, after rst_n rises at 20 us. The latched state is no solution of the circuit. Without a pulse the outputs leave vdd within 1 ns at every corner, but the batteries are left up to 120 mV (typical) and 280 mV (slow) below vbp, while the common mode stays within 31 mV of 0.32 vdd. With the pulse every battery ends within 0.3 mV of vbp (`signoff sim signoff/ocab.toml recover` and `make recover-hold` at each corner on commit e1747ba, doc/design-notes.md).
+
 Pulse rst_n again after any supply step, because at -40 C the floating battery takes seconds to follow the supply. `make supply-step` at the slow corner shows each output PMOS at 4.8 times its design current after rst_n was released at 0.97 V in the ramp, at 7.5 times after a 0.12 V step up and at 0.29 times after a 0.12 V step down, and one 20 us pulse of rst_n brings every branch back to within 0.4% (doc/design-notes.md, commit 69dde7a). A drift of 20 mV either way moves the output stage by 0.84 to 1.17 and needs no pulse. The reset test runs the register in Icarus with every input unknown until rst_n falls and with tclk unknown and floating during reset, and finds every output known after reset.
 
 ## Performance at every corner
@@ -132,24 +134,24 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Taps against their nodes, phase (project row) | -10 to 10 deg | -4.7 deg | -7.4 deg | -2.9 deg | slow, 2.6 deg | transistors |
 | Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.04 dB | fast, 0.96 dB | transistors |
 | Injection against the input pins, phase (project row) | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.21 deg | fast, 9.79 deg | transistors |
-| Model Q against the transistors (project row) | at most 5% | 2.3% | 3.6% | 0.2% | slow, 1.4% | model against transistors |
+| Model Q against the transistors (project row, model bench on commit eb0aba1) | at most 5% | 0.57% | 1.11% | 1.08% | slow, 3.89% | model against transistors |
 
 The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current and the first whole-chip row are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. The rows from iq_branch down to injection are the project's own, added by the reviews.
 
 ## The model
 
-rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in state-variable form are stepped every 100 ns, with the bandpass and lowpass outputs clipped at the op-amp's output limit. It carries f0, Q, the peak gain, the lowpass gain and the output limits as parameters, and it routes the bus and the injection as the register's enables say. The model bench (benches/model.py) takes the parameters at each corner from block runs of the transistors. The banks are run at the corner's trim pair and the resistors at 12 kHz, and the op-amp gives its open-loop gain, unity-gain frequency and differential output limit. f0 is 1/(2 pi sqrt(R3 R4 C1 C2)), and Q is set by R2 and C1 with the op-amps' gain and phase lag. The bench then measures the model's f0 and Q from its response to 31 stepped tones in Icarus and compares them with the transistors' at the same pair.
+rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in state-variable form are stepped every 100 ns, with the bandpass and lowpass outputs clipped at the op-amp's output limit. It carries f0, Q, the peak gain, the lowpass gain and the output limits as parameters, and it routes the bus and the injection as the register's enables say. The model bench (benches/model.py) takes the parameters at each corner from block runs of the transistors. The banks are run at the corner's trim pair and the resistors at 12 kHz. The op-amp is swept open loop at the operating point that each integrator's op-amp has in the trimmed filter, and it gives its differential output limit. f0 is 1/(2 pi sqrt(R3 R4 C1 C2)). Q is set by R2 and C1, and each op-amp moves it through 1/A at f0, written a + j b, as 1/Q = 1/Q0 + (a1 - b1) + (a2 - b2). The bench then measures the model's f0 and Q from its response to 31 stepped tones in Icarus and compares them with the transistors' at the same pair.
 
 | Parameter | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | Model f0 | | 11.969 kHz | 11.838 kHz | 12.206 kHz |
 | Transistors' f0 | | 11.941 kHz | 11.817 kHz | 12.136 kHz |
 | f0 error | at most 2% | 0.23% | 0.17% | 0.57% |
-| Model Q | | 9.91 | 10.15 | 9.75 |
+| Model Q | | 10.08 | 10.42 | 9.66 |
 | Transistors' Q | | 10.14 | 10.53 | 9.77 |
-| Q error (project row) | at most 5% | 2.3% | 3.6% | 0.2% |
+| Q error (project row) | at most 5% | 0.57% | 1.11% | 1.08% |
 
-The model reads Q 2 to 4% low at typical and slow. Its correction for the op-amps' phase lag assumes a single-pole op-amp, which is the likely cause, but the difference was not traced further. Use it for records too long for the transistors, such as the trim map above, and for the logic bench.
+These figures come from `signoff sim signoff/ocab.toml model --corner CORNER --samples 0` at each corner on commit eb0aba1. The model reads Q about 1% low. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
 
 ## The register's implementation
 
@@ -193,7 +195,7 @@ The specification's ranges also allow the slow process at 1.32 V, the fast proce
 
 The op-amp's open-loop unity-gain frequency falls to 3.7 to 3.9 MHz at the 125 C crossings and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending.
 
-signoff labels every row of signoff/ocab.toml "on the schematic", and the locked noise row's reason calls its .noise estimate a schematic one, although every bench, the noise deck included, simulates the extracted op-amp. Both stand in signoff/pending, and the sources above are read from each run's cells.spice.
+signoff labels every row of signoff/ocab.toml "on the schematic", and the locked noise row's reason calls its .noise estimate a schematic one, although every bench, the noise bench included, simulates the extracted op-amp. Both stand in signoff/pending, and the sources above are read from each run's cells.spice.
 
 ## Plots
 

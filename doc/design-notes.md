@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was built, with its cause and fi
 
 The first op-amp, in an open-loop bench with its outputs fed back to its inputs, settled with both outputs at vdd and the input pair off. With the pair off nothing pulled the first-stage outputs up, so the output NMOS stayed off and the output PMOS held the outputs high. The slow corner showed it even with node sets near the right solution.
 
-Fix: a 0.5 uA PMOS from vbp into each first-stage output. With the pair off, this current turns the output NMOS on and pulls the outputs down, so the latched state is no longer a solution. The first-stage loads grew from 3 to 3.5 uA to carry it. The recover bench now starts from the latched state at every corner.
+Fix: a 0.5 uA PMOS from vbp into each first-stage output. With the pair off, this current turns the output NMOS on and pulls the outputs down, so the latched state is no longer a solution. The first-stage loads grew from 3 to 3.5 uA to carry it. The recover bench presents that state to init at every corner, as the entry on the recovery bench below describes.
 
 ## Battery node pulled up by junction leakage
 
@@ -196,3 +196,57 @@ The first `make model-map` run stopped at typical with "no lower -3 dB point ins
 ## Clock tree on tcs_n
 
 A trial of the flow with a bit counter and a toggle flip-flop on tcs_n let the clock-tree builder treat the logic fed by tcs_n as clock branches. It inserted 499 delay buffers to balance them, and global routing failed on congestion. The flow now builds the tree with latency balancing turned off (-no_insertion_delay in CTS_ARGS), and the register routes clean with positive slack at both corners (`signoff sim signoff/ocab.toml flow` on commit 367b260).
+
+## Model Q from the op-amp's gain at 1 Hz
+
+The model bench corrected Q with 1/Q = 1/Q0 + 2/A0 - 2 f0/GBW, where A0 was the op-amp's open-loop gain at 1 Hz. The battery couples the output PMOS only above its high-pass corner, so at 1 Hz the op-amp works in class A with a gain of 420 at typical, while at f0 its gain is 450 at -57.5 degrees. The loss term 2/A0 was about twice the real part of 2/A at f0, and the model read Q 2.3% low at typical and 3.6% at slow in the CI run of commit 9f36d02.
+
+Fix: the bench takes 1/A(j w0) = a + j b from each op-amp's open-loop sweep at the model's f0, interpolated between the sweep's points, and 1/Q = 1/Q0 + (a1 - b1) + (a2 - b2). A single-pole op-amp has a = 1/A0 and b = f0/GBW, which gives the old formula. The model keeps its f0.
+
+| Corner | 1/A of op-amp 1 at f0 | Q error before | Q error now | f0 error |
+|---|---|---|---|---|
+| typical | 0.00119 + j 0.00187 | 2.3% | 0.57% | 0.23% |
+| slow | 0.00107 + j 0.00198 | 3.6% | 1.11% | 0.17% |
+| fast | 0.00290 + j 0.00247 | 0.2% | 1.08% | 0.57% |
+
+The new figures come from `signoff sim signoff/ocab.toml model --corner CORNER --samples 0` on commit eb0aba1. At the fast corner the battery's corner lies above f0, so the gain at 1 Hz (343) already gave about the right loss, and the old lag term, taken from the unity-gain frequency of 4.16 MHz, overstated b by a fifth. That hid about 1% of Q there. The remaining 1% at slow and fast was not traced.
+
+## Op-amp benches pulled vcm
+
+benches/blocks/opamp_ol.sp and the model bench's op-amp run returned each output's 420 kOhm load to vcm, which comes from a divider with about 260 kOhm behind it. The CMFB holds the outputs about 15 mV above vcm, so the loads' current lifted vcm, and the outputs with it. The inputs sat at the output level through the DC feedback, while in the filter the first integrator's summing nodes sit 16.6 mV above its outputs at typical, because R1 brings in the 0.6 V input common mode.
+
+Fix: each deck holds the filter core, and the filter's operating point is the one the op-amp under test must copy. The op-amp takes vcm and vbp from the filter through controlled sources, its loads return to the copy of vcm, and a source in series with each DC feedback choke lifts its inputs above its outputs by as much as the filter's summing nodes sit above its outputs. The block deck copies the first integrator at the typical pair, because the banks carry no DC current and the pair moves the levels by less than 0.01 mV. The model bench runs one op-amp for each integrator at the searched pair. Both print the op-amp's common modes beside the filter's and fail when they differ by more than 1 mV.
+
+| Corner | Outputs, old deck | Outputs, new deck | Filter's outputs | Inputs, new deck | Filter's summing nodes | Gain, old and new | Unity-gain frequency, old and new |
+|---|---|---|---|---|---|---|---|
+| typical | 0.4165 V | 0.3987 V | 0.3987 V | 0.4153 V | 0.4153 V | 52.47, 52.42 dB | 5.78, 5.78 MHz |
+| slow | 0.4054 V | 0.3673 V | 0.3674 V | 0.3864 V | 0.3864 V | 53.55, 53.41 dB | 7.29, 7.36 MHz |
+| fast | 0.4331 V | 0.4286 V | 0.4287 V | 0.4429 V | 0.4429 V | 50.72, 50.73 dB | 4.33, 4.33 MHz |
+
+The old deck is that of commit b71b8ef and the new one that of commit e1747ba. Both were run by ngspice on the schematic op-amp, with signoff's model header of each corner in place of the deck's own kit sections, and `make blocks` on commit e1747ba gives the same typical row. The outputs sat 17.8 mV (typical), 38.1 mV (slow) and 4.4 mV (fast) above their level in the filter, but the gain and the unity-gain frequency moved by less than 0.15 dB and 1%. The model bench prints the same agreement for both op-amps, extracted, at every corner.
+
+## Recovery bench met no latched state
+
+The recover bench held the outputs and summing nodes at vdd with .ic, left rst_n high and pulsed it low from 20 to 40 us. .ic holds the nodes for the operating point only, and since the bleed currents of the first entry the latched state is no solution of the circuit. The outputs left vdd within a nanosecond, long before the pulse, so the row read the static common-mode offset of startup at every corner (14.72, 22.0 and 6.25 mV in the CI run of commit 9f36d02).
+
+`make recover-hold` runs the bench without the pulse at each corner (OCAB_RECOVER_HOLD=1). It starts from the same held operating point with rst_n high, and prints how long both output common modes stay within 50 mV of vdd, and the common mode and the battery furthest from vbp over 0.8 to 1 ms.
+
+| Corner | Latch lasted | Common mode from 0.32 vdd | Battery furthest from vbp |
+|---|---|---|---|
+| typical | 0.85 ns | 19.7 mV, still moving 1.0 mV between the window's halves | -120.0 mV |
+| slow | 0.96 ns | 30.5 mV | -280.2 mV |
+| fast | 0.83 ns | 6.3 mV | 0.0 mV |
+
+The latch does not hold by itself. As the outputs fall, the first-stage outputs fall with them, and each battery carries that step onto its output PMOS gate. The cut-off diode restores it in far more than the 1 ms record at typical and slow, and within it at 125 C. The common mode hardly shows this, and it would meet the row's 50 mV without any pulse.
+
+A pulse that starts with the transient comes too late as well. In a hand edit of the old bench's deck at typical, with rst_n falling over the first nanosecond of the record, init rose through vdd/2 after 1.35 ns, when both output common modes had already fallen to 1.05 V.
+
+Fix: rst_n is already low in the held operating point and rises at 20 us, so init is asserted when the hold ends. This is the one way for init to meet the outputs at vdd, because the circuit holds no latched state. The bench fails unless both output common modes read within 50 mV of vdd at the first point of the record and init is high there, and it prints the lower common mode as latched_cm_v. It also prints the battery furthest from vbp over the window as recover_battery_mv.
+
+| Corner | latched_cm_v | recover_cm_error_mv | recover_battery_mv |
+|---|---|---|---|
+| typical | 1.200 V | 14.72 | +0.03 |
+| slow | 1.080 V | 22.01 | +0.22 |
+| fast | 1.320 V | 6.25 | 0.00 |
+
+These come from `signoff sim signoff/ocab.toml recover --corner CORNER --samples 0` and from `make recover-hold`, both on commit e1747ba.
