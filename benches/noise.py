@@ -12,7 +12,7 @@ def main():
     corner = benchlib.Corner()
     code1, code2 = benchlib.trim_search(corner, corner.folder / "trim")[:2]
 
-    # .noise at the searched pair
+    # run .noise at the searched pair
     # KLU breaks .noise, so the deck asks for Sparse and the log must show it in use.
     params = {"vdd": corner.vdd, **benchlib.trim_params(code1, code2)}
     deck = [benchlib.deck_head(corner, "OCAB output noise", params),

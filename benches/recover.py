@@ -53,7 +53,7 @@ def figures(t, cm1, cm2, init, batteries, vdd, hold):
     if not hold and init[0] < vdd / 2:
         raise benchlib.BenchError(f"init at {init[0]:.3f} V at the start, so rst_n was not low in the operating point")
 
-    # common mode over the window, and whether it has settled
+    # measure the common mode over the window and whether it has settled
     first, second = benchlib.half_means(t, WINDOW, cm1, cm2)
     moved = max(abs(b - a) for a, b in zip(first, second))
     error = max(abs(cm - 0.32 * vdd) for cm in benchlib.window_means(t, WINDOW, cm1, cm2))
@@ -63,7 +63,7 @@ def figures(t, cm1, cm2, init, batteries, vdd, hold):
     battery = max(offsets, key=abs)
     benchlib.log("batteries from vbp over the window: " + ", ".join(f"{1e3 * value:+.1f}" for value in offsets) + " mV")
 
-    # without a pulse, report how long the latch lasted and where the common mode sits
+    # report how long the latch lasted without a pulse, and where the common mode sits
     if hold:
         lasted = latch_lasts(t, np.maximum(cm1, cm2), vdd - LATCHED_MARGIN)
         if lasted is None:
@@ -73,7 +73,7 @@ def figures(t, cm1, cm2, init, batteries, vdd, hold):
         return {"latched_cm_v": latched, "hold_latch_ns": 1e9 * lasted, "hold_cm_error_mv": 1e3 * error,
                 "hold_settle_mv": 1e3 * moved, "hold_battery_mv": 1e3 * battery}
 
-    # the output common mode must be back at 0.32 vdd after the pulse
+    # check that the output common mode is back at 0.32 vdd after the pulse
     if moved > SETTLE_LIMIT_MV * 1e-3:
         raise benchlib.BenchError(f"common mode still moves by {1e3 * moved:.2f} mV between the window's halves")
     benchlib.log(f"output common mode from {latched:.3f} V at the start to within {1e3 * error:.1f} mV of 0.32 vdd")
@@ -86,7 +86,7 @@ def main():
     hold = hold_mode()
     codes = benchlib.trim_search(corner, corner.folder / "trim")[:2]
 
-    # operating point with every node of the latched state held at vdd
+    # hold every node of the latched state at vdd in the operating point
     # The bleed currents leave the latched state no solution, so the outputs fall within
     # nanoseconds once the hold ends. rst_n is therefore already low in the operating
     # point, and init meets the latched nodes as the transient starts.

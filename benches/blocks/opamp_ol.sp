@@ -12,7 +12,7 @@ OCAB op-amp open-loop gain and battery coupling
 .include ../fixture.inc
 .param vdd=1.2
 
-* Filter for the operating point, at the typical pair
+* Set the operating point with the filter at the typical pair
 * The banks carry no DC current, so the pair does not move the operating point.
 .param trim1_b0=1 trim1_b1=0 trim1_b2=1 trim1_b3=0
 .param trim2_b0=0 trim2_b1=0 trim2_b2=1 trim2_b3=0

@@ -53,7 +53,7 @@ def inverse_gain(freq, gain, f):
     if not freq[0] <= f <= freq[-1]:
         raise ValueError(f"{f:.6g} Hz lies outside the sweep ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
 
-    # An inverted sweep would flip both terms
+    # Refuse an inverted sweep, which would flip both terms
     if gain[0].real <= 0:
         raise ValueError(f"gain at {freq[0]:.6g} Hz is {gain[0]:.4g}, not positive (outputs or inputs swapped)")
 
@@ -79,7 +79,7 @@ def biquad_parameters(r1, r2, r3, r4, c1, c2, opamp1, opamp2, limit_v):
     f0 = 1 / (2 * math.pi * math.sqrt(r3 * r4 * c1 * c2))
     q_ideal = 2 * math.pi * f0 * r2 * c1
 
-    # Loss and lag of each integrator at f0
+    # Add each integrator's loss and lag at f0
     inverse_q = 1 / q_ideal
     for name, sweep in (("opamp1", opamp1), ("opamp2", opamp2)):
         try:
