@@ -1,77 +1,12 @@
 # OCAB op-amp layout
 
-# Device sizes and nets: name type W L NF drain gate source (W is the total width)
-set devices {
-    MT   p 12   1    6  tail vbp  vdd
-    M1   p 24   1    4  xa   inp  tail
-    M2   p 24   1    4  xb   inn  tail
-    MKA  p 1    1    1  xa   vbp  vdd
-    MKB  p 1    1    1  xb   vbp  vdd
-    M3   n 3.5  2    1  xa   cmc  vss
-    M4   n 3.5  2    1  xb   cmc  vss
-    MNA  n 2    1    2  outp xa   vss
-    MNB  n 2    1    2  outn xb   vss
-    MPA  p 4    0.3  2  outp ya   vdd
-    MPB  p 4    0.3  2  outn yb   vdd
-    MDA  p 160  0.2  16 ya   vbp  vbp
-    MDB  p 160  0.2  16 yb   vbp  vbp
-    MSA  p 0.5  0.13 1  ya   initn vbp
-    MSB  p 0.5  0.13 1  yb   initn vbp
-    MI1  n 0.3  0.13 1  initn init vss
-    MI2  p 0.6  0.13 1  initn init vdd
-    MR1  n 0.5  1    1  outp init inn
-    MR3  n 0.5  1    1  outn init inp
-    CMT1 p 2    1    1  t1   vbp  vdd
-    CMT2 p 2    1    1  t2   vbp  vdd
-    CM1  p 4    1    2  cmc  outp t1
-    CM2  p 4    1    2  rd   vcm  t1
-    CM3  p 4    1    2  cmc  outn t2
-    CM4  p 4    1    2  rd   vcm  t2
-    CMD  n 1    2    1  cmc  cmc  vss
-    CMR  n 1    2    1  rd   rd   vss
-}
-
-# Capacitors and resistors: name W L top bottom (a resistor's nets are its two ends)
-set capacitors {
-    CBA 35 35 xa ya
-    CBB 35 35 xb yb
-    CC1 35 35 za outp
-    CC2 35 35 zb outn
-}
-set resistors {
-    RZ1 0.5 4 xa za
-    RZ2 0.5 4 xb zb
-}
-
-# Strips from top to bottom: well net, then rows of fingers (D is a dummy)
-set strips {
-    {vbp {MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA
-          MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA MDA MDB MDB MDA} {MSA MSB}}
-    {vdd {D CM1 CM2 CM2 CM1 D} {D CM3 CM4 CM4 CM3 D} {CMT1 CMT2}}
-    {vdd {D M1 M2 M2 M1 M1 M2 M2 M1 D}}
-    {vdd {MT MT MT MT MT MT} {MKA MKB} {D MPA MPB MPB MPA D} {MI2}}
-    {vss {D M3 M4 D} {D MNA MNB MNB MNA D} {CMD CMR} {MI1} {MR1} {MR3}}
-    {vss {RZ1 RZ2}}
-}
-set ports {vdd vss inp inn vcm vbp init outp outn}
-
-# Rule values in um
-set cont 0.16
-set gate_space 0.12
-set diff_over 0.07
-set pad 0.30
-set track_pitch 0.6
-set ring_gap 0.6
-set ring_band 0.36
-set row_gap 1.2
-set dummy_gap 0.4
-
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -79,160 +14,245 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draw a via with its metal pads
+# Draw a 0.3 um wire between two points on one line
+proc wire {layer x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
 proc via {number x y} {
     square m$number $x $y 0.15
     square m[expr {$number + 1}] $x $y 0.15
     square via$number $x $y 0.10
 }
 
-# Collect the terminals that the router joins
-set stubs {}
-proc stub {net x y direction} {
-    lappend ::stubs [list $net $x $y $direction $::strip_index]
-}
-
-# Read the tables
-# Tcl divides integers as integers, so every size is read as a double.
-foreach {name type width length fingers drain gate source} $devices {
-    set device($name) [list $type [expr {double($width) / $fingers}] [expr {double($length)}] $fingers $drain $gate $source]
-    set placed($name) 0
-}
-foreach {name width length top bottom} $resistors {
-    set resistor($name) [list [expr {double($width)}] [expr {double($length)}] $top $bottom]
-}
-
-# Order the contacts of a row so that each finger shares a net with its neighbour
-proc chain {fingers dummy_net} {
-    foreach start {0 1} {
-        set nets {}
-        set gates {}
-        set current ""
-        set ok 1
-        foreach finger $fingers {
-            if {$finger eq "D"} {
-                lappend gates $dummy_net
-                lappend nets $current
-                continue
-            }
-            lassign $::device($finger) type width length count drain gate source
-            if {$current eq ""} {
-                set current [expr {$start ? $source : $drain}]
-                set nets [lmap net $nets {set current}]
-            }
-            lappend nets $current
-            lappend gates $gate
-            if {$current eq $drain} {
-                set current $source
-            } elseif {$current eq $source} {
-                set current $drain
-            } else {
-                set ok 0
-                break
-            }
-        }
-        if {$current eq ""} {
-            return [list $gates [lrepeat [expr {[llength $fingers] + 1}] $dummy_net]]
-        }
-        if {$ok} {
-            lappend nets $current
-            return [list $gates $nets]
-        }
+# Stack vias between two metals, with pads large enough for the area rule
+proc stack {x y from to} {
+    for {set number $from} {$number <= $to} {incr number} {
+        square m$number $x $y 0.2
+        if {$number < $to} {via $number $x $y}
     }
-    error "fingers $fingers can't share their diffusion"
 }
 
-# Draw a row of fingers in one diffusion and return its upper right corner
-proc draw_row {x0 bottom fingers reference} {
-    global cont gate_space diff_over pad
-    set real [lsearch -all -inline -not $fingers D]
-    lassign $::device($reference) type width length
-    foreach finger $real {
-        lassign $::device($finger) other_type other_width other_length
-        if {$other_type ne $type || $other_width != $width || $other_length != $length} {
-            error "$finger does not match the other fingers of its row"
-        }
-        incr ::placed($finger)
-    }
-    set dummy_net [expr {$type eq "p" ? "vdd" : "vss"}]
-    lassign [chain $fingers $dummy_net] gates nets
-    set pitch [expr {$length + 2 * $gate_space + $cont}]
-    set half_contact [expr {$cont / 2 + $diff_over}]
-    set top [expr {$bottom + $width}]
+# Land on TopMetal1 from metal4
+proc top_via {x y} {
+    via 4 $x $y
+    square m5 $x $y 0.5
+    square via5 $x $y 0.31
+    square m6 $x $y 1.0
+}
+
+# Draw a row of fingers centred on x, its diffusion from y up by width
+# Gate pads sit above the row for side 1 and below it for -1. A contact or gate
+# whose net is in its track list gets a metal1 stub and a via to a metal2 track
+# at that height. Offset moves the gate pads towards the axis (or away, if negative).
+proc row {type x y width length contacts gates side contact_tracks gate_tracks {offset 0}} {
+    set pitch [expr {$length + 0.4}]
     set count [llength $gates]
-    set x_first [expr {$x0 + $half_contact}]
-    set x_last [expr {$x_first + $count * $pitch}]
+    set left [expr {$x - ($count * $pitch + 0.3) / 2}]
+    set top [expr {$y + $width}]
+    set spans {}
+    rect ${type}diff $left $y [expr {$left + $count * $pitch + 0.3}] $top
 
-    # diffusion and source/drain contacts
-    rect ${type}diff $x0 $bottom [expr {$x_last + $half_contact}] $top
+    # source and drain contacts
     for {set index 0} {$index <= $count} {incr index} {
-        set x [expr {$x_first + $index * $pitch}]
-        rect ${type}diffc [expr {$x - $cont / 2}] [expr {$bottom + $diff_over}] [expr {$x + $cont / 2}] [expr {$top - $diff_over}]
-        rect m1 [expr {$x - 0.15}] [expr {$bottom - 0.50}] [expr {$x + 0.15}] [expr {$top - $diff_over}]
-        via 1 $x [expr {$bottom - 0.30}]
-        stub [lindex $nets $index] $x [expr {$bottom - 0.30}] down
-    }
-
-    # gates with their contacts on top
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {$x_first + ($index + 0.5) * $pitch}]
-        set half [expr {$length / 2}]
-        set pad_half [expr {max($half, $pad / 2)}]
-        rect poly [expr {$x - $half}] [expr {$bottom - 0.18}] [expr {$x + $half}] [expr {$top + 0.13}]
-        rect poly [expr {$x - $pad_half}] [expr {$top + 0.13}] [expr {$x + $pad_half}] [expr {$top + 0.43}]
-        rect ${type}mos [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-        square pc $x [expr {$top + 0.28}] [expr {$cont / 2}]
-        square m1 $x [expr {$top + 0.28}] 0.15
-        via 1 $x [expr {$top + 0.28}]
-        stub [lindex $gates $index] $x [expr {$top + 0.28}] up
-    }
-    return [list [expr {$x_last + $half_contact}] [expr {$top + 0.43}]]
-}
-
-# Draw rhigh resistors standing side by side
-proc draw_resistors {x0 bottom names} {
-    set x [expr {$x0 + 0.25}]
-    set top $bottom
-    foreach name $names {
-        lassign $::resistor($name) width length top_net bottom_net
-        set half [expr {$width / 2}]
-        set end [expr {$bottom + $length}]
-        rect poly [expr {$x - $half}] [expr {$bottom - 0.43}] [expr {$x + $half}] [expr {$end + 0.43}]
-        rect xres [expr {$x - $half}] $bottom [expr {$x + $half}] $end
-        foreach {y net direction} [list [expr {$bottom - 0.28}] $bottom_net down [expr {$end + 0.28}] $top_net up] {
-            rect pc [expr {$x - $half + 0.07}] [expr {$y - 0.08}] [expr {$x + $half - 0.07}] [expr {$y + 0.08}]
-            rect m1 [expr {$x - $half + 0.02}] [expr {$y - 0.15}] [expr {$x + $half - 0.02}] [expr {$y + 0.15}]
-            via 1 $x $y
-            stub $net $x $y $direction
+        set cx [expr {$left + 0.15 + $index * $pitch}]
+        set net [lindex $contacts $index]
+        rect ${type}diffc [expr {$cx - 0.08}] [expr {$y + 0.07}] [expr {$cx + 0.08}] [expr {$top - 0.07}]
+        rect m1 [expr {$cx - 0.15}] [expr {$y + 0.07}] [expr {$cx + 0.15}] [expr {$top - 0.07}]
+        if {[dict exists $contact_tracks $net]} {
+            set track [dict get $contact_tracks $net]
+            wire m1 $cx [expr {$track > $top ? $top - 0.07 : $y + 0.07}] $cx $track
+            via 1 $cx $track
+            dict lappend spans [list $net $track] $cx
         }
-        set ::placed($name) 1
-        set top [expr {max($top, $end + 0.43)}]
-        set x [expr {$x + $width + 1.5}]
     }
-    return [list [expr {$x - 1.5 - 0.25}] $top]
+
+    # gates with their contact pads
+    # Tcl divides integers as integers, so lengths are halved with 2.0
+    set edge [expr {$side > 0 ? $top : $y}]
+    set half [expr {$length / 2.0}]
+    set pad_half [expr {max($half, 0.15)}]
+    for {set index 0} {$index < $count} {incr index} {
+        set gx [expr {$left + 0.15 + ($index + 0.5) * $pitch}]
+        set px [expr {$gx - $offset * ($gx > 0 ? 1 : -1)}]
+        set py [expr {$edge + $side * 0.28}]
+        set net [lindex $gates $index]
+        rect poly [expr {$gx - $half}] [expr {$side > 0 ? $y - 0.18 : $top + 0.18}] \
+            [expr {$gx + $half}] [expr {$edge + $side * 0.13}]
+        rect poly [expr {$gx - $pad_half}] [expr {$edge + $side * 0.13}] [expr {$gx + $pad_half}] [expr {$edge + $side * 0.43}]
+        rect ${type}mos [expr {$gx - $half}] $y [expr {$gx + $half}] $top
+        square pc $px $py 0.08
+        square m1 $px $py 0.15
+        if {[dict exists $gate_tracks $net]} {
+            set track [dict get $gate_tracks $net]
+            wire m1 $px $py $px $track
+            via 1 $px $track
+            dict lappend spans [list $net $track] $px
+        }
+    }
+
+    # one metal2 track for each net and height of the row
+    dict for {key xs} $spans {
+        set track [lindex $key 1]
+        wire m2 [tcl::mathfunc::min {*}$xs] $track [tcl::mathfunc::max {*}$xs] $track
+    }
 }
 
-# Draw a tap ring around a box and tie it to its net
-proc ring {net type x1 y1 x2 y2} {
-    global ring_gap ring_band
-    set diff [expr {$type eq "n" ? "nsd" : "psd"}]
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    set a1 [expr {$x1 - $ring_gap - $ring_band}]
-    set b1 [expr {$y1 - $ring_gap - $ring_band}]
-    set a2 [expr {$x2 + $ring_gap + $ring_band}]
-    set b2 [expr {$y2 + $ring_gap + $ring_band}]
-    set inner 0.10
-    foreach {p1 q1 p2 q2} [list $a1 $b1 $a2 [expr {$b1 + $ring_band}] $a1 [expr {$b2 - $ring_band}] $a2 $b2 \
-                                $a1 $b1 [expr {$a1 + $ring_band}] $b2 [expr {$a2 - $ring_band}] $b1 $a2 $b2] {
-        rect $diff $p1 $q1 $p2 $q2
-        rect m1 $p1 $q1 $p2 $q2
-        rect $contact [expr {$p1 + $inner}] [expr {$q1 + $inner}] [expr {$p2 - $inner}] [expr {$q2 - $inner}]
+# Draw a tap strip, n in an n-well or p in the substrate, with metal1 over it
+proc tap {type x1 y1 x2 y2} {
+    set x_low [expr {min($x1, $x2)}]
+    set x_high [expr {max($x1, $x2)}]
+    rect [expr {$type eq "n" ? "nsd" : "psd"}] $x_low $y1 $x_high $y2
+    rect [expr {$type eq "n" ? "nsc" : "psc"}] [expr {$x_low + 0.1}] [expr {$y1 + 0.1}] [expr {$x_high - 0.1}] [expr {$y2 - 0.1}]
+    rect m1 $x_low $y1 $x_high $y2
+}
+
+# Draw an rhigh resistor standing at x from y up, with a head and via1 at each end
+proc resistor {x y length} {
+    rect poly [expr {$x - 0.25}] [expr {$y - 0.43}] [expr {$x + 0.25}] [expr {$y + $length + 0.43}]
+    rect xres [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + $length}]
+    foreach head [list [expr {$y - 0.28}] [expr {$y + $length + 0.28}]] {
+        rect pc [expr {$x - 0.18}] [expr {$head - 0.08}] [expr {$x + 0.18}] [expr {$head + 0.08}]
+        rect m1 [expr {$x - 0.23}] [expr {$head - 0.15}] [expr {$x + 0.23}] [expr {$head + 0.15}]
+        via 1 $x $head
     }
-    set x [expr {$a1 + $ring_band / 2}]
-    set y [expr {$b1 + $ring_band / 2}]
-    via 1 $x $y
-    stub $net $x $y down
-    return [list $a1 $b1 $a2 $b2]
+}
+
+# Half coordinates: u is the distance from the axis on the side being drawn
+proc X {u} {
+    return [expr {$::side * $u}]
+}
+
+proc outward {nets} {
+    return [expr {$::side > 0 ? $nets : [lreverse $nets]}]
+}
+
+# Draw a 35 um cap_cmim on a metal5 plate from u_inner outwards and from y up
+proc mim {u_inner y} {
+    rect m5 [X $u_inner] $y [X [expr {$u_inner + 36.2}]] [expr {$y + 36.2}]
+    rect mimcap [X [expr {$u_inner + 0.6}]] [expr {$y + 0.6}] [X [expr {$u_inner + 35.6}]] [expr {$y + 35.6}]
+    rect mimcc [X [expr {$u_inner + 0.8}]] [expr {$y + 0.8}] [X [expr {$u_inner + 35.4}]] [expr {$y + 35.4}]
+}
+
+# Draw one half, A at negative x (sign -1) or its mirror image B (sign 1), with the nets of that side
+# The quad crosses its drains and gates, so the track heights of this side's first-stage output
+# below the quad (x_below) and of the summing node it feeds back to (sum_track) differ between halves.
+proc half {sign x y z out sum t x_below sum_track} {
+    global side
+    set side $sign
+
+    # CMFB sense row: dummy, CM2 on vcm, CM1 on the output, dummy
+    row p [X 5.1] -4.08 2 1 [outward [list $t $t rd $t cmc $t $t]] [outward [list vdd vcm vcm $out $out vdd]] 1 \
+        [list $t -5.58 rd -4.98 cmc -4.38] [list vdd -1.2 vcm -1.8 $out -1.8]
+    wire m2 [X 7.2] -1.8 [X 9.9] -1.8
+    stack [X 9.9] -1.8 2 4
+    wire m4 [X 9.9] -1.8 [X 25.6] -1.8
+
+    # bleed MK beside the tail row
+    row p [X 8.45] -8.48 1 1 [outward [list $x vdd]] {vbp} -1 [list $x -9.96 vdd -9.36] {vbp -8.76}
+
+    # quad and axis tracks out to the verticals
+    foreach track {-1.2 -6.18 -9.36 -17.74 -35.38} {
+        wire m2 [X 0] $track [X 10.6] $track
+    }
+    foreach track {-29.05 -32.7} {
+        wire m2 [X 0] $track [X 10.0] $track
+    }
+    wire m2 [X 0] -8.76 [X 12.4] -8.76
+    wire m2 [X 1.4] -9.96 [X 11.8] -9.96
+    wire m2 [X -1.4] $x_below [X 11.8] $x_below
+    wire m2 [X 2.4] -28.45 [X 11.8] -28.45
+    wire m2 [X 0] $sum_track [X 11.2] $sum_track
+    wire m2 [X 0] -33.58 [X 14.0] -33.58
+
+    # tail link around the quad, CMFB links down to the loads and diodes
+    foreach {u low high} {4.2 -25.52 -10.56 7.8 -29.65 -4.38 8.4 -30.25 -4.98} {
+        wire m3 [X $u] $low [X $u] $high
+        via 2 [X $u] $low
+        via 2 [X $u] $high
+    }
+
+    # n-well taps beside the quad, substrate taps beside the loads
+    tap n [X 5.52] -24.6 [X 5.88] -10.86
+    via 1 [X 5.7] -17.74
+    tap p [X 8.32] -33.7 [X 8.68] -26.6
+    via 1 [X 8.5] -29.05
+    via 1 [X 8.5] -32.7
+
+    # battery diode MD and init switch MS in the vbp well, tied to vbp above
+    row p [X 13.0] -10.88 0.5 0.13 [outward [list vbp $y]] {initn} 1 [list vbp -11.18 $y -11.78] {initn 0.9}
+    row p [X 18.85] -10.88 10 0.2 [concat [lrepeat 8 vbp $y] vbp] [lrepeat 16 vbp] 1 [list vbp -11.18 $y -11.78] {}
+    wire m2 [X 12.4] -11.18 [X 14.05] -11.18
+    tap n [X 13.9] -0.3 [X 23.8] 0.06
+    rect m1 [X 13.9] -0.5 [X 23.8] 0.11
+    via 1 [X 14.05] -0.2
+    wire m2 [X 12.4] -0.2 [X 14.05] -0.2
+    rect nwell [X 12.2] -11.3 [X 24.2] 0.35
+
+    # output PMOS over output NMOS, sharing the output track
+    row p [X 18.0] -15.86 2 0.3 [outward [list vdd vdd $out vdd vdd]] [outward [list vdd $y $y vdd]] 1 \
+        [list vdd -16.16 $out -16.76] [list $y -12.98 vdd -13.58]
+    rect nwell [X 9.8] -16.2 [X 19.95] -13.5
+    row n [X 18.0] -18.66 1 1 [outward [list vss vss $out vss vss]] [outward [list vss $x $x vss]] -1 \
+        [list vss -17.36 $out -16.76] [list $x -18.94 vss -19.54]
+    tap p [X 15.05] -20.1 [X 20.95] -19.74
+    rect m1 [X 15.05] -20.15 [X 20.95] -19.39
+    foreach u {15.2 20.8} {
+        wire m1 [X $u] -18.6 [X $u] -19.6
+    }
+    foreach track {-13.58 -16.16} {
+        wire m2 [X 10.6] $track [X 18.0] $track
+    }
+    wire m2 [X 10.0] -19.54 [X 18.0] -19.54
+    foreach track {-11.78 -12.98} {
+        wire m2 [X 13.265] $track [X 25.0] $track
+    }
+    wire m2 [X 18.0] -16.76 [X 25.6] -16.76
+
+    # output NMOS gates to the first-stage output vertical
+    wire m2 [X 11.8] -18.94 [X 18.0] -18.94
+    via 2 [X 11.8] -18.94
+
+    # nulling resistor RZ and reset switch MR
+    resistor [X 13.8] -28.0 4
+    wire m2 [X 11.8] -23.72 [X 13.8] -23.72
+    wire m2 [X 13.8] -28.28 [X 26.2] -28.28
+    row n [X 14.0] -33.3 0.5 1 [outward [list $sum $out]] {init} -1 [list $sum -32.5 $out -32.5] {init -33.58}
+    wire m2 [X 11.2] -32.5 [X 13.3] -32.5
+    wire m2 [X 14.7] -32.5 [X 25.6] -32.5
+
+    # verticals: supplies and this side's nets
+    foreach {u low high taps} [list \
+            10.0 -32.7 -19.54 {-19.54 -29.05 -32.7} \
+            10.6 -35.38 -1.2 {-1.2 -6.18 -9.36 -13.58 -16.16 -17.74 -35.38} \
+            11.2 -32.5 -17.14 [list -32.5 $sum_track] \
+            11.8 -28.45 -9.96 [list -9.96 -23.72 $x_below -28.45] \
+            12.4 -11.18 -0.2 {-11.18 -8.76 -0.2} \
+            25.0 -12.98 -11.78 {-12.98 -11.78} \
+            25.6 -32.5 -1.8 {-32.5 -16.76} \
+            26.2 -28.28 -24.0 {-28.28}] {
+        wire m3 [X $u] $low [X $u] $high
+        foreach track $taps {
+            via 2 [X $u] $track
+        }
+    }
+    via 3 [X 25.6] -1.8
+
+    # battery CBA above, Miller capacitor CC below
+    mim 27.0 -17.0
+    mim 27.0 -54.4
+    wire m5 [X 25.0] -12.38 [X 27.0] -12.38
+    stack [X 25.0] -12.38 3 5
+    wire m4 [X 11.8] -14.5 [X 26.0] -14.5
+    via 3 [X 11.8] -14.5
+    top_via [X 26.0] -14.5
+    rect m6 [X 25.0] -15.5 [X 28.6] -13.5
+    wire m5 [X 25.6] -20.0 [X 27.0] -20.0
+    stack [X 25.6] -20.0 3 5
+    stack [X 26.2] -24.0 3 4
+    top_via [X 26.2] -24.0
+    rect m6 [X 25.2] -25.0 [X 28.6] -23.0
 }
 
 drc off
@@ -240,203 +260,72 @@ cellname create ocab_opamp
 load ocab_opamp
 box 0 0 0 0
 
-# Place the strips from the top down, leaving a channel above and below each
-set y_top 0
-set channels {}
-set strip_index 0
-set x_right 0
-foreach strip $strips {
-    set rows [lassign $strip well_net]
-    set type [expr {$well_net eq "vss" ? "n" : "p"}]
-    set tap [expr {$type eq "n" ? "p" : "n"}]
+# Tail row: dummy, CMT1, six tail units MT, CMT2, dummy
+row p 0 -8.48 2 1 {t1 t1 vdd tail vdd tail vdd tail vdd t2 t2} {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd} -1 \
+    {t1 -5.58 t2 -5.58 vdd -6.18 tail -10.56} {vbp -8.76 vdd -9.36}
 
-    # split end dummies into diffusions of their own, so that LVS finds them fully shorted and drops them
-    set pieces {}
-    foreach row $rows {
-        if {[info exists resistor([lindex $row 0])]} {
-            lappend pieces [list $row "" $row_gap]
-            continue
-        }
-        set reference [lindex [lsearch -all -inline -not $row D] 0]
-        set first [lsearch -not $row D]
-        set last [expr {[llength $row] - 1 - [lsearch -not [lreverse $row] D]}]
-        if {$first > 0} {
-            lappend pieces [list [lrange $row 0 $first-1] $reference $dummy_gap]
-        }
-        if {$last < [llength $row] - 1} {
-            lappend pieces [list [lrange $row $first $last] $reference $dummy_gap]
-            lappend pieces [list [lrange $row $last+1 end] $reference $row_gap]
-        } else {
-            lappend pieces [list [lrange $row $first $last] $reference $row_gap]
-        }
-    }
+# Input quad: M1 at the top left and bottom right, M2 at the top right and bottom left
+row p 0 -16.86 6 1 {tail tail xa tail xb tail tail} {vdd inp inp inn inn vdd} -1 \
+    {tail -10.56 xa -9.96 xb -9.96} {inp -17.14 vdd -17.74 inn -18.34} 0.3
+row p 0 -24.62 6 1 {tail tail xb tail xa tail tail} {vdd inn inn inp inp vdd} 1 \
+    {xb -24.92 tail -25.52 xa -26.12} {inp -17.14 vdd -17.74 inn -18.34} -0.3
+rect nwell -9.8 -25.4 9.8 -1.5
 
-    # count the nets of each channel before drawing
-    set gate_nets {}
-    set contact_nets [list $well_net]
-    set height 0
-    foreach piece $pieces {
-        lassign $piece fingers reference
-        if {$reference eq ""} {
-            foreach name $fingers {
-                lassign $resistor($name) width length top_net bottom_net
-                lappend gate_nets $top_net
-                lappend contact_nets $bottom_net
-                set height [expr {max($height, $length)}]
-            }
-            continue
-        }
-        lassign [chain $fingers [expr {$type eq "p" ? "vdd" : "vss"}]] gates nets
-        lappend gate_nets {*}$gates
-        lappend contact_nets {*}$nets
-        set height [expr {max($height, [lindex $device($reference) 1])}]
-    }
-    set gate_nets [lsort -unique $gate_nets]
-    set contact_nets [lsort -unique $contact_nets]
-    set gate_top $y_top
-    set gate_bottom [expr {$gate_top - 1.0 - [llength $gate_nets] * $track_pitch}]
-    set bottom [expr {$gate_bottom - $ring_gap - $ring_band - 0.5 - 0.43 - $height}]
+# Summing-node tracks between the quad rows
+wire m2 -1.8 -17.14 2.4 -17.14
+wire m2 -2.4 -18.34 1.8 -18.34
 
-    # draw the rows side by side
-    set x 0
-    set row_top $bottom
-    foreach piece $pieces {
-        lassign $piece fingers reference gap
-        if {$reference eq ""} {
-            lassign [draw_resistors $x $bottom $fingers] x_end y_end
-        } else {
-            lassign [draw_row $x $bottom $fingers $reference] x_end y_end
-        }
-        set row_top [expr {max($row_top, $y_end)}]
-        set x [expr {$x_end + $gap}]
-    }
-    set x_end [expr {$x - $gap}]
-    lassign [ring $well_net $tap -0.15 [expr {$bottom - 0.50}] [expr {$x_end + 0.15}] $row_top] a1 b1 a2 b2
-    if {$type eq "p"} {
-        rect nwell [expr {$a1 - 0.4}] [expr {$b1 - 0.4}] [expr {$a2 + 0.4}] [expr {$b2 + 0.4}]
-    }
-    set contact_top [expr {$b1 - 0.3}]
-    set contact_bottom [expr {$contact_top - 0.5 - [llength $contact_nets] * $track_pitch}]
-    lappend channels [list $strip_index up $gate_nets $gate_bottom]
-    lappend channels [list $strip_index down $contact_nets $contact_top]
-    set x_right [expr {max($x_right, $a2)}]
-    set y_top [expr {$contact_bottom - 1.5}]
-    incr strip_index
+# First-stage loads: dummy, M3, M3, M4, M4, dummy
+row n 0 -28.17 1.75 2 {vss vss xa vss xb vss vss} {vss cmc cmc cmc cmc vss} -1 \
+    {xa -28.45 xb -28.45 vss -29.05} {cmc -29.65 vss -29.05}
+
+# CMFB diodes MD on cmc and MR on rd
+row n 0 -31.53 1 2 {cmc vss rd} {cmc rd} 1 {cmc -29.65 vss -29.05 rd -30.25} {cmc -29.65 rd -30.25}
+
+# Init inverter, its output on the axis
+row n -0.265 -33.3 0.3 0.13 {vss initn} {init} -1 {vss -32.7 initn -32.1} {init -33.58}
+row p -0.265 -35.08 0.6 0.13 {vdd initn} {init} 1 {vdd -35.38 initn -35.98} {init -33.58}
+rect nwell -2.3 -36.0 2.3 -33.8
+foreach x {-1.82 1.82} {
+    tap n [expr {$x - 0.18}] -35.7 [expr {$x + 0.18}] -34.2
+    via 1 $x -35.38
 }
 
-# Check that every finger of the table was drawn
-foreach {name type width length fingers drain gate source} $devices {
-    if {$placed($name) != $fingers} {
-        error "$name has $fingers fingers in the table but $placed($name) in the strips"
-    }
-}
-foreach {name width length top bottom} $resistors {
-    if {!$placed($name)} {
-        error "$name is not placed"
-    }
+# CMFB links across the axis
+wire m2 -4.4 -1.8 4.4 -1.8
+wire m2 -7.8 -4.38 7.8 -4.38
+wire m2 -8.4 -4.98 8.4 -4.98
+wire m2 -7.8 -29.65 7.8 -29.65
+wire m2 -8.4 -30.25 8.4 -30.25
+
+# initn up the axis to the init switches
+wire m2 -13.0 0.9 13.0 0.9
+wire m3 0 -35.98 0 0.9
+foreach y {-35.98 -32.1 0.9} {
+    wire m2 -0.3 $y 0.3 $y
+    via 2 0 $y
 }
 
-# Give every net a vertical trunk on metal4 to the right of the strips
-set nets [lsort -unique [concat $ports [lmap entry $stubs {lindex $entry 0}] \
-                             [lmap {name width length top bottom} $capacitors {list $top $bottom}]]]
-set nets [lsort -unique [concat {*}$nets]]
-set trunk_x0 [expr {$x_right + 2.0}]
+# Halves, each with its first-stage output, battery node, zero node, output and summing node
+half -1 xa ya za outp inn t1 -26.12 -18.34
+half 1 xb yb zb outn inp t2 -24.92 -17.14
+
+# Ports on metal, in the order of the schematic
 set index 0
-foreach net $nets {
-    set trunk($net) [expr {$trunk_x0 + $index * $track_pitch}]
-    set trunk_low($net) {}
-    set trunk_high($net) {}
-    incr index
-}
-set trunk_end [expr {$trunk_x0 + $index * $track_pitch}]
-
-proc reach {net y} {
-    global trunk_low trunk_high
-    if {$trunk_low($net) eq "" || $y < $trunk_low($net)} {set trunk_low($net) $y}
-    if {$trunk_high($net) eq "" || $y > $trunk_high($net)} {set trunk_high($net) $y}
-}
-
-# Route each channel with one metal3 track a net and metal2 up or down from each terminal
-foreach channel $channels {
-    lassign $channel strip direction channel_nets edge
-    set index 0
-    foreach net $channel_nets {
-        set y [expr {$direction eq "up" ? $edge + 0.5 + $index * $track_pitch : $edge - 0.8 - $index * $track_pitch}]
-        set left ""
-        foreach entry $stubs {
-            lassign $entry stub_net x y_stub stub_direction stub_strip
-            if {$stub_strip != $strip || $stub_direction ne $direction || $stub_net ne $net} continue
-            if {$direction eq "up"} {
-                rect m2 [expr {$x - 0.15}] $y_stub [expr {$x + 0.15}] [expr {$y + 0.15}]
-            } else {
-                rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $y_stub
-            }
-            via 2 $x $y
-            if {$left eq "" || $x < $left} {set left $x}
-        }
-        rect m3 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$trunk($net) + 0.15}] [expr {$y + 0.15}]
-        via 3 $trunk($net) $y
-        reach $net $y
-        incr index
-    }
-}
-
-# Place the capacitors in pairs to the right of the trunks, each pair under a corridor
-# The right-hand capacitor's strips run highest in the corridor, so that no tab of the
-# left-hand one crosses them.
-set x_cap [expr {$trunk_end + 4.0}]
-set corridor_top 0
-foreach {left right} [lmap {name width length top_net bottom_net} $capacitors {list $name $width $length $top_net $bottom_net}] {
-    set size [expr {max([lindex $left 1], [lindex $right 1], [lindex $left 2], [lindex $right 2]) + 1.2}]
-    set row_top [expr {$corridor_top - 12.0}]
-    set side 0
-    foreach entry [list $left $right] {
-        lassign $entry name width length top_net bottom_net
-        set half_w [expr {$width / 2.0}]
-        set half_l [expr {$length / 2.0}]
-        set xc [expr {$x_cap + $side * ($size + 2.0) + $size / 2}]
-        set yc [expr {$row_top - $size / 2}]
-        rect m5 [expr {$xc - $half_w - 0.6}] [expr {$yc - $half_l - 0.6}] [expr {$xc + $half_w + 0.6}] [expr {$yc + $half_l + 0.6}]
-        rect mimcap [expr {$xc - $half_w}] [expr {$yc - $half_l}] [expr {$xc + $half_w}] [expr {$yc + $half_l}]
-        rect mimcc [expr {$xc - $half_w + 0.2}] [expr {$yc - $half_l + 0.2}] [expr {$xc + $half_w - 0.2}] [expr {$yc + $half_l - 0.2}]
-
-        # bottom plate on metal5, up a tab and along the corridor to its trunk
-        set yb [expr {$row_top + 1.5 + $side * 5.0}]
-        set xb [expr {$xc - $half_w + 2.0}]
-        rect m5 [expr {$xb - 0.5}] [expr {$yc + $half_l}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
-        rect m5 [expr {$trunk($bottom_net) - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
-        via 4 $trunk($bottom_net) $yb
-        reach $bottom_net $yb
-
-        # top plate on TopMetal1 the same way, then down through TopVia1 at its trunk
-        set yt [expr {$row_top + 4.0 + $side * 5.0}]
-        set xt [expr {$xc - $half_w + 6.0}]
-        rect m6 [expr {$xt - 1.0}] [expr {$yc + $half_l - 0.2}] [expr {$xt + 1.0}] [expr {$yt + 1.0}]
-        rect m6 [expr {$trunk($top_net) - 1.0}] [expr {$yt - 1.0}] [expr {$xt + 1.0}] [expr {$yt + 1.0}]
-        rect m5 [expr {$trunk($top_net) - 0.5}] [expr {$yt - 0.5}] [expr {$trunk($top_net) + 0.5}] [expr {$yt + 0.5}]
-        square via5 $trunk($top_net) $yt 0.31
-        via 4 $trunk($top_net) $yt
-        reach $top_net $yt
-        incr side
-    }
-    set corridor_top [expr {$row_top - $size - 1.0}]
-}
-
-# Draw the trunks and label the ports on them
-foreach net $nets {
-    if {$trunk_low($net) eq ""} {
-        error "net $net has no connection"
-    }
-    set high [expr {max($trunk_high($net), $trunk_low($net) + 0.6)}]
-    rect m4 [expr {$trunk($net) - 0.15}] [expr {$trunk_low($net) - 0.15}] [expr {$trunk($net) + 0.15}] [expr {$high + 0.15}]
-}
-set index 1
-foreach net $ports {
-    set y [expr {($trunk_low($net) + $trunk_high($net)) / 2}]
-    box [snap $trunk($net)]um [snap $y]um [snap $trunk($net)]um [snap $y]um
-    label $net c m4
-    port make $index
-    incr index
+foreach {net layer x y} {
+    vdd m3 -10.6 -20.0
+    vss m3 -10.0 -25.0
+    inp m3 11.2 -25.0
+    inn m3 -11.2 -25.0
+    vcm m2 0.0 -1.8
+    vbp m3 -12.4 -5.0
+    init m2 -5.0 -33.58
+    outp m3 -25.6 -10.0
+    outn m3 25.6 -10.0
+} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+    port make [incr index]
 }
 
 # Write the GDS
