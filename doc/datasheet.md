@@ -183,7 +183,7 @@ The bandpass output of the THD bench at the corner with the worst THD, which is 
 
 ![Layout of ocab_opamp with its CMFB](ocab_opamp_layout.png)
 
-The drawn op-amp with its CMFB, 12944 um2 as the LVS check reports it. The battery diodes and their init switches sit in their own well on vbp at the top left. Below them follow the CMFB pairs and the input pair, each in a guard ring, then the tail, the bleeds and the output PMOS, then the first-stage loads with the output NMOS and the integrator reset switches, and the nulling resistors at the bottom. The two batteries and the two Miller capacitors fill the right side as matched pairs. signoff/ocab_opamp.toml signs it off (`SIGNOFF PASS`): zero DRC errors, an LVS match, and a phase margin of 67.3 deg on its extraction at the fast corner.
+The drawn op-amp with its CMFB. The upper view shows the whole cell with its ports, the batteries CBA and CBB and the Miller capacitors CC1 and CC2. The frame marks the part that the lower view enlarges. There the A half on the left is the mirror image of the B half on the right, and the shared devices sit on the axis between them: the CMFB pairs, the tail row, the input quad, the first-stage loads, the CMFB diodes and the init inverter.
 
 ## Crossings of the corners
 
