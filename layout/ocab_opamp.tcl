@@ -136,9 +136,9 @@ proc mim {u_inner y} {
 }
 
 # Draw one half, A at negative x (sign -1) or its mirror image B (sign 1), with the nets of that side
-# The quad crosses its drains and gates, so the track heights of this side's first-stage output
-# below the quad (x_below) and of the summing node it feeds back to (sum_track) differ between halves.
-proc half {sign x y z out sum t x_below sum_track} {
+# The quad crosses its drains, so x_below, the height of this side's first-stage output track
+# below the quad, differs between halves.
+proc half {sign x y z out sum t x_below} {
     global side
     set side $sign
 
@@ -163,7 +163,7 @@ proc half {sign x y z out sum t x_below sum_track} {
     wire m2 [X 1.4] -9.96 [X 11.8] -9.96
     wire m2 [X -1.4] $x_below [X 11.8] $x_below
     wire m2 [X 2.4] -28.45 [X 11.8] -28.45
-    wire m2 [X 0] $sum_track [X 11.2] $sum_track
+    wire m2 [X 0.7] -18.34 [X 11.2] -18.34
     wire m2 [X 0] -33.58 [X 14.0] -33.58
 
     # tail link around the quad, CMFB links down to the loads and diodes
@@ -226,7 +226,7 @@ proc half {sign x y z out sum t x_below sum_track} {
     foreach {u low high taps} [list \
             10.0 -32.7 -19.54 {-19.54 -29.05 -32.7} \
             10.6 -35.38 -1.2 {-1.2 -6.18 -9.36 -13.58 -16.16 -17.74 -35.38} \
-            11.2 -32.5 -17.14 [list -32.5 $sum_track] \
+            11.2 -32.5 -18.34 {-32.5 -18.34} \
             11.8 -28.45 -9.96 [list -9.96 -23.72 $x_below -28.45] \
             12.4 -11.18 -0.2 {-11.18 -8.76 -0.2} \
             25.0 -12.98 -11.78 {-12.98 -11.78} \
@@ -266,14 +266,22 @@ row p 0 -8.48 2 1 {t1 t1 vdd tail vdd tail vdd tail vdd t2 t2} {vdd vbp vbp vbp 
 
 # Input quad: M1 at the top left and bottom right, M2 at the top right and bottom left
 row p 0 -16.86 6 1 {tail tail xa tail xb tail tail} {vdd inp inp inn inn vdd} -1 \
-    {tail -10.56 xa -9.96 xb -9.96} {inp -17.14 vdd -17.74 inn -18.34} 0.3
+    {tail -10.56 xa -9.96 xb -9.96} {inp -17.14 inn -17.14 vdd -17.74}
 row p 0 -24.62 6 1 {tail tail xb tail xa tail tail} {vdd inn inn inp inp vdd} 1 \
-    {xb -24.92 tail -25.52 xa -26.12} {inp -17.14 vdd -17.74 inn -18.34} -0.3
+    {xb -24.92 tail -25.52 xa -26.12} {inn -18.34 inp -18.34 vdd -17.74}
 rect nwell -9.8 -25.4 9.8 -1.5
 
-# Summing-node tracks between the quad rows
-wire m2 -1.8 -17.14 2.4 -17.14
-wire m2 -2.4 -18.34 1.8 -18.34
+# Summing nodes cross between the quad rows, inp on metal3 and inn on metal4
+via 2 -1.4 -17.14
+wire m3 -1.4 -17.14 0 -17.14
+wire m3 0 -17.14 0 -18.34
+wire m3 0 -18.34 1.4 -18.34
+via 2 1.4 -18.34
+stack 1.4 -17.14 2 4
+wire m4 1.4 -17.14 0 -17.14
+wire m4 0 -17.14 0 -18.34
+wire m4 0 -18.34 -1.4 -18.34
+stack -1.4 -18.34 2 4
 
 # First-stage loads: dummy, M3, M3, M4, M4, dummy
 row n 0 -28.17 1.75 2 {vss vss xa vss xb vss vss} {vss cmc cmc cmc cmc vss} -1 \
@@ -300,15 +308,15 @@ wire m2 -8.4 -30.25 8.4 -30.25
 
 # initn up the axis to the init switches
 wire m2 -13.0 0.9 13.0 0.9
-wire m3 0 -35.98 0 0.9
+wire m5 0 -35.98 0 0.9
 foreach y {-35.98 -32.1 0.9} {
     wire m2 -0.3 $y 0.3 $y
-    via 2 0 $y
+    stack 0 $y 2 5
 }
 
 # Halves, each with its first-stage output, battery node, zero node, output and summing node
-half -1 xa ya za outp inn t1 -26.12 -18.34
-half 1 xb yb zb outn inp t2 -24.92 -17.14
+half -1 xa ya za outp inn t1 -26.12
+half 1 xb yb zb outn inp t2 -24.92
 
 # Ports on metal, in the order of the schematic
 set index 0
