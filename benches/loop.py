@@ -46,22 +46,26 @@ def cm_probe_opamp(netlist):
     """
     text = benchlib.subckt_text(netlist, "ocab_opamp")
     lines = re.sub(r"\n\+", " ", text).splitlines()
-    loads = 0
+    loads = {"xa": 0, "xb": 0}
     for number, line in enumerate(lines[1:-1], start=1):
         fields = line.split()
         if not fields or fields[0][0] in "*.":
             continue
         nodes = benchlib.device_nodes(fields)
         # an extracted device may list its source first
-        is_load = ("sg13_lv_nmos" in fields and fields[2] == "cmc"
-                   and bool({fields[1], fields[3]} & {"xa", "xb"}))
+        drains = {fields[1], fields[3]} & set(loads)
+        is_load = "sg13_lv_nmos" in fields and fields[2] == "cmc" and len(drains) == 1
         for index in nodes:
             if fields[index] == "cmc" and not (is_load and index == 2):
                 fields[index] = "cmcx"
-        loads += is_load
+        if is_load:
+            loads[drains.pop()] += 1
         lines[number] = " ".join(fields)
-    if loads != 2:
-        raise benchlib.BenchError(f"found {loads} first-stage loads on cmc in ocab_opamp, expected 2")
+
+    # each load may be drawn as several fingers, but both sides must have the same count
+    if loads["xa"] == 0 or loads["xa"] != loads["xb"]:
+        raise benchlib.BenchError(f"found first-stage loads on cmc in ocab_opamp with {loads['xa']} fingers on xa "
+                                  f"and {loads['xb']} on xb, expected the same nonzero count")
     opamp = benchlib.rename_subckt("\n".join(lines) + "\n", "ocab_opamp", "ocab_opamp_cmprobe", [])
     # put the two probe nets first so that the filter line can name them
     return opamp.replace(".subckt ocab_opamp_cmprobe ", ".subckt ocab_opamp_cmprobe cmcx cmc ", 1)

@@ -53,6 +53,19 @@ def test_probe_needs_both_loads():
         loop.cm_probe_opamp(CASES / "opamp_one_load.spice")
 
 
+def test_probe_keeps_every_load_finger():
+    text = loop.cm_probe_opamp(CASES / "opamp_load_fingers.spice")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] == "X"}
+    for name in ("X1", "X2", "X3", "X4"):
+        assert lines[name][2] == "cmc"
+    assert lines["X5"][1:3] == ["cmcx", "cmcx"]
+
+
+def test_probe_needs_as_many_fingers_on_each_side():
+    with pytest.raises(benchlib.BenchError):
+        loop.cm_probe_opamp(CASES / "opamp_uneven_loads.spice")
+
+
 def test_device_nodes_by_kind():
     assert list(benchlib.device_nodes("C1 a b 1f".split())) == [1, 2]
     assert list(benchlib.device_nodes("X1 d g s b sg13_lv_nmos w=1u l=1u".split())) == [1, 2, 3, 4]
