@@ -196,3 +196,19 @@ The first `make model-map` run stopped at typical with "no lower -3 dB point ins
 ## Clock tree on tcs_n
 
 A trial of the flow with a bit counter and a toggle flip-flop on tcs_n let the clock-tree builder treat the logic fed by tcs_n as clock branches. It inserted 499 delay buffers to balance them, and global routing failed on congestion. The flow now builds the tree with latency balancing turned off (-no_insertion_delay in CTS_ARGS), and the register routes clean with positive slack at both corners (`signoff sim signoff/ocab.toml flow` on commit 367b260).
+
+## Drawn op-amp halves did not match
+
+The first drawn op-amp came from a placer and router in layout/ocab_opamp.tcl. It split each pair's dummies into diffusions of their own, so the A device of every pair held both row ends, it placed every strip A before B, and it gave the nets their trunks in alphabetical order. The summing nodes therefore ran beside the outputs on one side only, and a tone on vdd reached the two halves through different capacitances. `signoff extract signoff/ocab_opamp.toml` and scripts/net_pairs.py on commit 7c304e8 read 98.1 fF on xa against 80.3 fF on xb, and 8.66 fF from inp to outn against 0.20 fF from inn to outp.
+
+Fix: the script now draws one half by hand and places it twice, mirrored about the axis, with the input quad, the tail row, the CMFB and the init inverter on the axis. Every matched row keeps its dummies in its own diffusion, tied to the row's source net with the gate off, and the schematics hold them as devices. The first-stage loads became two fingers each, so that their rows end on vss and not on xa or xb. The CMFB probe of the loop bench, which expected exactly two loads on cmc, now takes the same number of fingers on each side.
+
+## Quad crossings left the supply rejection uneven
+
+A common-centroid quad can't be mirror-symmetric in its wiring, because xa, xb, inp and inn each have to cross the axis. The first mirrored drawing read 76.1 dB of supply rejection at the slow corner and 79.4 dB at typical (`signoff sim signoff/ocab.toml psrr --samples 0` with the drawing of commit b2d9e5a). Its extraction had 7.53 fF from inp to vdd against 7.40 fF from inn, because the inp track ran beside the top row of the quad and the inn track beside the bottom row. A rerun of the typical psrr deck with only that coupling made equal read 92.1 dB.
+
+Fix: each row of the quad lands its gates on the track next to it, so each track carries inp on one side of the axis and inn on the other, and the two nets change tracks at the axis through mirrored jumpers on metal3 and metal4. The same commands on commit 0530470 read 93.4, 89.2 and 95.1 dB at typical, slow and fast. Below the quad the tail track runs between the xb and xa tracks, so that each first-stage output runs beside it for the same length.
+
+## Mirrored drawing against the rules
+
+Two wells of different nets need 1.8 um of p-well between them (NW.b1), and the vdd well of the axis and the vbp well of the battery diodes were 1.5 um apart. The bleeds MKA and MKB moved 0.9 um towards the axis, which leaves 2.4 um. Netgen drops a dummy only when all its terminals share one net, so the dummies on tail, t1 and t2 are matched as devices and must stay in the schematic.
