@@ -77,7 +77,21 @@ def schematic_includes(netlist):
     return includes
 
 
-def deck_head(corner, title, params, supply=None):
+FIXTURE_BIAS = "ibias vdd ibias 5u"
+
+
+def fixture_lines(bias=None):
+    """The fixture's include, or with bias its text inline with that line in place of the bias source."""
+    path = ROOT / "benches" / "fixture.inc"
+    if bias is None:
+        return [f".include {path}"]
+    lines = path.read_text().splitlines()
+    if lines.count(FIXTURE_BIAS) != 1:
+        raise BenchError(f"{path} holds no single line '{FIXTURE_BIAS}'")
+    return [bias if line == FIXTURE_BIAS else line for line in lines]
+
+
+def deck_head(corner, title, params, supply=None, bias=None):
     """Title, models, cells, compositions, supply and fixture of a bench deck."""
     lines = [f"* {title}",
              f".include {corner.header}",
@@ -85,7 +99,7 @@ def deck_head(corner, title, params, supply=None):
              *schematic_includes(corner.netlist),
              f".include {ROOT / 'spice' / 'ocab_filter.spice'}",
              f".include {ROOT / 'spice' / 'ocab.spice'}",
-             f".include {ROOT / 'benches' / 'fixture.inc'}",
+             *fixture_lines(bias),
              supply or "vsup vdd 0 {vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
@@ -368,14 +382,16 @@ def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):
     return f"{name} {node} {ref} sin({offset} {amplitude:.6g} {freq:.9g} {delay:.9g} 0 0)"
 
 
-def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False):
+def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False,
+                   bias=None):
     """Run the whole chip with its register through one transient and read the named vectors.
 
-    saves names what the vectors need; with uic every node starts at zero.
+    saves names what the vectors need; with uic every node starts at zero. bias replaces
+    the fixture's bias source.
     """
     params = {"vdd": corner.vdd, **trim_params(*codes)}
     lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
-    deck = [deck_head(corner, f"OCAB {name}", params, supply), chip_instance(), *stimulus,
+    deck = [deck_head(corner, f"OCAB {name}", params, supply, bias), chip_instance(), *stimulus,
             ".control",
             "save " + " ".join(saves),
             f"tran {max_step / 4:.6g} {stop:.9g} 0 {max_step:.6g}{' uic' if uic else ''}",

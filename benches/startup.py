@@ -1,5 +1,7 @@
 """OCAB start-up bench"""
 
+import time
+
 import benchlib
 from ocabmeas import spectrum, supply
 
@@ -17,6 +19,11 @@ OVERLOAD_PERIODS = 5
 OVERLOAD_THD_DB = -40  # an overloaded output distorts by 1% or more
 BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
 OUTPUT_PMOS = [(opamp, gate) for opamp in ("xop1", "xop2") for gate in ("ya", "yb")]
+BIAS_CURRENT = 5e-6
+LATE_BIAS = 200e-6  # after the release of rst_n
+LATE_EDGE = 1e-6
+LATE_WINDOW = (LATE_BIAS + 0.8e-3, LATE_BIAS + 1.0e-3)
+LATE_MAX_STEP = 4e-6
 
 
 def output_fingers(netlist):
@@ -70,6 +77,39 @@ def operating_point(corner, folder, codes, init, gmin, fingers):
     for (opamp, node), (battery, vbp) in batteries.items():
         benchlib.log(f"init {init}: {opamp}.{node} {1e3 * (battery - vbp):+.1f} mV from vbp")
     return idd, pmos
+
+
+def late_bias(corner, codes, fingers, pmos_held):
+    """Worst output PMOS over its held value 1 ms after a bias that arrives after the release, and its settling."""
+    serial = benchlib.Serial(corner.vdd, ramp=RAMP)
+    serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
+    stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
+    bias = (f"ibias vdd ibias pwl(0 0 {LATE_BIAS:.9g} 0 {LATE_BIAS + LATE_EDGE:.9g} {BIAS_CURRENT:.6g})")
+    vectors = {f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)}
+    vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
+    saves = [current for o, g in OUTPUT_PMOS for current in finger_currents("xdut.xcore", o, fingers[g])]
+    saves += ["v(xdut.xcore.vbp)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
+    started = time.monotonic()
+    t, *records = benchlib.chip_transient(
+        corner, corner.folder / "late", "late_bias", codes, stimulus, LATE_WINDOW[1], LATE_MAX_STEP, vectors, saves,
+        supply=f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})", uic=True, bias=bias)
+    benchlib.log(f"late-bias transient took {time.monotonic() - started:.0f} s")
+    pmos, batteries = records[:len(OUTPUT_PMOS)], records[len(OUTPUT_PMOS):]
+
+    # ratio from the window 1 ms after the bias, once its halves agree
+    late = benchlib.window_means(t, LATE_WINDOW, *pmos)
+    offsets = benchlib.window_means(t, LATE_WINDOW, *batteries)
+    first, second = benchlib.half_means(t, LATE_WINDOW, *pmos)
+    settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
+    ratio = supply.branch_ratios(pmos_held, late)
+    benchlib.log("bias on at {:.0f} us: output PMOS ".format(1e6 * LATE_BIAS)
+                 + ", ".join(f"{1e6 * i:.3f}" for i in late) + " uA, batteries "
+                 + ", ".join(f"{1e3 * v:+.1f}" for v in offsets) + f" mV from vbp, worst ratio {ratio:.4g}, "
+                 f"halves differ by {settle:.2f}%")
+    if settle > SETTLE_LIMIT_PCT:
+        raise benchlib.BenchError(f"output PMOS currents still move by {settle:.2f}% between the halves of the window "
+                                  f"after the late bias")
+    return ratio, settle
 
 
 def main():
@@ -138,8 +178,12 @@ def main():
     benchlib.log("output PMOS held " + ", ".join(f"{1e6 * i:.2f}" for i in pmos_held) + " uA; after burst "
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_after) + " uA; floating "
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_float) + " uA")
+
+    # the bias switched on after the release of rst_n
+    late_ratio, late_settle = late_bias(corner, codes, fingers, pmos_held)
     benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch,
-                    idle_settle_pct=settle, idle_cm_settle_mv=1e3 * cm_moved)
+                    idle_settle_pct=settle, idle_cm_settle_mv=1e3 * cm_moved, late_branch_ratio=late_ratio,
+                    late_settle_pct=late_settle)
 
 
 if __name__ == "__main__":
