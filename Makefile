@@ -22,7 +22,7 @@ netlists: $(NETLISTS)
 
 # Port order of each leaf, as the compositions and the layout use it
 PORTS_ocab_opamp := vdd vss inp inn vcm vbp init outp outn
-PORTS_ocab_bias := vdd vss ibias vbn vbp vcm
+PORTS_ocab_bias := vdd vss ibias vbn vbp vcm init_in init
 PORTS_ocab_capbank := a b t0 t1 t2 t3 vdd vss
 PORTS_ocab_resistors := finp finn s1p s1n s2p s2n bpp bpn lpp lpn vss
 PORTS_ocab_testmux := vdd vss inp inn finp finn lpp lpn bpp bpn o1p o1n tbusp tbusn en_lp en_bp en_op en_inj en_in

@@ -85,10 +85,10 @@ def opamp(corner, folder):
     """Open-loop gain, unity-gain frequency and differential output limit of the op-amp."""
     lines = [block_head(corner, "OCAB model op-amp"),
              "ibias vdd ibias 5u",
-             "xbias vdd vss ibias vbn vbp vcmb ocab_bias",
+             "xbias vdd vss ibias vbn vbp vcmb vss opamp_init ocab_bias",
              ".nodeset v(ibias)=0.4 v(vbn)=0.4 v(vbp)=0.6",
              # open loop, closed at DC only and loaded as in the filter
-             "xol vdd vss olp oln vcmb vbp vss olop olon ocab_opamp",
+             "xol vdd vss olp oln vcmb vbp opamp_init olop olon ocab_opamp",
              "clop olop vss 2.2p", "clon olon vss 2.2p",
              "rlop olop vcmb 420k", "rlon olon vcmb 420k",
              "lfbp olop oln 1e9", "lfbn olon olp 1e9",
@@ -98,7 +98,7 @@ def opamp(corner, folder):
              "ecm cmx vss vcmb vss 1",
              "vsd ldp cmx dc 0",
              "esn ldn cmx ldp cmx -1",
-             "xlim vdd vss lip lin vcmb vbp vss lop lon ocab_opamp",
+             "xlim vdd vss lip lin vcmb vbp opamp_init lop lon ocab_opamp",
              "rinp ldp lin 100k", "rinn ldn lip 100k",
              "rfbp lop lin 1meg", "rfbn lon lip 1meg",
              "clop2 lop vss 2.2p", "clon2 lon vss 2.2p",

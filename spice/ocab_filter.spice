@@ -4,16 +4,16 @@
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
 + init en_lp en_bp en_op en_inj en_in
 
-* bias and common-mode reference
-xbias vdd vss ibias vbn vbp vcm ocab_bias
+* bias, common-mode reference and the init hold
+xbias vdd vss ibias vbn vbp vcm init opamp_init ocab_bias
 
 * first integrator, bandpass output
-xop1 vdd vss s1p s1n vcm vbp init bpp bpn ocab_opamp
+xop1 vdd vss s1p s1n vcm vbp opamp_init bpp bpn ocab_opamp
 xc1p bpp s1n trim1_0 trim1_1 trim1_2 trim1_3 vdd vss ocab_capbank
 xc1n bpn s1p trim1_0 trim1_1 trim1_2 trim1_3 vdd vss ocab_capbank
 
 * second integrator, lowpass output
-xop2 vdd vss s2p s2n vcm vbp init lpp lpn ocab_opamp
+xop2 vdd vss s2p s2n vcm vbp opamp_init lpp lpn ocab_opamp
 xc2p lpp s2n trim2_0 trim2_1 trim2_2 trim2_3 vdd vss ocab_capbank
 xc2n lpn s2p trim2_0 trim2_1 trim2_2 trim2_3 vdd vss ocab_capbank
 

@@ -11,6 +11,8 @@ C {ipin.sym} -660 -400 0 0 {name=p3 lab=ibias}
 C {opin.sym} 2340 -480 0 0 {name=p4 lab=vbn}
 C {opin.sym} 2340 -440 0 0 {name=p5 lab=vbp}
 C {opin.sym} 2340 -400 0 0 {name=p6 lab=vcm}
+C {ipin.sym} -660 -360 0 0 {name=p7 lab=init_in}
+C {opin.sym} 2340 -360 0 0 {name=p8 lab=init}
 T {Reference mirror} -560 -340 0 0 0.45 0.45 {}
 C {sg13g2_pr/rhigh.sym} -480 0 0 0 {name=RIN w=0.5e-6 l=1.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=3.6k}
 C {lab_pin.sym} -480 -30 1 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -140,3 +142,127 @@ C {lab_pin.sym} -360 620 3 0 {name=lw3b sig_type=std_logic lab=vss}
 C {capa.sym} -240 590 0 0 {name=CW4 m=1 value=20f}
 C {lab_pin.sym} -240 560 1 0 {name=lw4a sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -240 620 3 0 {name=lw4b sig_type=std_logic lab=vss}
+T {Bias detector and init hold} -600 760 0 0 0.45 0.45 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 1200 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -500 1170 1 0 {name=lh101 sig_type=std_logic lab=sense}
+C {lab_pin.sym} -500 1230 3 0 {name=lh102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -500 1200 0 1 {name=lh103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -540 1200 0 0 {name=lh104 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 900 0 0 {name=MS4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} -500 870 1 0 {name=lh105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -500 930 3 0 {name=lh106 sig_type=std_logic lab=up1}
+C {lab_pin.sym} -500 900 0 1 {name=lh107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -540 900 0 0 {name=lh108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 1000 0 0 {name=MS3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} -500 970 1 0 {name=lh109 sig_type=std_logic lab=up1}
+C {lab_pin.sym} -500 1030 3 0 {name=lh110 sig_type=std_logic lab=up2}
+C {lab_pin.sym} -500 1000 0 1 {name=lh111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -540 1000 0 0 {name=lh112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 1100 0 0 {name=MS2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} -500 1070 1 0 {name=lh113 sig_type=std_logic lab=up2}
+C {lab_pin.sym} -500 1130 3 0 {name=lh114 sig_type=std_logic lab=sense}
+C {lab_pin.sym} -500 1100 0 1 {name=lh115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -540 1100 0 0 {name=lh116 sig_type=std_logic lab=vss}
+T {MS1: one unit of MN1, 1 uA at 5 uA of ibias.
+MS2 to MS4: 0.15u/10u in series, gates on vss,
+0.15 to 0.22 uA over the corners, so sense
+falls once ibias passes about 2 uA.} -600 1280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 900 0 0 {name=MA2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -100 870 1 0 {name=lh117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 930 3 0 {name=lh118 sig_type=std_logic lab=present}
+C {lab_pin.sym} -100 900 0 1 {name=lh119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 900 0 0 {name=lh120 sig_type=std_logic lab=sense}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 1000 0 0 {name=MA1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} -100 970 1 0 {name=lh121 sig_type=std_logic lab=present}
+C {lab_pin.sym} -100 1030 3 0 {name=lh122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 1000 0 1 {name=lh123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 1000 0 0 {name=lh124 sig_type=std_logic lab=sense}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 900 0 0 {name=MB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 100 870 1 0 {name=lh125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 930 3 0 {name=lh126 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 100 900 0 1 {name=lh127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 60 900 0 0 {name=lh128 sig_type=std_logic lab=present}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1000 0 0 {name=MB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 100 970 1 0 {name=lh129 sig_type=std_logic lab=absent}
+C {lab_pin.sym} 100 1030 3 0 {name=lh130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 1000 0 1 {name=lh131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 1000 0 0 {name=lh132 sig_type=std_logic lab=present}
+T {MA1, MA2: 1u long to limit the
+crowbar current while sense moves slowly.
+MB1, MB2: minimum inverter.} -200 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 900 0 0 {name=MDN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 360 870 1 0 {name=lh133 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 360 930 3 0 {name=lh134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 900 0 1 {name=lh135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 900 0 0 {name=lh136 sig_type=std_logic lab=absent}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1100 0 0 {name=MUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 360 1070 1 0 {name=lh137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1130 3 0 {name=lh138 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 360 1100 0 1 {name=lh139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1100 0 0 {name=lh140 sig_type=std_logic lab=present}
+T {MDN: gives vbn and ibias a DC path with no bias.
+Its 0.15u/10u takes about 1 uA from an arriving
+bias, which sets the hysteresis.
+MUP: holds vbp at vdd with no bias, so the
+op-amps and CMFBs are off and no node floats.} 260 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=MR1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 780 870 1 0 {name=lh141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 930 3 0 {name=lh142 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 780 900 0 1 {name=lh143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 900 0 0 {name=lh144 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1100 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 780 1070 1 0 {name=lh145 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 780 1130 3 0 {name=lh146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1100 0 1 {name=lh147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1100 0 0 {name=lh148 sig_type=std_logic lab=absent}
+C {sg13g2_pr/cap_cmim.sym} 960 1100 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1070 1 0 {name=lh149 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 960 1130 3 0 {name=lh150 sig_type=std_logic lab=vss}
+T {MR1: 0.3u/10u copy of vbp, about 20 nA once vbp
+has settled. CR: 30u square, 1.35 pF, so ramp
+reaches the MW threshold 26 to 35 us after the bias.
+MR2: resets CR while absent. 0.13u long for the
+least leakage at 125 C (2 nA against 20 nA).} 680 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 900 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1260 870 1 0 {name=lh151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 930 3 0 {name=lh152 sig_type=std_logic lab=waiting}
+C {lab_pin.sym} 1260 900 0 1 {name=lh153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 900 0 0 {name=lh154 sig_type=std_logic lab=ramp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MW1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1260 970 1 0 {name=lh155 sig_type=std_logic lab=waiting}
+C {lab_pin.sym} 1260 1030 3 0 {name=lh156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1000 0 1 {name=lh157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=lh158 sig_type=std_logic lab=ramp}
+T {MW1, MW2: 1u long against the
+crowbar current of the slow ramp.} 1160 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1580 970 1 0 {name=lh159 sig_type=std_logic lab=init_n}
+C {lab_pin.sym} 1580 1030 3 0 {name=lh160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1000 0 1 {name=lh161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 1000 0 0 {name=lh162 sig_type=std_logic lab=init_in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1000 0 0 {name=MO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1780 970 1 0 {name=lh163 sig_type=std_logic lab=init_n}
+C {lab_pin.sym} 1780 1030 3 0 {name=lh164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 1000 0 1 {name=lh165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 1000 0 0 {name=lh166 sig_type=std_logic lab=waiting}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 900 0 0 {name=MO3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1680 870 1 0 {name=lh167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 930 3 0 {name=lh168 sig_type=std_logic lab=init_n}
+C {lab_pin.sym} 1680 900 0 1 {name=lh169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1640 900 0 0 {name=lh170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 900 0 0 {name=MO6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2060 870 1 0 {name=lh171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 930 3 0 {name=lh172 sig_type=std_logic lab=init}
+C {lab_pin.sym} 2060 900 0 1 {name=lh173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 900 0 0 {name=lh174 sig_type=std_logic lab=init_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1000 0 0 {name=MO5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2060 970 1 0 {name=lh175 sig_type=std_logic lab=init}
+C {lab_pin.sym} 2060 1030 3 0 {name=lh176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 1000 0 1 {name=lh177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=lh178 sig_type=std_logic lab=init_n}
+T {MO1 to MO3: ratioed NOR, with no stacked node
+to float. MO3 draws 0.6 uA only while init is high.
+MO5, MO6: drive init to both op-amps.} 1480 1080 0 0 0.3 0.3 {}
+C {capa.sym} -120 590 0 0 {name=CW5 m=1 value=20f}
+C {lab_pin.sym} -120 560 1 0 {name=lh179 sig_type=std_logic lab=init}
+C {lab_pin.sym} -120 620 3 0 {name=lh180 sig_type=std_logic lab=vss}

@@ -1,4 +1,4 @@
-OCAB bias cell operating point
+OCAB bias cell operating point and init hold
 * Hand runs use these kit sections and vdd; signoff replaces them per corner.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,12 +7,17 @@ OCAB bias cell operating point
 .param vdd=1.2
 
 * Supply the cell, the reference current and the copy
+* In the transient the bias arrives at 100 us, after a reset pulse on init_in from 20 to 40 us.
 Vdd vdd 0 {vdd}
 Vref ref 0 {vdd}
 Vsupcopy supcopy 0 {vdd}
-Ibias ref ibias 5u
+Ibias ref ibias dc 5u pwl(0 0 100u 0 101u 5u)
+Vinit init_in 0 dc 0 pwl(0 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0)
 
-xbias vdd 0 ibias vbn vbp vcm ocab_bias
+xbias vdd 0 ibias vbn vbp vcm init_in init ocab_bias
+
+* Load init with both op-amps' init inputs
+Cinit init 0 10f
 
 * Copy vbp into 0.4 V with a two-unit PMOS
 xcopy copy vbp supcopy supcopy sg13_lv_pmos w=4u l=1u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -30,5 +35,77 @@ let itotal_ua = (-i(vdd) - i(vref)) * 1e6
 let icopy_ua = i(vcopy) * 1e6
 print vbn vbp vcm vcm_ratio
 print idd_ua itotal_ua icopy_ua
+let half = v(vdd) / 2
+let init_biased = v(init)
+set vsupply = "$&v(vdd)"
+set half = "$&half"
+set init_biased = "$&init_biased"
+
+* init follows init_in once the bias is present
+alter vinit dc = $vsupply
+op
+let init_biased_reset = v(init)
+set init_biased_reset = "$&init_biased_reset"
+
+* init stays high with no bias, whatever init_in does
+alter ibias dc = 0
+op
+let init_unbiased_reset = v(init)
+set init_unbiased_reset = "$&init_unbiased_reset"
+alter vinit dc = 0
+op
+let init_unbiased = v(init)
+let vbn_unbiased = v(vbn)
+let vbp_unbiased = v(vbp)
+let idd_unbiased_ua = -i(vdd) * 1e6
+set init_unbiased = "$&init_unbiased"
+print vbn_unbiased vbp_unbiased idd_unbiased_ua
+
+echo "bias_op: release and hold thresholds"
+set release_ua = -1
+set hold_ua = -1
+dc ibias 0 6u 0.01u
+meas dc release_at when v(init)=$half fall=1
+let release_ua = release_at * 1e6
+set release_ua = "$&release_ua"
+dc ibias 6u 0 -0.01u
+meas dc hold_at when v(init)=$half rise=1
+let hold_ua = hold_at * 1e6
+set hold_ua = "$&hold_ua"
+
+echo "bias_op: bias arriving after a reset"
+set hold_min_v = -1
+set release_delay_us = -1
+set init_end_v = -1
+tran 0.05u 200u
+meas tran hold_min min v(init) from=1u to=100u
+meas tran released_at when v(init)=$half fall=1 from=100u
+meas tran init_end find v(init) at=200u
+let release_delay_us = (released_at - 100u) * 1e6
+set hold_min_v = "$&hold_min"
+set release_delay_us = "$&release_delay_us"
+set init_end_v = "$&init_end"
+
+* Print the levels and thresholds in this plot
+let init_biased = $init_biased
+let init_biased_reset = $init_biased_reset
+let init_unbiased = $init_unbiased
+let init_unbiased_reset = $init_unbiased_reset
+let release_ua = $release_ua
+let hold_ua = $hold_ua
+let hold_min_v = $hold_min_v
+let init_end_v = $init_end_v
+print init_biased init_biased_reset init_unbiased init_unbiased_reset
+print release_ua hold_ua
+print hold_min_v release_delay_us init_end_v
+
+* Count every level or threshold that misses, and any measure that did not run
+let high = 0.9 * $vsupply
+let low = 0.1 * $vsupply
+let failures = (init_biased gt low) + (init_biased_reset lt high)
+let failures = failures + (init_unbiased lt high) + (init_unbiased_reset lt high)
+let failures = failures + (release_ua le 0) + (release_ua ge 5) + (hold_ua le 0) + (hold_ua gt release_ua)
+let failures = failures + (hold_min_v lt high) + (release_delay_us le 0) + (init_end_v gt low)
+echo "failures = $&failures"
 .endc
 .end

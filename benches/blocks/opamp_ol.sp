@@ -11,8 +11,8 @@ OCAB op-amp open-loop gain and battery coupling
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 Vinit init 0 0
-xbias vdd 0 ibias vbn vbp vcm ocab_bias
-xop vdd 0 inp inn vcm vbp init outp outn ocab_opamp
+xbias vdd 0 ibias vbn vbp vcm init opamp_init ocab_bias
+xop vdd 0 inp inn vcm vbp opamp_init outp outn ocab_opamp
 
 * Load each output as the filter does
 Cloadp outp 0 2.2p
