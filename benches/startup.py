@@ -2,6 +2,8 @@
 
 import time
 
+import numpy as np
+
 import benchlib
 from ocabmeas import spectrum, supply
 
@@ -80,32 +82,57 @@ def operating_point(corner, folder, codes, init, gmin, fingers):
 
 
 def late_bias(corner, codes, fingers, pmos_held):
-    """Worst output PMOS over its held value 1 ms after a bias that arrives after the release, and its settling."""
+    """Worst output PMOS ratio 1 ms after a bias that arrives after the release, its settling and the hold's delay."""
     serial = benchlib.Serial(corner.vdd, ramp=RAMP)
     serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
     stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
     bias = (f"ibias vdd ibias pwl(0 0 {LATE_BIAS:.9g} 0 {LATE_BIAS + LATE_EDGE:.9g} {BIAS_CURRENT:.6g})")
     vectors = {f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)}
     vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
+    vectors["hold"] = "v(xdut.xcore.opamp_init)"
     saves = [current for o, g in OUTPUT_PMOS for current in finger_currents("xdut.xcore", o, fingers[g])]
-    saves += ["v(xdut.xcore.vbp)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
+    saves += ["v(xdut.xcore.vbp)", "v(xdut.xcore.opamp_init)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
     started = time.monotonic()
     t, *records = benchlib.chip_transient(
         corner, corner.folder / "late", "late_bias", codes, stimulus, LATE_WINDOW[1], LATE_MAX_STEP, vectors, saves,
         supply=f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})", uic=True, bias=bias)
     benchlib.log(f"late-bias transient took {time.monotonic() - started:.0f} s")
-    pmos, batteries = records[:len(OUTPUT_PMOS)], records[len(OUTPUT_PMOS):]
-
-    # ratio from the window 1 ms after the bias, once its halves agree
-    late = benchlib.window_means(t, LATE_WINDOW, *pmos)
+    pmos, batteries = records[:len(OUTPUT_PMOS)], records[len(OUTPUT_PMOS):-1]
+    delay = hold_release(t, records[-1].real, corner.vdd, RELEASE + 20e-6, LATE_BIAS, LATE_WINDOW)
+    benchlib.log(f"init released {1e6 * delay:.1f} us after the bias arrived")
+    ratio, settle = late_ratio(t, pmos, pmos_held, LATE_WINDOW)
     offsets = benchlib.window_means(t, LATE_WINDOW, *batteries)
-    first, second = benchlib.half_means(t, LATE_WINDOW, *pmos)
+    benchlib.log("batteries " + ", ".join(f"{1e3 * v:+.1f}" for v in offsets) + " mV from vbp in the window")
+    return ratio, settle, delay
+
+
+def hold_release(t, hold, vdd, held_from, arrival, window):
+    """Delay from the bias's arrival to the fall of init, which must be high before it and low in the window."""
+    t, hold = np.asarray(t, dtype=float), np.asarray(hold, dtype=float)
+    if t.size == 0 or t.shape != hold.shape or not np.all(np.isfinite(hold)):
+        raise benchlib.BenchError("no usable record of init")
+    waiting = (t > held_from) & (t < arrival)
+    inside = (t >= window[0]) & (t <= window[1])
+    if not waiting.any() or not inside.any():
+        raise benchlib.BenchError("the record of init does not cover the hold and the window")
+    if hold[waiting].min() < 0.9 * vdd:
+        raise benchlib.BenchError(f"init fell to {hold[waiting].min():.3f} V before the bias arrived")
+    low = np.flatnonzero((t > arrival) & (hold < vdd / 2))
+    if low.size == 0 or hold[inside].max() > 0.1 * vdd:
+        raise benchlib.BenchError("init was not released before the window after the late bias")
+    return float(t[low[0]] - arrival)
+
+
+def late_ratio(t, pmos, held, window):
+    """Output PMOS currents over their held values in a window whose halves agree, the one furthest from 1."""
+    late = benchlib.window_means(t, window, *pmos)
+    ratio = supply.branch_ratios(held, late)
+    first, second = benchlib.half_means(t, window, *pmos)
+    if min(first) <= 0:
+        raise benchlib.BenchError("an output PMOS carries no current in the first half of the window")
     settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
-    ratio = supply.branch_ratios(pmos_held, late)
-    benchlib.log("bias on at {:.0f} us: output PMOS ".format(1e6 * LATE_BIAS)
-                 + ", ".join(f"{1e6 * i:.3f}" for i in late) + " uA, batteries "
-                 + ", ".join(f"{1e3 * v:+.1f}" for v in offsets) + f" mV from vbp, worst ratio {ratio:.4g}, "
-                 f"halves differ by {settle:.2f}%")
+    benchlib.log("output PMOS " + ", ".join(f"{1e6 * i:.3f}" for i in late) + f" uA after the late bias, "
+                 f"worst ratio {ratio:.4g}, halves differ by {settle:.2f}%")
     if settle > SETTLE_LIMIT_PCT:
         raise benchlib.BenchError(f"output PMOS currents still move by {settle:.2f}% between the halves of the window "
                                   f"after the late bias")
@@ -180,10 +207,10 @@ def main():
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_float) + " uA")
 
     # the bias switched on after the release of rst_n
-    late_ratio, late_settle = late_bias(corner, codes, fingers, pmos_held)
+    late_ratio, late_settle, late_delay = late_bias(corner, codes, fingers, pmos_held)
     benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch,
                     idle_settle_pct=settle, idle_cm_settle_mv=1e3 * cm_moved, late_branch_ratio=late_ratio,
-                    late_settle_pct=late_settle)
+                    late_settle_pct=late_settle, late_release_us=1e6 * late_delay)
 
 
 if __name__ == "__main__":
