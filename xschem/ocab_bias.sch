@@ -205,64 +205,87 @@ Its 0.15u/10u takes about 1 uA from an arriving
 bias, which sets the hysteresis.
 MUP: holds vbp at vdd with no bias, so the
 op-amps and CMFBs are off and no node floats.} 260 1180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=MR1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 780 870 1 0 {name=lh141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 930 3 0 {name=lh142 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 780 900 0 1 {name=lh143 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 900 0 0 {name=lh144 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1100 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 780 1070 1 0 {name=lh145 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 780 1130 3 0 {name=lh146 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 1100 0 1 {name=lh147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 1100 0 0 {name=lh148 sig_type=std_logic lab=absent}
-C {sg13g2_pr/cap_cmim.sym} 960 1100 0 0 {name=CR model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1070 1 0 {name=lh149 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 960 1130 3 0 {name=lh150 sig_type=std_logic lab=vss}
-T {MR1: 0.3u/10u copy of vbp, about 20 nA once vbp
-has settled. CR: 30u square, 1.35 pF, so ramp
-reaches the MW threshold 26 to 35 us after the bias.
-MR2: resets CR while absent. 0.13u long for the
-least leakage at 125 C (2 nA against 20 nA).} 680 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 780 870 1 0 {name=lh201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 930 3 0 {name=lh202 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 780 900 0 1 {name=lh203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 900 0 0 {name=lh204 sig_type=std_logic lab=present}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1100 0 0 {name=MR1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 780 1070 1 0 {name=lh205 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 780 1130 3 0 {name=lh206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1100 0 1 {name=lh207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1100 0 0 {name=lh208 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/cap_cmim.sym} 960 1100 0 0 {name=CR model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1070 1 0 {name=lh209 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 960 1130 3 0 {name=lh210 sig_type=std_logic lab=vss}
+T {MR2: holds ramp at vdd while the bias is absent.
+MR1: 0.15u/10u on vbn, about 60 nA, discharges CR.
+CR: 40u square, 2.4 pF, so ready rises 25 to 35 us
+after the bias arrives.} 680 1180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 900 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1260 870 1 0 {name=lh151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 930 3 0 {name=lh152 sig_type=std_logic lab=waiting}
-C {lab_pin.sym} 1260 900 0 1 {name=lh153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 900 0 0 {name=lh154 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1260 870 1 0 {name=lh211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 930 3 0 {name=lh212 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1260 900 0 1 {name=lh213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 900 0 0 {name=lh214 sig_type=std_logic lab=ramp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MW1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 1260 970 1 0 {name=lh155 sig_type=std_logic lab=waiting}
-C {lab_pin.sym} 1260 1030 3 0 {name=lh156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 1000 0 1 {name=lh157 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1000 0 0 {name=lh158 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1260 970 1 0 {name=lh215 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1260 1030 3 0 {name=lh216 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1000 0 1 {name=lh217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=lh218 sig_type=std_logic lab=ramp}
 T {MW1, MW2: 1u long against the
 crowbar current of the slow ramp.} 1160 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 900 0 0 {name=MO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1580 870 1 0 {name=lh219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 930 3 0 {name=lh220 sig_type=std_logic lab=init_in_n}
+C {lab_pin.sym} 1580 900 0 1 {name=lh221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 900 0 0 {name=lh222 sig_type=std_logic lab=init_in}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1580 970 1 0 {name=lh159 sig_type=std_logic lab=init_n}
-C {lab_pin.sym} 1580 1030 3 0 {name=lh160 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1000 0 1 {name=lh161 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1540 1000 0 0 {name=lh162 sig_type=std_logic lab=init_in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1000 0 0 {name=MO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1780 970 1 0 {name=lh163 sig_type=std_logic lab=init_n}
-C {lab_pin.sym} 1780 1030 3 0 {name=lh164 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 1000 0 1 {name=lh165 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 1000 0 0 {name=lh166 sig_type=std_logic lab=waiting}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 900 0 0 {name=MO3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1680 870 1 0 {name=lh167 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 930 3 0 {name=lh168 sig_type=std_logic lab=init_n}
-C {lab_pin.sym} 1680 900 0 1 {name=lh169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1640 900 0 0 {name=lh170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 900 0 0 {name=MO6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 2060 870 1 0 {name=lh171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2060 930 3 0 {name=lh172 sig_type=std_logic lab=init}
-C {lab_pin.sym} 2060 900 0 1 {name=lh173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 900 0 0 {name=lh174 sig_type=std_logic lab=init_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1000 0 0 {name=MO5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2060 970 1 0 {name=lh175 sig_type=std_logic lab=init}
-C {lab_pin.sym} 2060 1030 3 0 {name=lh176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 1000 0 1 {name=lh177 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 1000 0 0 {name=lh178 sig_type=std_logic lab=init_n}
-T {MO1 to MO3: ratioed NOR, with no stacked node
-to float. MO3 draws 0.6 uA only while init is high.
-MO5, MO6: drive init to both op-amps.} 1480 1080 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1580 970 1 0 {name=lh223 sig_type=std_logic lab=init_in_n}
+C {lab_pin.sym} 1580 1030 3 0 {name=lh224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1000 0 1 {name=lh225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 1000 0 0 {name=lh226 sig_type=std_logic lab=init_in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MO3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1820 870 1 0 {name=lh227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 930 3 0 {name=lh228 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1820 900 0 1 {name=lh229 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 900 0 0 {name=lh230 sig_type=std_logic lab=init_in_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MO4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2020 870 1 0 {name=lh231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 930 3 0 {name=lh232 sig_type=std_logic lab=held}
+C {lab_pin.sym} 2020 900 0 1 {name=lh233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 900 0 0 {name=lh234 sig_type=std_logic lab=ready}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1100 0 0 {name=MO5 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1920 1070 1 0 {name=lh235 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1920 1130 3 0 {name=lh236 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 1100 0 1 {name=lh237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1100 0 0 {name=lh238 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 900 0 0 {name=MO7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2300 870 1 0 {name=lh239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2300 930 3 0 {name=lh240 sig_type=std_logic lab=init_n}
+C {lab_pin.sym} 2300 900 0 1 {name=lh241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 900 0 0 {name=lh242 sig_type=std_logic lab=held}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1000 0 0 {name=MO6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2300 970 1 0 {name=lh243 sig_type=std_logic lab=init_n}
+C {lab_pin.sym} 2300 1030 3 0 {name=lh244 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2300 1000 0 1 {name=lh245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 1000 0 0 {name=lh246 sig_type=std_logic lab=held}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 900 0 0 {name=MO9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 2500 870 1 0 {name=lh247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 930 3 0 {name=lh248 sig_type=std_logic lab=init}
+C {lab_pin.sym} 2500 900 0 1 {name=lh249 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2460 900 0 0 {name=lh250 sig_type=std_logic lab=init_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1000 0 0 {name=MO8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2500 970 1 0 {name=lh251 sig_type=std_logic lab=init}
+C {lab_pin.sym} 2500 1030 3 0 {name=lh252 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2500 1000 0 1 {name=lh253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2460 1000 0 0 {name=lh254 sig_type=std_logic lab=init_n}
+T {MO3 to MO5: held is init_in or not ready. MO5 is a
+0.3u/10u copy of vbn, about 0.1 uA, so no node of the
+gate floats and it draws current only while init_in is high.
+Every weak node (sense, ramp, held) rests at the level
+that releases init when it is pulled towards vss, so the
+DC solution of a biased filter is found with init low.
+MO6 to MO9: drive init to both op-amps.} 1480 1180 0 0 0.3 0.3 {}
 C {capa.sym} -120 590 0 0 {name=CW5 m=1 value=20f}
 C {lab_pin.sym} -120 560 1 0 {name=lh179 sig_type=std_logic lab=init}
 C {lab_pin.sym} -120 620 3 0 {name=lh180 sig_type=std_logic lab=vss}
