@@ -86,7 +86,10 @@ def late_bias(corner, codes, fingers, pmos_held):
     serial = benchlib.Serial(corner.vdd, ramp=RAMP)
     serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
     stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
-    bias = (f"ibias vdd ibias pwl(0 0 {LATE_BIAS:.9g} 0 {LATE_BIAS + LATE_EDGE:.9g} {BIAS_CURRENT:.6g})")
+    # The bias pin carries its pad capacitance here. With no current, ibias and vbn hold only
+    # gate charge, and ngspice's step control fails in the supply ramp at the slow corner.
+    bias = (f"ibias vdd ibias pwl(0 0 {LATE_BIAS:.9g} 0 {LATE_BIAS + LATE_EDGE:.9g} {BIAS_CURRENT:.6g})\n"
+            "cpad_ibias ibias vss 0.5p")
     vectors = {f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)}
     vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
     vectors["hold"] = "v(xdut.xcore.opamp_init)"
