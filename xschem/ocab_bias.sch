@@ -289,3 +289,21 @@ MO6 to MO9: drive init to both op-amps.} 1480 1180 0 0 0.3 0.3 {}
 C {capa.sym} -120 590 0 0 {name=CW5 m=1 value=20f}
 C {lab_pin.sym} -120 560 1 0 {name=lh179 sig_type=std_logic lab=init}
 C {lab_pin.sym} -120 620 3 0 {name=lh180 sig_type=std_logic lab=vss}
+C {capa.sym} 0 590 0 0 {name=CW6 m=1 value=5f}
+C {lab_pin.sym} 0 560 1 0 {name=lw6a sig_type=std_logic lab=sense}
+C {lab_pin.sym} 0 620 3 0 {name=lw6b sig_type=std_logic lab=vss}
+C {capa.sym} 120 590 0 0 {name=CW7 m=1 value=5f}
+C {lab_pin.sym} 120 560 1 0 {name=lw7a sig_type=std_logic lab=present}
+C {lab_pin.sym} 120 620 3 0 {name=lw7b sig_type=std_logic lab=vss}
+C {capa.sym} 240 590 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 240 560 1 0 {name=lw8a sig_type=std_logic lab=absent}
+C {lab_pin.sym} 240 620 3 0 {name=lw8b sig_type=std_logic lab=vss}
+C {capa.sym} 360 590 0 0 {name=CW9 m=1 value=5f}
+C {lab_pin.sym} 360 560 1 0 {name=lw9a sig_type=std_logic lab=ready}
+C {lab_pin.sym} 360 620 3 0 {name=lw9b sig_type=std_logic lab=vss}
+C {capa.sym} 480 590 0 0 {name=CW10 m=1 value=5f}
+C {lab_pin.sym} 480 560 1 0 {name=lw10a sig_type=std_logic lab=held}
+C {lab_pin.sym} 480 620 3 0 {name=lw10b sig_type=std_logic lab=vss}
+C {capa.sym} 600 590 0 0 {name=CW11 m=1 value=5f}
+C {lab_pin.sym} 600 560 1 0 {name=lw11a sig_type=std_logic lab=init_n}
+C {lab_pin.sym} 600 620 3 0 {name=lw11b sig_type=std_logic lab=vss}
