@@ -257,6 +257,27 @@ The first drawn op-amp came from a placer and router in layout/ocab_opamp.tcl. I
 
 Fix: the script now draws one half by hand and places it twice, mirrored about the axis, with the input quad, the tail row, the CMFB and the init inverter on the axis. Every matched row keeps its dummies in its own diffusion, tied to the row's source net with the gate off, and the schematics hold them as devices. The first-stage loads became two fingers each, so that their rows end on vss and not on xa or xb. The CMFB probe of the loop bench, which expected exactly two loads on cmc, now takes the same number of fingers on each side.
 
+### Net pairs before and after
+
+The total extracted wiring capacitance of each net of a differential pair, and the largest couplings against their mirror images, read by `signoff extract signoff/ocab_opamp.toml` and scripts/net_pairs.py. The old drawing is that of commit 7c304e8, and the mirrored one that of commit b8f5bac. The MIM and MOS devices are not counted, only the capacitors of the extraction.
+
+| Pair | Old drawing, A and B side | Mirrored drawing, A and B side |
+|---|---|---|
+| inp/inn | 35.48, 30.43 fF | 12.17, 12.31 fF |
+| xa/xb | 98.09, 80.30 fF | 24.22, 24.30 fF |
+| ya/yb | 89.63, 77.73 fF | 43.97, 43.97 fF |
+| za/zb | 34.05, 33.99 fF | 11.04, 11.04 fF |
+| outp/outn | 69.68, 63.14 fF | 26.71, 26.71 fF |
+
+| Coupling and its mirror image | Old drawing | Mirrored drawing |
+|---|---|---|
+| inp-outn, inn-outp | 8.660, 0.196 fF | 0.037, 0.037 fF |
+| vdd-xa, vdd-xb | 17.262, 0.991 fF | 3.037, 3.182 fF |
+| vss-xa, vss-xb | 26.144, 16.466 fF | 9.806, 9.591 fF |
+| vbp-ya, vbp-yb | 37.309, 29.425 fF | 23.699, 23.699 fF |
+
+What is left comes from the input quad, whose wiring crosses the axis and can't be an exact mirror image.
+
 ## Quad crossings left the supply rejection uneven
 
 A common-centroid quad can't be mirror-symmetric in its wiring, because xa, xb, inp and inn each have to cross the axis. The first mirrored drawing read 76.1 dB of supply rejection at the slow corner and 79.4 dB at typical (`signoff sim signoff/ocab.toml psrr --samples 0` with the drawing of commit b2d9e5a). Its extraction had 7.53 fF from inp to vdd against 7.40 fF from inn, because the inp track ran beside the top row of the quad and the inn track beside the bottom row. A rerun of the typical psrr deck with only that coupling made equal read 92.1 dB.
