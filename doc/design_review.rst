@@ -1,7 +1,7 @@
 OCAB design review
 ==================
 
-The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The test register's frame rules, the real-number model and their benches were reviewed before they landed (H1 to H3). The benches named here are those in signoff/ocab.toml unless another file is named.
+The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The test register's frame rules, the real-number model and their benches were reviewed before they landed (H1 to H3). The signed-off design was then read again as a whole, netlists, layout script, extraction, benches and model (K1 to K8). The benches named here are those in signoff/ocab.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,43 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - moderate
      - A project row holds the model's Q within 5% of the transistors'.
      - model (model_q) at every corner.
+   * - K1
+     - Slow corner, rst_n released at 100 us and ibias switched on at 200 us. init ties each battery to a vbp that floats near 0.94 V without bias, so the batteries are left 160 mV above the biased vbp and the output PMOS carries 0.5% of its held current 0.1 ms later.
+     - serious
+     - A current comparator on the bias mirror in ocab_bias holds init high inside the IP until the bias current is present and vbp has settled. It is ORed with the register's init.
+     - startup's late-bias case (project row iq_branch_bias_late) at every corner, and benches/blocks/bias_op.sp, which shows the hold with no bias and its release.
+   * - K2
+     - Typical corner, pair (5,4), no mismatch. The drawn op-amp's halves differ (xa 98 against 80 fF, inp to outn 8.7 against 0.2 fF), and a tone on vdd reaches the differential bandpass output at -50.6 dB against -143 dB on the schematic.
+     - serious
+     - The op-amp is drawn as one half placed twice, mirrored, with the input quad, tail, CMFB and init inverter on the axis, dummies inside each diffusion and in the schematic, and one capacitor of each pair on each side.
+     - psrr (project row, at least 70 dB at every corner on the extracted op-amp), `make psrr-mismatch` for the spread over 30 samples, and the net-pair table in doc/design-notes.md.
+   * - K3
+     - layout/ocab_opamp.tcl held a diffusion-ordering solver, a strip placer, a channel router and a trunk allocator, so placement and routing followed the alphabet.
+     - serious
+     - The script draws the core by hand, with fixed coordinates for each matched group and explicit routes.
+     - The script as committed, signoff/ocab_opamp.toml (drc, lvs, pex, pm) and the psrr row.
+   * - K4
+     - The model corrected Q with the op-amp's gain at 1 Hz, where the battery does not couple, so the loss term counted about twice and the model read Q 2.3% low at typical and 3.6% at slow.
+     - moderate
+     - The model takes the real and imaginary parts of 1/A at f0 from each op-amp's sweep.
+     - model (model_q) at every corner, and tests/test_meas_model.py.
+   * - K5
+     - .ic held the latched nodes at vdd for the operating point only, and nothing checked that they were still latched when the rst_n pulse came, so recover read the static offset of startup_cm.
+     - moderate
+     - rst_n is low in the held operating point, and the bench fails unless both output common modes read within 50 mV of vdd at the start with init high. `make recover-hold` shows that without a pulse the latch lasts under 1 ns but leaves the batteries up to 280 mV from vbp.
+     - recover (rows recover and recover_battery) at every corner, and the run without a pulse in doc/design-notes.md.
+   * - K6
+     - The crossings never ran the loop bench, although the op-amp's bandwidth is lowest at the 125 C crossings.
+     - minor
+     - loop and psrr run at the crossings, and doc/crossings.md lists the benches that ran and those that did not.
+     - `make crossings` (doc/crossings.md).
+   * - K7
+     - The kit's ss section also thickens the gate oxide, which cuts the output PMOS's tunnelling where the diode is weakest, so the slow corner hides the worst battery balance.
+     - minor
+     - A note with the margin. The output stage was not changed by the redraw.
+     - doc/design-notes.md.
+   * - K8
+     - The op-amp's open-loop block run loaded vcm and read its figures 4 to 38 mV above its operating point in the filter, the noise deck fixed pair (5,4), and the datasheet gave 31 sweeps for the search's 46.
+     - minor
+     - The block runs copy the filter's operating point and fail when they miss it by more than 1 mV, noise takes the search's pair, and the datasheet gives 46 sweeps.
+     - benches/blocks/opamp_ol.sp and model at every corner, noise at typical.
