@@ -86,10 +86,11 @@ def late_bias(corner, codes, fingers, pmos_held):
     serial = benchlib.Serial(corner.vdd, ramp=RAMP)
     serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
     stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
-    # The bias pin carries its pad capacitance here. With no current, ibias and vbn hold only
-    # gate charge, and ngspice's step control fails in the supply ramp at the slow corner.
+    # The bias pin carries 2 pF of pad and ESD capacitance here. With no current, ibias and vbn
+    # hold only gate charge, and with 0.5 pF ngspice's step control failed in the supply ramp
+    # in two of the five mismatch samples at the slow corner.
     bias = (f"ibias vdd ibias pwl(0 0 {LATE_BIAS:.9g} 0 {LATE_BIAS + LATE_EDGE:.9g} {BIAS_CURRENT:.6g})\n"
-            "cpad_ibias ibias vss 0.5p")
+            "cpad_ibias ibias vss 2p")
     vectors = {f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)}
     vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
     vectors["hold"] = "v(xdut.xcore.opamp_init)"
