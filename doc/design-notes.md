@@ -287,3 +287,9 @@ Fix: each row of the quad lands its gates on the track next to it, so each track
 ## Mirrored drawing against the rules
 
 Two wells of different nets need 1.8 um of p-well between them (NW.b1), and the vdd well of the axis and the vbp well of the battery diodes were 1.5 um apart. The bleeds MKA and MKB moved 0.9 um towards the axis, which leaves 2.4 um. Netgen drops a dummy only when all its terminals share one net, so the dummies on tail, t1 and t2 are matched as devices and must stay in the schematic.
+
+## Late-bias case stopped in the supply ramp
+
+The first whole CI run with the late-bias case (commit b8f5bac) stopped two of the five mismatch samples of iq_branch_mismatch at the slow corner with "timestep too small" on node ibias, 3.9 us into the supply ramp. With no bias current, ibias and vbn hold little more than gate charge, and the bench gave the pin 0.5 pF. Reruns of the two samples' own decks with 2 pF on the pin ran to the end, while a 1 nA leak on the bias source instead of the larger pad left one of them stopped.
+
+Fix: the late-bias case gives the bias pin 2 pF, which a pad with its ESD protection carries. The other cases keep their bias source as before.
