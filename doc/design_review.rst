@@ -61,7 +61,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - The area budget was short.
      - minor
      - 0.17 mm2 in all. No row limits area.
-     - The drawn op-amp's area, 12944 um2 from the LVS check of signoff/ocab_opamp.toml. The banks, resistors and the rest stay schematic, so the whole area is not known yet.
+     - The drawn op-amp's area, 9303 um2 from the LVS check of signoff/ocab_opamp.toml. The banks, resistors and the rest stay schematic, so the whole area is not known yet.
    * - S1
      - 1.08 V, -40 C, all four outputs near vdd after a supply dip. The PMOS input pairs are off, nothing pulls the first-stage outputs up, and rst_n only resets the batteries.
      - serious
