@@ -88,6 +88,8 @@ A frame of fewer than three bits leaves the word as it was, and a longer one kee
 
 Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state whatever it held before, and nothing steps at the release. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
 
+The bias current may arrive before or after you release rst_n. The bias cell holds init high inside the IP until ibias is present and for about 25 to 35 us after it crosses the cell's threshold, whatever rst_n does, so each battery is set from the settled PMOS bias line. Your reference must therefore reach its final value within that time of passing about 2 uA. The register's init and rst_n work as before once the bias is there. doc/datasheet.md gives the threshold and the hold at every corner.
+
 The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (5, 4).
 
 ## Building and checking

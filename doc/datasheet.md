@@ -80,6 +80,18 @@ The logic bench writes all eight words after 000 and checks the enables, the bus
 
 Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state, and nothing steps at the release.
 
+Power up in this order: apply vdd with rst_n low, release rst_n once vdd has settled, and start the bias current whenever your reference is ready. The bias may come after the release of rst_n, because the bias cell holds init high inside the IP until ibias is present, whatever rst_n does. A current comparator on the bias mirror senses ibias, and init stays high for a further hold time after ibias crosses its release threshold, long enough for the PMOS bias line and both batteries to settle. Your reference must reach its final value within the hold time of crossing that threshold. If ibias later falls below the hold threshold, init is asserted again until the bias returns. With no bias the cell ties vbn to vss and vbp to vdd, so every op-amp is off and no bias node floats.
+
+| Parameter | Typical | Slow | Fast | Source |
+|---|---|---|---|---|
+| ibias that releases the hold | 1.83 uA | 2.10 uA | 1.15 uA | transistors, bias cell |
+| ibias below which the hold returns | 0.80 uA | 0.68 uA | 0.87 uA | transistors, bias cell |
+| Hold time after ibias crosses the release threshold | 26.4 us | 34.8 us | 25.0 us | transistors, bias cell |
+| Supply current of the hold circuit, bias present | 0.19 uA | 0.15 uA | 0.22 uA | transistors, bias cell |
+| Each output PMOS 1 ms after a bias that arrives 100 us after the release, against its held value (iq_branch_bias_late) | 1.000 | 0.996 | 1.000 | transistors |
+
+The bias cell's figures come from benches/blocks/bias_op.sp, through `make blocks` at typical and by hand with the kit's slow and fast sections, on commit f797507. At the six crossings (`signoff sim crossings/ocab_crossings.toml bias` at each) the release threshold spans 0.77 to 3.23 uA, the highest at ff, 1.32 V and -40 C, and the hold 18.5 to 42.3 us. The threshold follows the supply, because the comparator's reference is a PMOS whose gate is on vss. The last row is the late-bias case of the startup bench (`signoff sim signoff/ocab.toml startup` at each corner, same commit), in which ibias steps from 0 to 5 uA in 1 us at 200 us.
+
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Output common-mode error after power-up | at most 50 mV | 14.7 mV | 22.0 mV | 6.3 mV | transistors |

@@ -293,3 +293,49 @@ Two wells of different nets need 1.8 um of p-well between them (NW.b1), and the 
 The first whole CI run with the late-bias case (commit b8f5bac) stopped two of the five mismatch samples of iq_branch_mismatch at the slow corner with "timestep too small" on node ibias, 3.9 us into the supply ramp. With no bias current, ibias and vbn hold little more than gate charge, and the bench gave the pin 0.5 pF. Reruns of the two samples' own decks with 2 pF on the pin ran to the end, while a 1 nA leak on the bias source instead of the larger pad left one of them stopped.
 
 Fix: the late-bias case gives the bias pin 2 pF, which a pad with its ESD protection carries. The other cases keep their bias source as before.
+
+## Bias arriving after the release of rst_n
+
+With no bias current the PMOS bias line has no current to set it, so vbp sits far above its biased level (0.566 V at the slow corner), and a battery tied or left there while init is high is left too high once the bias arrives. The battery can then come down only through its cut-off diode, which conducts too little at -40 C. This happens whenever the bias reference starts after the power-on reset.
+
+The startup bench has a second case for it. The supply ramps as in the first case and rst_n is released at 100 us, but ibias steps from 0 to 5 uA in 1 us at 200 us. Each output PMOS is read over 0.8 to 1.0 ms after the bias arrives and compared with the held operating point, and the bench prints the ratio furthest from 1 as late_branch_ratio. The record must be steady (0.5% between the halves of the window), init must be high between the release of rst_n and the bias and low in the window.
+
+Without the hold, the slow corner fails this case. Each output PMOS carried 0.099 to 0.115 of its held current 1 ms after the bias arrived, each battery sat 80 to 83 mV above vbp at the end of the window, and the currents still moved by 3.4% between the halves of the window, so the record is not steady either. That run is `signoff sim signoff/ocab.toml startup --corner slow_1p08V_m40C --samples 0` on a copy of commit b1fef46, the bench before the hold, with the bias pin's pad capacitance of commit 7f89121 added. Its late transient stopped with "timestep too small" 3.5 us into the ramp (next section), so its deck was rerun by ngspice with the maximum step cut from 4 us to 0.2 us, which took 23 minutes, and the record was read with the bench's own steps. The same copy read 0.9994 at typical and 1.0000 at fast with steady records, because the diode conducts enough at 27 C and 125 C to reset the battery within the millisecond.
+
+### Fix
+
+The bias cell holds init high inside the IP until the bias is present. A unit copy of MN1 (MS1, 1 uA at 5 uA of ibias) pulls the node sense down against three 0.15/10 um PMOS in series with their gates on vss (0.15 to 0.22 uA), so sense falls once ibias passes 1.2 to 2.1 uA. While sense is high, MDN ties vbn to vss and MUP ties vbp to vdd, so no bias node floats with no bias and every op-amp is off. MDN also takes about 1 uA of an arriving bias, which gives the comparator its hysteresis. Once the bias is present, a 0.15/10 um copy of vbn discharges a 2.4 pF cap_cmim from vdd, and init follows the register's init again when that ramp crosses the next inverter's threshold. The hold adds 0.15 to 0.22 uA to the supply current with the bias present, and a further 0.1 uA while the register's init is high.
+
+| Corner | Release threshold | Hold threshold | Hold time | late_branch_ratio | Late transient |
+|---|---|---|---|---|---|
+| typical | 1.83 uA | 0.80 uA | 26.4 us | 0.9996 | 31 s |
+| slow | 2.10 uA | 0.68 uA | 34.8 us | 0.9958 | 33 s |
+| fast | 1.15 uA | 0.87 uA | 25.0 us | 1.0000 | 31 s |
+
+The thresholds come from benches/blocks/bias_op.sp (`make blocks` at typical, by hand with the kit's slow and fast sections) and the rest from `signoff sim signoff/ocab.toml startup --corner CORNER --samples 0`, all on commit f797507. With init held, each battery came within 0.4 mV of vbp 5 us after the bias arrived and within 1 uV after 10 us, in a rerun of the late-bias deck of commit b1fef46 at the slow corner with rst_n held low to 600 us, so the hold of at least 18.5 us at every crossing leaves a margin of about three. At the crossings the release threshold reaches 3.23 uA at ff, 1.32 V and -40 C, because the reference PMOS follows the supply. The other startup figures and the existing checks are unchanged by the hold (iq_branch 0.879 at slow), except that the held operating point carries the hold's current, which moves iq_hold from 0.9521 to 0.9499 at slow and from 0.9996 to 0.9973 at typical (the copy of commit b1fef46 against commit f797507).
+
+### Operating point with init from the hold
+
+The first cut charged the hold's capacitor up from a copy of vbp and built the OR of init_in and the hold as a NOR with a weak pull-up. gmin stepping pulls every weak node towards vss, which in that cut asserted init, so the biased filter found init low only late in the stepping. The trim deck of `signoff sim signoff/ocab.toml startup --corner typ_1p20V_27C --samples 0` on commit 08708ad then failed on its 46th pair ("Transient op failed, timestep too small"), and its 46 operating points took 3.6 minutes against 30 s with the op-amps' init taken straight from the fixture.
+
+Fix: every weak node of the hold (sense, ramp and held) now rests at the level that releases init when it is pulled towards vss. The capacitor is reset to vdd and discharged by the copy of vbn, and the OR pulls held up through two PMOS against a 0.3/10 um copy of vbn, so no stacked node floats. The same 46 operating points then converged in 47 s with no failed stepping, in a rerun of that trim deck with the netlist of commit f797507.
+
+### Step control with no bias current
+
+At the slow corner the late-bias transient stopped with "timestep too small" 3.5 us into the supply ramp, naming ibias, while the register's flip-flops resolved at about 0.38 V of supply. With no current the ibias pin and vbn hold only gate charge, so the smallest disturbance moves them past the convergence tolerance. The circuit without the hold did the same. Once that was passed, the release of the hold failed in the same way, about 33 us after the bias arrived.
+
+Fix: in the late-bias case the bias pin carries 0.5 pF of pad capacitance, as every digital pin already does in the whole-chip benches, and the hold's logic nets carry 5 fF wire-load estimates. The whole late case then runs at every corner. Note that this is step control and not a margin. For the run without the hold at the slow corner, a 2 pF pad, a 1 GOhm leak on the pin and 40 Newton iterations a step each stopped at the same point, and pivrel 0.1 ran for 20 minutes without finishing, so only the shorter step given above got it through. The mismatch samples of the slow corner, which run this case too, were not run.
+
+## Gate oxide at the slow corner
+
+The kit's ss section also thickens the gate oxide by 4% (toxo and toxovo of 1.04 for both lv devices), which cuts the output PMOS gate tunnelling, the current that pulls the battery above vbp, just where the cut-off diode is weakest. The slow corner therefore hides the worst battery balance. The table gives the floating operating point of the startup bench (init low, gmin 1e-18) against the held one at ss, 1.08 V and -40 C, with the oxide of the ss section stepped towards the typical section's 1.00. Each run is the startup bench's pair of operating-point decks from `signoff sim signoff/ocab.toml startup --corner slow_1p08V_m40C --samples 0` on commit f797507, rerun by ngspice with a copy of the kit's mos_ss section whose toxo and toxovo were set to the value given.
+
+| toxo, toxovo | Held output PMOS | Floating output PMOS | Ratio | Battery from vbp |
+|---|---|---|---|---|
+| 1.04 (ss) | 4.213 uA | 3.703 uA | 0.879 | +6.3 mV |
+| 1.03 | 4.220 uA | 3.609 uA | 0.855 | +7.6 mV |
+| 1.02 | 4.226 uA | 3.505 uA | 0.829 | +9.0 mV |
+| 1.01 | 4.233 uA | 3.392 uA | 0.801 | +10.6 mV |
+| 1.00 (tt) | 4.239 uA | 3.274 uA | 0.772 | +12.2 mV |
+
+iq_branch thus reaches its limit of 0.8 when the oxide is only 1% thicker than nominal, and ss thresholds with nominal oxide read 0.772. That combination lies outside the kit's corners, so no row holds it, and the output stage was not changed for it. More diode conductance at cold is the remedy if the output stage is drawn again.
