@@ -199,6 +199,8 @@ The bandpass output of the THD bench at the corner with the worst THD, which is 
 
 The drawn op-amp with its CMFB. The upper view shows the whole cell with its ports, the batteries CBA and CBB and the Miller capacitors CC1 and CC2. The frame marks the part that the lower view enlarges. There the A half on the left is the mirror image of the B half on the right, and the shared devices sit on the axis between them: the CMFB pairs, the tail row, the input quad, the first-stage loads, the CMFB diodes and the init inverter.
 
+Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.6 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 48.4 to 65.2 dB with a standard deviation of 4.5 dB (`make psrr-mismatch` on commit c42f4a6), so the rejection of a real chip is set by random mismatch and not by the drawing.
+
 ## Crossings of the corners
 
 The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. On commit f63f890, before the op-amp was redrawn and the init hold was added, each block's shortest bench and the filter's trim, THD and start-up benches ran once at those six corners (doc/crossings.md), and the rows f0, Q, peak gain, THD, startup_cm, iq_hold and iq_branch were met there. The loop, chip, recover, im3, noise, model and psrr benches did not run at the crossings then. On the final design (commit c42f4a6) only the loop bench ran at the six crossings, and the rows pm_op1, pm_op2, pm_cmfb1 and pm_cmfb2 were met at each, the least margins being 68.8 and 55.6 degrees at slow MOS with fast passives. The configuration now also holds loop, psrr and the late-bias row, and `make crossings` must run again on the final design.
