@@ -339,3 +339,5 @@ The kit's ss section also thickens the gate oxide by 4% (toxo and toxovo of 1.04
 | 1.00 (tt) | 4.239 uA | 3.274 uA | 0.772 | +12.2 mV |
 
 iq_branch thus reaches its limit of 0.8 when the oxide is only 1% thicker than nominal, and ss thresholds with nominal oxide read 0.772. That combination lies outside the kit's corners, so no row holds it, and the output stage was not changed for it. More diode conductance at cold is the remedy if the output stage is drawn again.
+
+The fix did not hold. In the next whole CI run (commit c42f4a6) samples 1 and 5 ran to the end, but sample 3 stopped the same way, so the step-control failure moves between samples and is not cured by the pad alone. The row stands in signoff/pending until the hold's weak nodes are given a better-conditioned start.
