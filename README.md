@@ -19,7 +19,7 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-Every row of the specification is met, and both configurations sign off (`SIGNOFF PASS`). The filter's figures come from the transistors, with both op-amps simulated as the extraction of the drawn ocab_opamp and the other blocks as schematics with junction areas and estimated wire loads. The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register. The drawn op-amp with its CMFB takes 9303 um2, as the LVS check reports it. It is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.6 dB down at the worst corner without mismatch.
+signoff/ocab_opamp.toml signs off (`SIGNOFF PASS`). signoff/ocab.toml is open in the CI run of commit c42f4a6, because the late-bias start-up case stops in one of the five slow-corner mismatch samples of the project row iq_branch_mismatch, which stands in signoff/pending; every other row was met in that run. The table below still gives the figures of the earlier run that it names. The filter's figures come from the transistors, with both op-amps simulated as the extraction of the drawn ocab_opamp and the other blocks as schematics with junction areas and estimated wire loads. The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register. The drawn op-amp with its CMFB takes 9303 um2, as the LVS check reports it. It is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.6 dB down at the worst corner without mismatch.
 
 | Row | Limit | Worst figure | Where | Margin | Status | Source |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Every row of the specification is met, and both configurations sign off (`SIGNOF
 
 They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit 9f36d02 on 2026-12-23, which took 1098 s on 8 cores and caught all four planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
-Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds two items of the project's own and no specification row. The crossings of the corners have not run whole since the op-amp was redrawn and the init hold was added, and only their loop bench ran on the final design. signoff labels every row "on the schematic" although the op-amp is its extraction in every bench, so the source is taken from each run's cells.spice instead.
+Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds the project row iq_branch_mismatch and two items of the project's own, and no specification row. The crossings of the corners have not run whole since the op-amp was redrawn and the init hold was added, and only their loop bench ran on the final design. signoff labels every row "on the schematic" although the op-amp is its extraction in every bench, so the source is taken from each run's cells.spice instead.
 
 ## Ports
 
