@@ -1,5 +1,13 @@
-"""OCAB start-up bench"""
+"""OCAB start-up bench
 
+Run as it is, the bench powers the chip up with the bias present and overloads it with a burst.
+With --late it runs only the case in which the bias arrives after the release of rst_n, as its
+own bench: its nodes carry only gate charge until the bias arrives, and such a case stops
+ngspice's step control in mismatch samples that change from run to run, so it stays out of the
+bench whose rows run over mismatch samples.
+"""
+
+import sys
 import time
 
 import numpy as np
@@ -143,6 +151,17 @@ def late_ratio(t, pmos, held, window):
     return ratio, settle
 
 
+def main_late():
+    """The bias switched on after the release of rst_n, against the held operating point."""
+    corner = benchlib.Corner()
+    code1, code2, _, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
+    codes = (code1, code2)
+    fingers = output_fingers(corner.netlist)
+    _, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12", fingers)
+    late_ratio, late_settle, late_delay = late_bias(corner, codes, fingers, pmos_held)
+    benchlib.report(late_branch_ratio=late_ratio, late_settle_pct=late_settle, late_release_us=1e6 * late_delay)
+
+
 def main():
     corner = benchlib.Corner()
     code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
@@ -210,12 +229,14 @@ def main():
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_after) + " uA; floating "
                  + ", ".join(f"{1e6 * i:.2f}" for i in pmos_float) + " uA")
 
-    # the bias switched on after the release of rst_n
-    late_ratio, late_settle, late_delay = late_bias(corner, codes, fingers, pmos_held)
     benchlib.report(idd_ua=1e6 * idd_after, vcm_error_mv=1e3 * cm_error, idd_ratio=ratio, branch_ratio=branch,
-                    idle_settle_pct=settle, idle_cm_settle_mv=1e3 * cm_moved, late_branch_ratio=late_ratio,
-                    late_settle_pct=late_settle, late_release_us=1e6 * late_delay)
+                    idle_settle_pct=settle, idle_cm_settle_mv=1e3 * cm_moved)
 
 
 if __name__ == "__main__":
-    benchlib.run("startup", main)
+    if sys.argv[1:] == ["--late"]:
+        benchlib.run("bias_late", main_late)
+    elif sys.argv[1:]:
+        sys.exit(f"startup: unknown arguments {' '.join(sys.argv[1:])}; the only one is --late")
+    else:
+        benchlib.run("startup", main)

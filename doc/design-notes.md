@@ -292,7 +292,20 @@ Two wells of different nets need 1.8 um of p-well between them (NW.b1), and the 
 
 The first whole CI run with the late-bias case (commit b8f5bac) stopped two of the five mismatch samples of iq_branch_mismatch at the slow corner with "timestep too small" on node ibias, 3.9 us into the supply ramp. With no bias current, ibias and vbn hold little more than gate charge, and the bench gave the pin 0.5 pF. Reruns of the two samples' own decks with 2 pF on the pin ran to the end, while a 1 nA leak on the bias source instead of the larger pad left one of them stopped.
 
-Fix: the late-bias case gives the bias pin 2 pF, which a pad with its ESD protection carries. The other cases keep their bias source as before.
+First fix: the late-bias case gave the bias pin 2 pF, which a pad with its ESD protection carries. The CI run of commit c42f4a6 then stopped sample 3 in the same way.
+
+Three more attempts on the decks of the five slow-corner samples (`signoff sim signoff/ocab.toml startup --corner slow_1p08V_m40C --samples 5`, commit d3966a3 and edits of it):
+
+| Attempt | Samples that stopped | Where |
+|---|---|---|
+| as committed: 2 pF, 4 us maximum step | 3 | 229 us, as ready leaves vss, 29 us after the bias arrived |
+| 2 us maximum step | 1 | 234 us, at the same point of the hold's release |
+| 4 us step, 100 Mohm output resistance on the bias source | 1, 4, 5 | 3.8 to 4.0 us, in the ramp |
+| 4 us step, no output resistance, rshunt of 1e12 on every node | 4, 5 of 1, 4, 5 | 3.8 us, in the ramp |
+
+A sample that stops moves with every change of step or node, and the same deck runs to the end when only its stop time is cut. ngspice names ibias in each case, but ibias is the deck's first node after vdd, and in the saved records of sample 4 it sat at 93 uV and moved smoothly up to the stop while the register's flip-flops resolved at 0.4 V of supply. So the name says little about the node that failed to converge.
+
+Fix: the late bias is its own bench, bias_late (`benches/startup.py --late`), which runs at the corners of its row iq_branch_bias_late and over no mismatch samples; startup, whose row iq_branch_mismatch runs over the samples, no longer runs the case. The same command with `bias_late startup` gave iq_branch_mismatch 0.8755 to 0.8785 over the five samples and late_branch_ratio 0.9959 at the slow corner. In the same run, bias_late over the five samples (which `signoff sim --samples 5` runs, though no row asks for it) stopped sample 3, so the case is not known to run over mismatch.
 
 ## Bias arriving after the release of rst_n
 
@@ -324,7 +337,7 @@ Fix: every weak node of the hold (sense, ramp and held) now rests at the level t
 
 At the slow corner the late-bias transient stopped with "timestep too small" 3.5 us into the supply ramp, naming ibias, while the register's flip-flops resolved at about 0.38 V of supply. With no current the ibias pin and vbn hold only gate charge, so the smallest disturbance moves them past the convergence tolerance. The circuit without the hold did the same. Once that was passed, the release of the hold failed in the same way, about 33 us after the bias arrived.
 
-Fix: in the late-bias case the bias pin carries 0.5 pF of pad capacitance, as every digital pin already does in the whole-chip benches, and the hold's logic nets carry 5 fF wire-load estimates. The whole late case then runs at every corner. Note that this is step control and not a margin. For the run without the hold at the slow corner, a 2 pF pad, a 1 GOhm leak on the pin and 40 Newton iterations a step each stopped at the same point, and pivrel 0.1 ran for 20 minutes without finishing, so only the shorter step given above got it through. The mismatch samples of the slow corner, which run this case too, were not run.
+Fix: in the late-bias case the bias pin carries 0.5 pF of pad capacitance, as every digital pin already does in the whole-chip benches, and the hold's logic nets carry 5 fF wire-load estimates. The whole late case then runs at every corner. Note that this is step control and not a margin. For the run without the hold at the slow corner, a 2 pF pad, a 1 GOhm leak on the pin and 40 Newton iterations a step each stopped at the same point, and pivrel 0.1 ran for 20 minutes without finishing, so only the shorter step given above got it through. The mismatch samples of the slow corner were not run then; in CI they stopped, and the case became its own bench (see 'Late-bias case stopped in the supply ramp').
 
 ## Gate oxide at the slow corner
 
