@@ -56,10 +56,18 @@ measure-test:
 blocks: netlists
 	scripts/run_blocks.sh
 
+# Both configurations run at once, each on every core, so that the op-amp's short run fills the
+# filter's tail; each log is printed whole once both have ended, and a missing exit status fails.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  test "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
