@@ -172,42 +172,66 @@ def alter_trim(code1, code2, vdd):
     return lines
 
 
+def trim_sweeps(corner, folder, points_per_decade=400):
+    """A function that sweeps the bandpass at the pairs asked, one deck a call, and gives each pair's row.
+
+    A row is (code1, code2, f0, q, peak_db), or None for a pair whose peak lies outside the sweep.
+    """
+    calls = []
+
+    def sweep(pairs):
+        calls.append(pairs)
+        body = [deck_head(corner, "OCAB trim search", {"vdd": corner.vdd, **trim_params(0, 0)}),
+                filter_core(NORMAL),
+                f"vdrvp drvp vss dc {input_cm()} ac 0.5",
+                f"vdrvn drvn vss dc {input_cm()} ac -0.5",
+                ".control"]
+        for code1, code2 in pairs:
+            body += alter_trim(code1, code2, corner.vdd)
+            body += [f"ac dec {points_per_decade} 2k 80k",
+                     "let hbp = v(bpp) - v(bpn)",
+                     "let hlp = v(lpp) - v(lpn)",
+                     f"wrdata ac_{code1}_{code2}.txt hbp hlp",
+                     "destroy all"]
+        body += [".endc", ".end"]
+        run_ngspice(folder, f"trim_{len(calls)}", "\n".join(body) + "\n")
+        rows = {}
+        for code1, code2 in pairs:
+            data = io.read_wrdata(Path(folder) / f"ac_{code1}_{code2}.txt")
+            freq, response = io.require(data, "frequency", "hbp")
+            # a pair whose peak lies outside the sweep can't be nearest 12 kHz; any other failure stops the search
+            try:
+                rows[(code1, code2)] = (code1, code2, *ac.bandpass(freq.real, response))
+            except ValueError as error:
+                if "end of the sweep" not in str(error):
+                    raise
+                log(f"pair ({code1},{code2}) peaks outside 2 to 80 kHz")
+                rows[(code1, code2)] = None
+        return rows
+
+    return sweep
+
+
 def trim_search(corner, folder, pairs=None, points_per_decade=400):
-    """Sweep every trim pair and pick the one the architecture's rule names."""
-    pairs = pairs or trim.pairs("both")
-    body = [deck_head(corner, "OCAB trim search", {"vdd": corner.vdd, **trim_params(0, 0)}),
-            filter_core(NORMAL),
-            f"vdrvp drvp vss dc {input_cm()} ac 0.5",
-            f"vdrvn drvn vss dc {input_cm()} ac -0.5",
-            ".control"]
-    for code1, code2 in pairs:
-        body += alter_trim(code1, code2, corner.vdd)
-        body += [f"ac dec {points_per_decade} 2k 80k",
-                 "let hbp = v(bpp) - v(bpn)",
-                 "let hlp = v(lpp) - v(lpn)",
-                 f"wrdata ac_{code1}_{code2}.txt hbp hlp",
-                 "destroy all"]
-    body += [".endc", ".end"]
-    run_ngspice(folder, "trim", "\n".join(body) + "\n")
-    table = []
-    for code1, code2 in pairs:
-        data = io.read_wrdata(Path(folder) / f"ac_{code1}_{code2}.txt")
-        freq, response = io.require(data, "frequency", "hbp")
-        # a pair whose peak lies outside the sweep can't be nearest 12 kHz; any other failure stops the search
+    """The trim pair that the architecture's rule names from the walk over all 46 pairs.
+
+    By default the walk's ends predict the pair and its neighbours confirm it (trim.search),
+    which picks the same pair from fewer sweeps; given pairs, every one of them is swept.
+    """
+    sweep = trim_sweeps(corner, folder, points_per_decade)
+    if pairs is None:
         try:
-            f0, q, peak_db = ac.bandpass(freq.real, response)
+            chosen, swept = trim.search(sweep)
         except ValueError as error:
-            if "end of the sweep" not in str(error):
-                raise
-            log(f"pair ({code1},{code2}) peaks outside 2 to 80 kHz")
-            continue
-        table.append((code1, code2, f0, q, peak_db))
-    if not table:
-        raise BenchError("no trim pair gave a bandpass peak")
-    best = trim.pick([row[:4] for row in table])
-    chosen = next(row for row in table if row[:2] == best[:2])
+            raise BenchError(f"trim search: {error}") from error
+    else:
+        table = [row for row in sweep(list(pairs)).values() if row is not None]
+        if not table:
+            raise BenchError("no trim pair gave a bandpass peak")
+        best = trim.pick([row[:4] for row in table])
+        chosen, swept = next(row for row in table if row[:2] == best[:2]), list(pairs)
     log(f"trim at {corner.name}, input at {input_cm()} V: pair ({chosen[0]},{chosen[1]}), "
-        f"f0 {chosen[2]:.1f} Hz, Q {chosen[3]:.2f}, peak {chosen[4]:.2f} dB")
+        f"f0 {chosen[2]:.1f} Hz, Q {chosen[3]:.2f}, peak {chosen[4]:.2f} dB, from {len(swept)} sweeps")
     return chosen
 
 

@@ -185,5 +185,5 @@ The plan was reviewed twice before design work by reviewers who had no part in i
    * - K8
      - The op-amp's open-loop block run loaded vcm and read its figures 4 to 38 mV above its operating point in the filter, the noise deck fixed pair (5,4), and the datasheet gave 31 sweeps for the search's 46.
      - minor
-     - The block runs copy the filter's operating point and fail when they miss it by more than 1 mV, noise takes the search's pair, and the datasheet gives 46 sweeps.
+     - The block runs copy the filter's operating point and fail when they miss it by more than 1 mV, noise takes the search's pair, and the datasheet gives the search's sweeps: the 46 pairs of the walk, of which the benches now sweep 5 or 6 and pick the same pair (tests/test_trim_search.py).
      - benches/blocks/opamp_ol.sp and model at every corner, noise at typical.
