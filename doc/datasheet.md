@@ -40,7 +40,7 @@ The bandpass output peaks at f0 and inverts there. The lowpass output follows th
 
 ## Trim
 
-Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The walk holds 46 pairs. The benches sweep fewer: f0 falls with the sum of the two codes, since each pair of one sum holds at least the capacitance of every pair of the sum below in both banks, so the walk's two ends predict the sum, the pairs of that sum and of the sums beside it are swept, and further sums are added until the highest and lowest f0 swept lie further from 12 kHz than the best pair and outside its 0.1% tie window. That picks the walk's pair from 5 sweeps at slow and 6 at typical and fast, and the same on the recorded walks of the three corners and 11 mismatch samples in tests/test_trim_search.py; where a pair's peak lies outside the sweep, or f0 does not fall with the code sum, the bench sweeps the whole walk.
+Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The walk holds 46 pairs. The benches sweep fewer: f0 falls with the sum of the two codes, since each pair of one sum holds at least the capacitance of every pair of the sum below in both banks, so the walk's two ends predict the sum, the pairs of that sum and of the sums beside it are swept, and further sums are added until the highest and lowest f0 swept lie further from 12 kHz than the best pair and outside its 0.1% tie window. That picks the walk's pair from 5 sweeps at slow and 6 at typical and fast, and the same on the recorded walks of the three corners, the six crossings and 11 mismatch samples in tests/test_trim_search.py; where a pair's peak lies outside the sweep, or f0 does not fall with the code sum, the bench sweeps the whole walk.
 
 ![Model f0 at every trim pair of each corner](model_f0_map.png)
 
