@@ -203,13 +203,15 @@ Because the halves match, a tone on vdd reaches the differential bandpass output
 
 ## Crossings of the corners
 
-The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. On commit f63f890, before the op-amp was redrawn and the init hold was added, each block's shortest bench and the filter's trim, THD and start-up benches ran once at those six corners (doc/crossings.md), and the rows f0, Q, peak gain, THD, startup_cm, iq_hold and iq_branch were met there. The loop, chip, recover, im3, noise, model and psrr benches did not run at the crossings then. On the final design (commit c42f4a6) only the loop bench ran at the six crossings, and the rows pm_op1, pm_op2, pm_cmfb1 and pm_cmfb2 were met at each, the least margins being 68.8 and 55.6 degrees at slow MOS with fast passives. The configuration now also holds loop, psrr and the late-bias row, and `make crossings` must run again on the final design.
+The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 81445f7, the final design (doc/crossings.md, 78 runs in 24.4 minutes). The benches bias, bias_late, capbank, loop, opamp_ol, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
+
+Every row of the filter was met at every crossing where it ran: f0, Q, peak gain, the four phase margins (least 68.8 degrees differential and 55.6 degrees common mode, at slow MOS with fast passives), psrr (least 89.8 dB), THD, startup_cm, iq_hold and iq_branch. iq_branch_bias_late was met at the four other crossings (least 0.995), but its transient stopped with "timestep too small" at slow MOS, 1.32 V, -40 C and at slow MOS with fast passives, so it has no figure there (doc/design-notes.md). The op-amp's own rows are below.
 
 ## Open items
 
-The op-amp's open-loop unity-gain frequency falls to 3.7 to 3.9 MHz at the 125 C crossings and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending.
+The op-amp's open-loop unity-gain frequency falls to 3.79 to 4.02 MHz at the three 125 C crossings (doc/crossings.md, commit 81445f7) and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending, with the two crossings where the late-bias transient stops.
 
-signoff labels every row of signoff/ocab.toml "on the schematic", although every bench simulates the extracted op-amp. This stands in signoff/pending, and the sources above are read from each run's cells.spice. The crossings of the corners last ran whole before the op-amp was redrawn and the init hold was added. On the final design only the loop bench ran there, and every margin was met, the least being 68.8 degrees differential and 55.6 degrees common mode at slow MOS with fast passives, 1.08 V and -40 C (`signoff sim crossings/ocab_crossings.toml loop` on commit c42f4a6).
+signoff labels every row of signoff/ocab.toml "on the schematic", although every bench simulates the extracted op-amp. This stands in signoff/pending, and the sources above are read from each run's cells.spice.
 
 ## Plots
 

@@ -307,6 +307,21 @@ A sample that stops moves with every change of step or node, and the same deck r
 
 Fix: the late bias is its own bench, bias_late (`benches/startup.py --late`), which runs at the corners of its row iq_branch_bias_late and over no mismatch samples; startup, whose row iq_branch_mismatch runs over the samples, no longer runs the case. The same command with `bias_late startup` gave iq_branch_mismatch 0.8755 to 0.8785 over the five samples and late_branch_ratio 0.9959 at the slow corner. In the same run, bias_late over the five samples (which `signoff sim --samples 5` runs, though no row asks for it) stopped sample 3, so the case is not known to run over mismatch.
 
+### At the crossings
+
+`make crossings` on commit 81445f7 stopped the late transient at two crossings: slow MOS with fast passives (3.5 us, in the supply ramp) and slow MOS at 1.32 V, -40 C (239 us, as ready leaves vss, 34 us after the bias arrived). The second deck was rerun by hand with ngspice from its run folder:
+
+| Change to the deck | Result |
+|---|---|
+| maximum step 2, 2.5, 3 or 5 us instead of 4 us | stopped at 239 to 242 us each time |
+| trtol 1 | stopped at 239.6 us |
+| gmin 1e-11 | stopped at 238.8 us |
+| gear of order 1 (maxord 1) | ran to the end, but took 2 minutes against 30 s, and sample 4 of the slow corner stopped at the same point |
+| cshunt 1e-17 on every node | ran to the end, but sample 3 of the slow corner then stopped in the ramp |
+| 50 fF on ready or on held, an ideal 2.4 pF in place of the hold's cap_cmim, or the ready inverter's length doubled | ran to the end, or stopped 3 us later |
+
+The records up to each stop show only the hold's ramp and ready moving, smoothly, with every other node still. No change of step control reached every deck, and every small change of the circuit moves the stop, so the case stays with its stops at these two crossings, listed in signoff/pending. It runs to the end at the three corners of signoff/ocab.toml, where each run is the same from one CI run to the next.
+
 ## Bias arriving after the release of rst_n
 
 With no bias current the PMOS bias line has no current to set it, so vbp sits far above its biased level (0.566 V at the slow corner), and a battery tied or left there while init is high is left too high once the bias arrives. The battery can then come down only through its cut-off diode, which conducts too little at -40 C. This happens whenever the bias reference starts after the power-on reset.
