@@ -19,46 +19,49 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-signoff/ocab_opamp.toml signs off (`SIGNOFF PASS`). signoff/ocab.toml is open in the CI run of commit c42f4a6, because the late-bias start-up case stops in one of the five slow-corner mismatch samples of the project row iq_branch_mismatch, which stands in signoff/pending; every other row was met in that run. The table below still gives the figures of the earlier run that it names. The filter's figures come from the transistors, with both op-amps simulated as the extraction of the drawn ocab_opamp and the other blocks as schematics with junction areas and estimated wire loads. The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register. The drawn op-amp with its CMFB takes 9303 um2, as the LVS check reports it. It is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.6 dB down at the worst corner without mismatch.
+Both configurations sign off (`SIGNOFF PASS`) in the CI run of commit 1dfa38b below. The filter's figures come from the transistors, with both op-amps simulated as the extraction of the drawn ocab_opamp and the other blocks as schematics with junction areas and estimated wire loads. The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register. The drawn op-amp with its CMFB takes 9303 um2, as the LVS check reports it. It is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.6 dB down at the worst corner without mismatch.
 
 | Row | Limit | Worst figure | Where | Margin | Status | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 11.82 kHz | slow | 0.30 kHz | met | transistors |
-| Q | 8.5 to 11.5 | 10.53 | slow | 0.97 | met | transistors |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.42 dB | fast | 1.08 dB | met | transistors |
-| Q over 30 mismatch samples | 8 to 12 | 10.60 | slow | 1.40 | met | transistors |
-| Phase margin, op-amp 1 differential loop | at least 55 deg | 67.3 deg | fast | 12.3 deg | met | transistors |
-| Phase margin, op-amp 2 differential loop | at least 55 deg | 66.9 deg | fast | 11.9 deg | met | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 62.9 deg | typical | 17.9 deg | met | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 63.1 deg | typical | 18.1 deg | met | transistors |
-| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 67.3 deg | fast | 12.3 deg | met | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -76.0 dB | slow | 21.0 dB | met | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -87.3 dBc | typical | 27.3 dB | met | transistors |
-| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 126.1 uV | typical | 23.9 uV | met | transistors, .noise estimate |
-| Supply current, idle | at most 80 uA | 50.5 uA | typical | 29.5 uA | met | transistors |
-| Output common-mode error after power-up | at most 50 mV | 22.0 mV | slow | 28.0 mV | met | transistors |
-| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.952 | slow | 0.152 | met | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.36 dB | typical | 1.86 dB | met | transistors |
-| Model f0 against the transistors | at most 2% | 0.57% | fast | 1.43% | met | model against transistors |
-| Logic bench failures | 0 | 0 | no corner |  | met | logic |
-| Outputs unknown after reset | 0 | 0 | no corner |  | met | logic |
-| Setup slack, slow cells, 5% derate | at least 0 ns | 8.94 ns | no corner | 8.94 ns | met | flow |
-| Hold slack, slow cells, 5% derate | at least 0 ns | 0.41 ns | no corner | 0.41 ns | met | flow |
-| Setup slack, fast cells, 5% derate | at least 0 ns | 9.56 ns | no corner | 9.56 ns | met | flow |
-| Hold slack, fast cells, 5% derate | at least 0 ns | 0.14 ns | no corner | 0.14 ns | met | flow |
-| Detailed-routing violations | 0 | 0 | no corner |  | met | flow |
-| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.879 | slow | 0.079 | met | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.877 | slow | 0.077 | met | transistors |
-| Recovery from a latched start (project row) | at most 50 mV | 22.0 mV | slow | 28.0 mV | met | transistors |
-| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.08 dB | slow | 0.42 dB | met | transistors |
-| Taps against their nodes, phase (project row) | -10 to 10 deg | -7.4 deg | slow | 2.6 deg | met | transistors |
-| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.04 dB | fast | 0.96 dB | met | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.21 deg | fast | 9.79 deg | met | transistors |
-| Model Q against the transistors (project row) | at most 5% | 3.6% | slow | 1.4% | met | model against transistors |
+| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 11.82 kHz | slow | 0.3023 kHz | met | transistors |
+| Q | 8.5 to 11.5 | 10.53 | slow | 0.9692 | met | transistors |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.4277 dB | fast | 1.072 dB | met | transistors |
+| Q over 30 mismatch samples | 8 to 12 | 10.62 | slow sample 6 | 1.382 | met | transistors |
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 70.77 deg | fast | 15.77 deg | met | transistors |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 70.48 deg | fast | 15.48 deg | met | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 66.16 deg | typical | 21.16 deg | met | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 66.39 deg | typical | 21.39 deg | met | transistors |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 70.8 deg | fast | 15.8 deg | met | transistors, extracted layout |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -88.53 dB | slow | 33.53 dB | met | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -95.85 dBc | typical | 35.85 dB | met | transistors |
+| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms | typical | 24.09 uV rms | met | transistors, .noise estimate |
+| Supply current, idle | at most 80 uA | 50.72 uA | typical | 29.28 uA | met | transistors |
+| Output common-mode error after power-up | at most 50 mV | 8.842 mV | slow | 41.16 mV | met | transistors |
+| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9501 | slow | 0.1501 | met | transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.3548 dB | typical | 1.855 dB | met | transistors |
+| Model f0 against the transistors | at most 2% | 0.55% | fast | 1.45% | met | model against transistors |
+| Logic bench failures | at most 0 | 0 | no corner | 0 | met | logic simulation of the register |
+| Outputs unknown after reset | at most 0 | 0 | no corner | 0 | met | logic simulation of the register |
+| Setup slack, slow cells, 5% derate | at least 0 ns | 8.937 ns | no corner | 8.937 ns | met | layout flow of the register |
+| Hold slack, slow cells, 5% derate | at least 0 ns | 0.4073 ns | no corner | 0.4073 ns | met | layout flow of the register |
+| Setup slack, fast cells, 5% derate | at least 0 ns | 9.557 ns | no corner | 9.557 ns | met | layout flow of the register |
+| Hold slack, fast cells, 5% derate | at least 0 ns | 0.1415 ns | no corner | 0.1415 ns | met | layout flow of the register |
+| Detailed-routing violations | at most 0 | 0 | no corner | 0 | met | layout flow of the register |
+| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.8791 | slow | 0.07907 | met | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.8755 | slow sample 2 | 0.07548 | met | transistors |
+| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9959 | slow | 0.1959 | met | transistors |
+| Recovery from a latched start (project row) | at most 50 mV | 8.856 mV | slow | 41.14 mV | met | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.2059 mV | slow | 19.79 mV | met | transistors |
+| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.06949 dB | slow | 0.4305 dB | met | transistors |
+| Taps against their nodes, phase (project row) | -10 to 10 deg | -7.103 deg | slow | 2.897 deg | met | transistors |
+| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.04232 dB | fast | 0.9577 dB | met | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.2046 deg | fast | 9.795 deg | met | transistors |
+| Model Q against the transistors (project row) | at most 5% | 1.10% | slow | 3.90% | met | model against transistors |
+| Supply rejection at f0 (psrr, project row) | at least 70 dB | 89.58 dB | slow | 19.58 dB | met | transistors |
 
-They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit 9f36d02 on 2026-12-23, which took 1098 s on 8 cores and caught all four planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit 1dfa38b on 2026-12-23, which took 893 s on 8 cores and caught all four planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
-Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds the project row iq_branch_mismatch and two items of the project's own, and no specification row. The crossings of the corners have not run whole since the op-amp was redrawn and the init hold was added, and only their loop bench ran on the final design. signoff labels every row "on the schematic" although the op-amp is its extraction in every bench, so the source is taken from each run's cells.spice instead.
+Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds two items of the project's own and no specification row. The crossings of the corners ran whole on commit 81445f7, where the late-bias transient stops at two of the six crossings and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp is its extraction in every bench, so the source is taken from each run's cells.spice instead.
 
 ## Ports
 
@@ -124,7 +127,7 @@ These targets run outside CI, and their results are recorded in the files named:
 |---|---|---|
 | `make layout-plot` | redraws the layout picture | doc/ocab_opamp_layout.png |
 | `make schematic-plots` | exports the op-amp and CMFB drawings from xschem under Xvfb | doc/ocab_opamp_schematic.png, doc/ocab_cmfb_schematic.png |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 18 minutes; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 25 minutes with three; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
 | `make supply-step` | a late release of rst_n and supply steps at ss, 1.08 V, -40 C, about a minute | doc/design-notes.md |
 | `make recover-hold` | the recovery bench without its rst_n pulse at each corner, about three minutes | doc/design-notes.md |
 | `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |

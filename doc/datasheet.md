@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Where the figures come from
 
-Every figure below was printed by one run of .ci/run on a fresh clone of commit 9f36d02 on 2026-12-23 (1098 s on 8 cores), unless its row names another run. The sources are:
+Every figure below was printed by one run of .ci/run on a fresh clone of commit 1dfa38b on 2026-12-23 (893 s on 8 cores), unless its row names another run. The sources are:
 
 | Source | What is simulated |
 |---|---|
@@ -31,8 +31,8 @@ signoff labels the rows of signoff/ocab.toml "on the schematic" because the bloc
 |---|---|---|---|---|
 | Trim pair picked (trim1, trim2) | | (5,4) | (1,0) | (14,13) |
 | Centre frequency f0 | 11.52 to 12.48 kHz | 11.94 kHz | 11.82 kHz | 12.14 kHz |
-| Q | 8.5 to 11.5 | 10.14 | 10.53 | 9.77 |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.27 dB | -0.15 dB | -0.42 dB |
+| Q | 8.5 to 11.5 | 10.14 | 10.53 | 9.76 |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.15 dB | -0.43 dB |
 
 ![Bandpass and lowpass responses at the picked trim pair of each corner](bandpass.png)
 
@@ -67,11 +67,11 @@ Select 10 taps the bandpass at its output port and 11 taps the first op-amp's ou
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| 12 kHz through the whole chip onto the bus, bandpass selected | -4.3 to 1.5 dB | -0.36 dB | -0.72 dB | -0.58 dB | transistors |
-| Taps against their nodes, gain | -0.5 to 0.5 dB | -0.03 dB | -0.08 dB | -0.01 dB | transistors |
-| Taps against their nodes, phase | -10 to 10 deg | -4.7 deg | -7.4 deg | -2.9 deg | transistors |
+| 12 kHz through the whole chip onto the bus, bandpass selected | -4.3 to 1.5 dB | -0.35 dB | -0.68 dB | -0.59 dB | transistors |
+| Taps against their nodes, gain | -0.5 to 0.5 dB | -0.03 dB | -0.07 dB | -0.01 dB | transistors |
+| Taps against their nodes, phase | -10 to 10 deg | -4.7 deg | -7.1 deg | -2.9 deg | transistors |
 | Injection against the input pins, gain | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.04 dB | transistors |
-| Injection against the input pins, phase | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.21 deg | transistors |
+| Injection against the input pins, phase | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.20 deg | transistors |
 | Logic bench failures | 0 | 0 (no corner) | | | logic |
 
 The logic bench writes all eight words after 000 and checks the enables, the bus and the filter input around the model for each. It also covers the taps in turn, injection between two writes of 000, short frames, a frame without clocks, a four-bit frame, tdo, and resets inside and before a frame and at the end of reset. It runs on the RTL and on the synthesised cells.
@@ -90,15 +90,15 @@ Power up in this order: apply vdd with rst_n low, release rst_n once vdd has set
 | Supply current of the hold circuit, bias present | 0.19 uA | 0.15 uA | 0.22 uA | transistors, bias cell |
 | Each output PMOS 1 ms after a bias that arrives 100 us after the release, against its held value (iq_branch_bias_late) | 1.000 | 0.996 | 1.000 | transistors |
 
-The bias cell's figures come from benches/blocks/bias_op.sp, through `make blocks` at typical and by hand with the kit's slow and fast sections, on commit f797507. At the six crossings (`signoff sim crossings/ocab_crossings.toml bias` at each) the release threshold spans 0.77 to 3.23 uA, the highest at ff, 1.32 V and -40 C, and the hold 18.5 to 42.3 us. The threshold follows the supply, because the comparator's reference is a PMOS whose gate is on vss. The last row is the late-bias case of the startup bench (`signoff sim signoff/ocab.toml startup` at each corner, same commit), in which ibias steps from 0 to 5 uA in 1 us at 200 us.
+The bias cell's figures come from benches/blocks/bias_op.sp, through `make blocks` at typical and by hand with the kit's slow and fast sections, on commit f797507. At the six crossings (`signoff sim crossings/ocab_crossings.toml bias` at each) the release threshold spans 0.77 to 3.23 uA, the highest at ff, 1.32 V and -40 C, and the hold 18.5 to 42.3 us. The threshold follows the supply, because the comparator's reference is a PMOS whose gate is on vss. The last row is the late-bias bench bias_late of the CI run named above, in which ibias steps from 0 to 5 uA in 1 us at 200 us.
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Output common-mode error after power-up | at most 50 mV | 14.7 mV | 22.0 mV | 6.3 mV | transistors |
-| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 1.000 | 0.952 | 1.024 | transistors |
+| Output common-mode error after power-up | at most 50 mV | 4.0 mV | 8.8 mV | 1.1 mV | transistors |
+| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | transistors |
 | Each output PMOS against its held value (iq_branch) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | transistors |
-| iq_branch over 5 mismatch samples | 0.8 to 1.25 | | 0.877 to 0.880 | | transistors |
-| Recovery from a latched start, common-mode error | at most 50 mV | 14.7 mV | 22.0 mV | 6.3 mV | transistors |
+| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.875 to 0.878 |  | transistors |
+| Recovery from a latched start, common-mode error | at most 50 mV | 4.0 mV | 8.9 mV | 1.1 mV | transistors |
 | Outputs unknown after reset, Icarus | 0 | 0 (no corner) | | | logic |
 
 ![Supply current and output common mode through power-up and the overload burst](startup.png)
@@ -116,22 +116,22 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Parameter | Limit | Typical | Slow | Fast | Worst, margin | Source |
 |---|---|---|---|---|---|---|
 | Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 11.94 kHz | 11.82 kHz | 12.14 kHz | slow, 0.30 kHz | transistors |
-| Q | 8.5 to 11.5 | 10.14 | 10.53 | 9.77 | slow, 0.97 | transistors |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.27 dB | -0.15 dB | -0.42 dB | fast, 1.08 dB | transistors |
-| Q over 30 mismatch samples | 8 to 12 |  | 10.47 to 10.60 |  | slow, 1.40 | transistors |
-| Phase margin, op-amp 1 differential loop | at least 55 deg | 74.1 deg | 85.4 deg | 67.3 deg | fast, 12.3 deg | transistors |
-| Phase margin, op-amp 2 differential loop | at least 55 deg | 74.1 deg | 85.3 deg | 66.9 deg | fast, 11.9 deg | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 62.9 deg | 68.6 deg | 65.3 deg | typical, 17.9 deg | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 63.1 deg | 68.8 deg | 65.1 deg | typical, 18.1 deg | transistors |
-| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 74.1 deg | 85.4 deg | 67.3 deg | fast, 12.3 deg | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -85.3 dB | -76.0 dB | -100.8 dB | slow, 21.0 dB | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -87.3 dBc |  |  | typical, 27.3 dB | transistors |
-| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 126.1 uV |  |  | typical, 23.9 uV | transistors, .noise estimate |
-| Supply current, idle | at most 80 uA | 50.5 uA |  |  | typical, 29.5 uA | transistors |
-| Output common-mode error after power-up | at most 50 mV | 14.7 mV | 22.0 mV | 6.3 mV | slow, 28.0 mV | transistors |
-| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 1.000 | 0.952 | 1.024 | slow, 0.152 | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.36 dB | -0.72 dB | -0.58 dB | typical, 1.86 dB | transistors |
-| Model f0 against the transistors | at most 2% | 0.23% | 0.17% | 0.57% | fast, 1.43% | model against transistors |
+| Q | 8.5 to 11.5 | 10.14 | 10.53 | 9.76 | slow, 0.97 | transistors |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.15 dB | -0.43 dB | fast, 1.07 dB | transistors |
+| Q over 30 mismatch samples | 8 to 12 |  | 10.48 to 10.62 |  | slow, 1.38 | transistors |
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 79.7 deg | 93.2 deg | 70.8 deg | fast, 15.8 deg | transistors |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 79.8 deg | 93.3 deg | 70.5 deg | fast, 15.5 deg | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 66.2 deg | 73.7 deg | 66.7 deg | typical, 21.2 deg | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 66.4 deg | 73.9 deg | 66.5 deg | typical, 21.4 deg | transistors |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 79.7 deg | 93.2 deg | 70.8 deg | fast, 15.8 deg | transistors, extracted layout |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -114.4 dB | -88.5 dB | -107.4 dB | slow, 33.5 dB | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -95.8 dBc |  |  | typical, 35.8 dB | transistors |
+| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV |  |  | typical, 24.1 uV | transistors, .noise estimate |
+| Supply current, idle | at most 80 uA | 50.7 uA |  |  | typical, 29.3 uA | transistors |
+| Output common-mode error after power-up | at most 50 mV | 4.0 mV | 8.8 mV | 1.1 mV | slow, 41.2 mV | transistors |
+| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | slow, 0.150 | transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.35 dB | -0.68 dB | -0.59 dB | typical, 1.85 dB | transistors |
+| Model f0 against the transistors | at most 2% | 0.20% | 0.13% | 0.55% | fast, 1.45% | model against transistors |
 | Logic bench failures | 0 | 0 |  |  | no corner, met | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | no corner, met | logic |
 | Setup slack, slow cells, 5% derate | at least 0 ns | 8.94 ns |  |  | no corner, 8.94 ns | flow |
@@ -140,13 +140,16 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Hold slack, fast cells, 5% derate | at least 0 ns | 0.14 ns |  |  | no corner, 0.14 ns | flow |
 | Detailed-routing violations | 0 | 0 |  |  | no corner, met | flow |
 | Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | slow, 0.079 | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.877 to 0.880 |  | slow, 0.077 | transistors |
-| Recovery from a latched start (project row) | at most 50 mV | 14.7 mV | 22.0 mV | 6.3 mV | slow, 28.0 mV | transistors |
-| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.03 dB | -0.08 dB | -0.01 dB | slow, 0.42 dB | transistors |
-| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.7 deg | -7.4 deg | -2.9 deg | slow, 2.6 deg | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.875 to 0.878 |  | slow, 0.075 | transistors |
+| Recovery from a latched start (project row) | at most 50 mV | 4.0 mV | 8.9 mV | 1.1 mV | slow, 41.1 mV | transistors |
+| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.03 dB | -0.07 dB | -0.01 dB | slow, 0.43 dB | transistors |
+| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.7 deg | -7.1 deg | -2.9 deg | slow, 2.9 deg | transistors |
 | Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.04 dB | fast, 0.96 dB | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.21 deg | fast, 9.79 deg | transistors |
-| Model Q against the transistors (project row, model bench on commit eb0aba1) | at most 5% | 0.57% | 1.11% | 1.08% | slow, 3.89% | model against transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.20 deg | fast, 9.80 deg | transistors |
+| Model Q against the transistors (project row) | at most 5% | 0.56% | 1.10% | 1.06% | slow, 3.90% | model against transistors |
+| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 1.000 | 0.996 | 1.000 | slow, 0.196 | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.03 mV | 0.21 mV | 0.0001 mV | slow, 19.8 mV | transistors |
+| Supply rejection at f0 (psrr, project row) | at least 70 dB | 93.4 dB | 89.6 dB | 95.1 dB | slow, 19.6 dB | transistors |
 
 The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current and the first whole-chip row are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. The rows from iq_branch down to injection are the project's own, added by the reviews.
 
@@ -157,13 +160,13 @@ rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in
 | Parameter | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | Model f0 | | 11.969 kHz | 11.838 kHz | 12.206 kHz |
-| Transistors' f0 | | 11.941 kHz | 11.817 kHz | 12.136 kHz |
-| f0 error | at most 2% | 0.23% | 0.17% | 0.57% |
+| Transistors' f0 | | 11.945 kHz | 11.822 kHz | 12.139 kHz |
+| f0 error | at most 2% | 0.20% | 0.13% | 0.55% |
 | Model Q | | 10.08 | 10.42 | 9.66 |
-| Transistors' Q | | 10.14 | 10.53 | 9.77 |
-| Q error (project row) | at most 5% | 0.57% | 1.11% | 1.08% |
+| Transistors' Q | | 10.14 | 10.53 | 9.76 |
+| Q error (project row) | at most 5% | 0.56% | 1.10% | 1.06% |
 
-These figures come from `signoff sim signoff/ocab.toml model --corner CORNER --samples 0` at each corner on commit eb0aba1. The model reads Q about 1% low. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
+These figures come from the model bench of the CI run named above. The model reads Q about 1% low. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
 
 ## The register's implementation
 
@@ -193,7 +196,7 @@ The battery couples the first-stage output onto the output PMOS gate above a hig
 
 ![Spectrum of the bandpass output at the corner with the worst THD](thd_spectrum.png)
 
-The bandpass output of the THD bench at the corner with the worst THD, which is the slow corner at -76.0 dB. The spectrum is taken over the last 10 periods of the 0.5 Vpp differential tone at f0, as the bench takes it, and the second and third harmonics dominate.
+The bandpass output of the THD bench at the corner with the worst THD, which is the slow corner at -88.5 dB. The spectrum is taken over the last 10 periods of the 0.5 Vpp differential tone at f0, as the bench takes it, and the third harmonic dominates, about 24 dB above the second.
 
 ![Layout of ocab_opamp with its CMFB](ocab_opamp_layout.png)
 
