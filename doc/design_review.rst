@@ -76,7 +76,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - iq_hold uses the total supply current, so it passes with 47% of the class-AB current gone.
      - serious
      - startup also compares each output PMOS current, after the burst and with the battery floating, with its held value.
-     - startup (project row iq_branch). It fails at the slow corner with 0.62 and stands in signoff/pending.
+     - startup (project row iq_branch), met at every corner, worst 0.879 at slow in the CI run of commit 1dfa38b.
    * - S4
      - A probe in the output wires leaves the CMFB loop closed, so its margin reads as unconditionally stable.
      - serious
