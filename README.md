@@ -125,7 +125,7 @@ These targets run outside CI, and their results are recorded in the files named:
 
 | Target | Runs | Record |
 |---|---|---|
-| `make layout-plot` | redraws the layout picture | doc/ocab_opamp_layout.png |
+| `make layout-plot` | redraws the picture of each drawn cell | doc/CELL_layout.png |
 | `make schematic-plots` | exports the op-amp and CMFB drawings from xschem under Xvfb | doc/ocab_opamp_schematic.png, doc/ocab_cmfb_schematic.png |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 25 minutes with three; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
 | `make supply-step` | a late release of rst_n and supply steps at ss, 1.08 V, -40 C, about a minute | doc/design-notes.md |
