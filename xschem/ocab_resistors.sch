@@ -292,34 +292,18 @@ C {lab_pin.sym} 700 1330 3 0 {name=l181 sig_type=std_logic lab=r4n_1}
 C {sg13g2_pr/rhigh.sym} 800 1300 0 0 {name=R4N_2 w=0.5e-6 l=136.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=442k}
 C {lab_pin.sym} 800 1270 1 0 {name=l182 sig_type=std_logic lab=r4n_1}
 C {lab_pin.sym} 800 1330 3 0 {name=l183 sig_type=std_logic lab=s2p}
-T {Wire load estimates} -600 1510 0 0 0.45 0.45 {}
-C {capa.sym} -600 1630 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} -600 1600 1 0 {name=lw1a sig_type=std_logic lab=finp}
-C {lab_pin.sym} -600 1660 3 0 {name=lw1b sig_type=std_logic lab=vss}
-C {capa.sym} -480 1630 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} -480 1600 1 0 {name=lw2a sig_type=std_logic lab=finn}
-C {lab_pin.sym} -480 1660 3 0 {name=lw2b sig_type=std_logic lab=vss}
-C {capa.sym} -360 1630 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} -360 1600 1 0 {name=lw3a sig_type=std_logic lab=s1p}
-C {lab_pin.sym} -360 1660 3 0 {name=lw3b sig_type=std_logic lab=vss}
-C {capa.sym} -240 1630 0 0 {name=CW4 m=1 value=10f}
-C {lab_pin.sym} -240 1600 1 0 {name=lw4a sig_type=std_logic lab=s1n}
-C {lab_pin.sym} -240 1660 3 0 {name=lw4b sig_type=std_logic lab=vss}
-C {capa.sym} -120 1630 0 0 {name=CW5 m=1 value=10f}
-C {lab_pin.sym} -120 1600 1 0 {name=lw5a sig_type=std_logic lab=s2p}
-C {lab_pin.sym} -120 1660 3 0 {name=lw5b sig_type=std_logic lab=vss}
-C {capa.sym} 0 1630 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 0 1600 1 0 {name=lw6a sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 0 1660 3 0 {name=lw6b sig_type=std_logic lab=vss}
-C {capa.sym} 120 1630 0 0 {name=CW7 m=1 value=10f}
-C {lab_pin.sym} 120 1600 1 0 {name=lw7a sig_type=std_logic lab=bpp}
-C {lab_pin.sym} 120 1660 3 0 {name=lw7b sig_type=std_logic lab=vss}
-C {capa.sym} 240 1630 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 240 1600 1 0 {name=lw8a sig_type=std_logic lab=bpn}
-C {lab_pin.sym} 240 1660 3 0 {name=lw8b sig_type=std_logic lab=vss}
-C {capa.sym} 360 1630 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 360 1600 1 0 {name=lw9a sig_type=std_logic lab=lpp}
-C {lab_pin.sym} 360 1660 3 0 {name=lw9b sig_type=std_logic lab=vss}
-C {capa.sym} 480 1630 0 0 {name=CW10 m=1 value=10f}
-C {lab_pin.sym} 480 1600 1 0 {name=lw10a sig_type=std_logic lab=lpn}
-C {lab_pin.sym} 480 1660 3 0 {name=lw10b sig_type=std_logic lab=vss}
+T {Dummies: 2 units at each end of the array, w and l of a unit so that the
+outermost working units see the same poly neighbours as the rest. Both
+ends and the body go to vss, as drawn.} -560 1440 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} -500 1600 0 0 {name=RDP_1 w=0.5e-6 l=136.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=442k}
+C {lab_pin.sym} -500 1570 1 0 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -500 1630 3 0 {name=l185 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -400 1600 0 0 {name=RDP_2 w=0.5e-6 l=136.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=442k}
+C {lab_pin.sym} -400 1570 1 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 1630 3 0 {name=l187 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -300 1600 0 0 {name=RDN_1 w=0.5e-6 l=136.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=442k}
+C {lab_pin.sym} -300 1570 1 0 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 1630 3 0 {name=l189 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -200 1600 0 0 {name=RDN_2 w=0.5e-6 l=136.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=442k}
+C {lab_pin.sym} -200 1570 1 0 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 1630 3 0 {name=l191 sig_type=std_logic lab=vss}
