@@ -369,3 +369,29 @@ The kit's ss section also thickens the gate oxide by 4% (toxo and toxovo of 1.04
 iq_branch thus reaches its limit of 0.8 when the oxide is only 1% thicker than nominal, and ss thresholds with nominal oxide read 0.772. That combination lies outside the kit's corners, so no row holds it, and the output stage was not changed for it. More diode conductance at cold is the remedy if the output stage is drawn again.
 
 The fix did not hold. In the next whole CI run (commit c42f4a6) samples 1 and 5 ran to the end, but sample 3 stopped the same way, so the step-control failure moves between samples and is not cured by the pad alone. The row stands in signoff/pending until the hold's weak nodes are given a better-conditioned start.
+
+## Drawn resistor array
+
+layout/ocab_resistors.tcl draws the 86 units and four dummies as one row of 90 identical rhigh segments, each 0.5 um wide with a 136.4 um body, at a pitch of 0.8 um. The P half stands at negative x and the N half is its mirror image about the axis. Counted from the axis outwards, the 43 columns of a half hold the groups in this order, followed by two dummies tied to vss:
+
+- R1 and R2 alternately, nine times each, starting with R1
+- R1, R4, R3, R2, R3, R4, R1, with the middle R2 in column 21
+- R2 and R1 alternately, nine times each, ending with R1
+
+Every group is symmetric about column 21, so R1, R2, R3 and R4 of one half share that centroid, and a linear gradient along the row cancels in R2 over R3, R2 over R4 and R2 over R1. A gradient still shows up between the two halves, whose centroids are 34.4 um apart, as a differential error and not as a Q error. Each string is chained in series column by column, with its links alternating between the bottom and top heads on metal2 tracks beside the heads. No metal crosses the bodies, so each segment sees only its own capacitance to the substrate and the wiring at its heads. The ports are on metal2 at the outer ends of their tracks, and vss is on the metal1 rails beside the dummies, which join the dummy heads and the substrate taps above and below the row.
+
+![The whole array, and below it the top of the P half about its centre column with the group of each column. Drawn by make layout-plot on commit e4feed8.](ocab_resistors_layout.png)
+
+`signoff run signoff/ocab_resistors.toml` on commit e4feed8 passes drc, lvs, pex and the ratio row, and the LVS check reports 11108 um2.
+
+### R2 over R3 at each corner
+
+The bench drives the two halves in opposite phase from sources at the loop common mode (0.32 vdd) and holds every other end at that level. For the DC ratio it steps the driven ends by 10 mV, and for the phase it takes the current into each summing node at 12 kHz. The phase is that of R2's transfer impedance over R3's, so a positive value means that the current of the long R2 string lags that of R3. Both halves read the same to four decimals, and the table gives the worse one. The runs were `signoff sim signoff/ocab_resistors.toml resistors --corner C --samples 0 -j 1`, with `--schematic` added for the schematic's column, on commit e4feed8.
+
+| Corner | R2/R3, extracted | Phase at 12 kHz, extracted | Phase at 12 kHz, schematic |
+|---|---|---|---|
+| typ_1p20V_27C | 9.5000 | 1.520 deg | 1.484 deg |
+| slow_1p08V_m40C | 9.5000 | 2.210 deg | 2.158 deg |
+| fast_1p32V_125C | 9.5000 | 0.906 deg | 0.885 deg |
+
+Without mismatch the DC ratio can't move from 19/2, because the units are identical and the extraction adds capacitance only. The wiring at the heads adds about 2.4% to the phase. Twenty mismatch samples at typical (`--samples 20 -j 2`, same commit) read R2/R3 from 9.389 to 9.567 with a sigma of 0.0525 (0.55%), and the worse half of one sample lay 1.16% from 9.5. The two-unit R3 sets most of that spread, so the ratio row holds only without mismatch, and it carries no samples.
