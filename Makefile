@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
-CONFIGS := signoff/ocab_opamp.toml signoff/ocab.toml
+CONFIGS := signoff/ocab_opamp.toml signoff/ocab_resistors.toml signoff/ocab.toml
 CROSSING_JOBS ?= 2
 MODEL_JOBS ?= 3
 MISMATCH_JOBS ?= 4
@@ -56,8 +56,9 @@ measure-test:
 blocks: netlists
 	scripts/run_blocks.sh
 
-# Both configurations run at once, each on every core, so that the op-amp's short run fills the
-# filter's tail; each log is printed whole once both have ended, and a missing exit status fails.
+# Every configuration runs at once, each on every core, so that the short runs of the op-amp and the
+# resistor array fill the filter's tail; each log is printed whole once all have ended, and a missing
+# exit status fails.
 signoff: netlists layout
 	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
 	for config in $(CONFIGS); do \
