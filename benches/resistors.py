@@ -7,7 +7,7 @@ PORTS = ("finp", "finn", "s1p", "s1n", "s2p", "s2n", "bpp", "bpn", "lpp", "lpn")
 STEP = 0.01
 FREQUENCY = 12e3
 
-# Driven ends of each case with the sign of their step; R2 and R3 of each half end on s1n or s1p
+# Driven ends of each case and the sign of their step
 CASES = {
     "r2": {"bpp": 1, "bpn": -1},
     "r3": {"lpn": 1, "lpp": -1},

@@ -382,7 +382,7 @@ Every group is symmetric about column 21, so R1, R2, R3 and R4 of one half share
 
 ![The whole array, and below it the top of the P half about its centre column with the group of each column. Drawn by make layout-plot on commit e4feed8.](ocab_resistors_layout.png)
 
-`signoff run signoff/ocab_resistors.toml` on commit e4feed8 passes drc, lvs, pex and the ratio row, and the LVS check reports 11108 um2.
+`signoff run signoff/ocab_resistors.toml` on commit f54b6aa passes drc, lvs, pex and the ratio row, and the LVS check reports 11108 um2. Its planted fault straps one R3 unit across in each half, and the ratio row reads 100% on that extraction.
 
 ### R2 over R3 at each corner
 
