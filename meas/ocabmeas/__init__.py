@@ -1,6 +1,5 @@
 """OCAB bench measurements"""
 
-from . import ac, capbank, flow, io, loop, model, noise, results, spectrum, strings, supply, tones, trim
+from . import ac, flow, io, loop, model, noise, results, spectrum, strings, supply, tones, trim
 
-__all__ = ["ac", "capbank", "flow", "io", "loop", "model", "noise", "results", "spectrum", "strings", "supply",
-           "tones", "trim"]
+__all__ = ["ac", "flow", "io", "loop", "model", "noise", "results", "spectrum", "strings", "supply", "tones", "trim"]
