@@ -104,14 +104,14 @@ You need these tools on the machine:
 | signoff | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells, and the schematic pictures under Xvfb (xvfb-run) |
-| Magic, with the kit's magicrc | the op-amp layout, drawn by layout/ocab_opamp.tcl, and its extraction inside signoff |
+| Magic, with the kit's magicrc | the layouts of the op-amp and the resistor array, drawn by the scripts in layout/, and their extraction inside signoff |
 | Netgen and KLayout | LVS and DRC inside signoff |
 | Yosys | synthesis of the test register onto the kit's standard cells, and its cell models for Icarus |
 | Icarus Verilog | the real-number model and the register's logic and reset benches |
 | OpenROAD-flow-scripts with OpenROAD, in $FLOW_HOME | the register's place, route and timing (flow/run_flow.sh) |
 | Python 3 with NumPy and pytest | bench scripts and the measurement tests |
 | matplotlib | only for scripts/plot_datasheet.py, which redraws the datasheet plots from a signoff run |
-| Python klayout module | scripts/resistor_layers.py, which adds the rhigh marker layers to the op-amp's GDS, and scripts/plot_layout.py |
+| Python klayout module | scripts/resistor_layers.py, which adds the rhigh marker layers to each GDS, and the layout pictures (scripts/plot_layout*.py) |
 | IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
 
 Two commands do all the work on a fresh machine:
@@ -141,12 +141,12 @@ These targets run outside CI, and their results are recorded in the files named:
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ocab_opamp with ocab_cmfb, ocab_bias, ocab_capbank, ocab_resistors, ocab_testmux |
-| layout/ | the Magic script that draws ocab_opamp with its CMFB |
+| layout/ | one Magic script for each drawn cell: ocab_opamp with its CMFB, and ocab_resistors |
 | spice/ | compositions: ocab_filter and the top cell ocab |
 | rtl/ | the test register and the real-number filter model in SystemVerilog, and the register's synthesis script |
 | flow/ | the register's OpenROAD flow script, its configuration, constraints and timing script |
 | benches/ | signoff's benches, their fixture, block benches in blocks/, the model's tone testbench in model/ and the register's testbenches in logic/ |
-| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables) |
+| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables, resistor ratios) |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the supply-step bench, outside CI |
 | mismatch/ | the configuration of the supply-rejection spread over mismatch samples, outside CI |

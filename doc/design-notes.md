@@ -395,3 +395,23 @@ The bench drives the two halves in opposite phase from sources at the loop commo
 | fast_1p32V_125C | 9.5000 | 0.906 deg | 0.885 deg |
 
 Without mismatch the DC ratio can't move from 19/2, because the units are identical and the extraction adds capacitance only. The wiring at the heads adds about 2.4% to the phase. Twenty mismatch samples at typical (`--samples 20 -j 2`, same commit) read R2/R3 from 9.389 to 9.567 with a sigma of 0.0525 (0.55%), and the worse half of one sample lay 1.16% from 9.5. The two-unit R3 sets most of that spread, so the ratio row holds only without mismatch, and it carries no samples.
+
+## Drawn passives in the filter
+
+### Resistor array on its extraction
+
+With the extracted array in signoff/ocab.toml (CI run of commit c66e425), the chip bench at slow_1p08V_m40C had not finished after its 30 minutes. The extraction keeps the body of each of the 90 rhigh segments as a net of its own, tied to ground through 1e15 ohm, and those 90 nets carry 1.40 of the array's 1.48 pF. A 0.5 ms cut of that chip deck, run by hand, took 223 s with the extracted array against 64 s with the schematic. With every capacitor under 0.1 fF taken out of the extracted array it took 77 s, and with all of its capacitors taken out 77 s, so the many small couplings to the floating bodies set the step. Because the bodies float, their capacitance to the substrate does not load the resistors either, so the phase at 12 kHz that benches/resistors.py reads from the extraction is not the drawn array's.
+
+Fix, for now: signoff/ocab.toml keeps the array's schematic, and the item stands in signoff/pending. The trim bench on the extracted array (`signoff sim` of signoff/ocab.toml with the array's layout key, on commit c66e425) stands in:
+
+| Corner | Pair | f0, schematic array | f0, drawn array | Q, schematic | Q, drawn | Peak gain, schematic | Peak gain, drawn |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | (5,4) | 11.94 kHz | 11.95 kHz | 10.14 | 10.10 | -0.28 dB | -0.31 dB |
+| slow_1p08V_m40C | (1,0) | 11.82 kHz | 11.82 kHz | 10.53 | 10.47 | -0.15 dB | -0.20 dB |
+| fast_1p32V_125C | (14,13) | 12.14 kHz | 12.14 kHz | 9.76 | 9.74 | -0.43 dB | -0.45 dB |
+
+The schematic columns come from the CI run of commit 1dfa38b. The drawn array leaves f0 where it was, lowers Q by up to 0.6% and the peak gain by up to 0.05 dB.
+
+### Trim bank reverted
+
+The bank drawn on commit 58d6519 puts every bottom plate on the integrator's output (a), as one Metal5 sheet, and passes signoff/ocab_capbank.toml alone. In the filter it broke the recovery bench. recover holds both outputs and summing nodes at vdd for its operating point, which the previous drawing allowed. With the bottom plates on a, each off unit's switch node hangs on its top plates' series resistance, and the off-unit short, an NMOS, cannot conduct with both its ends at vdd. The operating point then failed gmin and source stepping, and ngspice fell back to a transient operating point with the outputs at 0.388 V, so nothing latched was presented (CI run of commit c66e425, and by hand at typical). The same deck with only the bank's plates turned back found the latched state, and with gmin 1e-10, itl1 1000 or gminsteps 50 it still failed. The bank is reverted from the product until its off-unit shorts hold the switch nodes at both ends of the range, and it stands in signoff/pending.
