@@ -400,9 +400,9 @@ Without mismatch the DC ratio can't move from 19/2, because the units are identi
 
 ### Resistor array on its extraction
 
-With the extracted array in signoff/ocab.toml (CI run of commit c66e425), the chip bench at slow_1p08V_m40C had not finished after its 30 minutes. The extraction keeps the body of each of the 90 rhigh segments as a net of its own, tied to ground through 1e15 ohm, and those 90 nets carry 1.40 of the array's 1.48 pF. A 0.5 ms cut of that chip deck, run by hand, took 223 s with the extracted array against 64 s with the schematic. With every capacitor under 0.1 fF taken out of the extracted array it took 77 s, and with all of its capacitors taken out 77 s, so the many small couplings to the floating bodies set the step. Because the bodies float, their capacitance to the substrate does not load the resistors either, so the phase at 12 kHz that benches/resistors.py reads from the extraction is not the drawn array's.
+With the extracted array in signoff/ocab.toml (CI run of commit c66e425), the chip bench at slow_1p08V_m40C had not finished after its 30 minutes. The extraction keeps the body of each of the 90 rhigh segments as a net of its own, tied to ground through 1e15 ohm, and those 90 nets carry 1.40 of the array's 1.48 pF. A 0.5 ms cut of that chip deck, run by hand with the bank's schematic, took 245 s with the extracted array against 76 s with the array's schematic. With every capacitor under 0.1 fF taken out of the extracted array it took 77 s, and with all of its capacitors taken out also 77 s, so the many small couplings to the floating bodies set the step. Because the bodies float, their capacitance to the substrate does not load the resistors either, so the phase at 12 kHz that benches/resistors.py reads from the extraction is not the drawn array's.
 
-Fix, for now: signoff/ocab.toml keeps the array's schematic, and the item stands in signoff/pending. The trim bench on the extracted array (`signoff sim` of signoff/ocab.toml with the array's layout key, on commit c66e425) stands in:
+Fix, for now: signoff/ocab.toml keeps the array's schematic, and the item stands in signoff/pending. The trim bench on the extracted array (`signoff sim` of signoff/ocab.toml with the array's layout key added, on commit cbae94e) stands in:
 
 | Corner | Pair | f0, schematic array | f0, drawn array | Q, schematic | Q, drawn | Peak gain, schematic | Peak gain, drawn |
 |---|---|---|---|---|---|---|---|
