@@ -40,54 +40,53 @@ C {lab_pin.sym} 80 -30 1 0 {name=l20 sig_type=std_logic lab=b}
 C {lab_pin.sym} 80 30 3 0 {name=l21 sig_type=std_logic lab=a}
 T {Binary bits, 1 2 4 8 Cu} 300 -220 0 0 0.45 0.45 {}
 T {Cu: 30.28u square, 1.380 pF = 0.092 Cn at cap_typ (1.5 fF/um2 and 40 aF/um).
-Bit i has 2^i units from a to its switch node (n0 to n3). Top plates (c0) go on a, because the
-kit puts its 55 mOhm plate resistance on c0, and on a floating switch node that
-makes the operating point fail to converge.} 300 -180 0 0 0.3 0.3 {}
+Bit i has 2^i units from its switch node (n0 to n3) to a. Bottom plates (c1) are on a,
+the op-amp output, so their Metal5 load stays off the switch nodes and off b.} 300 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CB0_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 1 0 {name=l22 sig_type=std_logic lab=a}
-C {lab_pin.sym} 300 30 3 0 {name=l23 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 300 -30 1 0 {name=l22 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 300 30 3 0 {name=l23 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CB1_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 -30 1 0 {name=l24 sig_type=std_logic lab=a}
-C {lab_pin.sym} 460 30 3 0 {name=l25 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 460 -30 1 0 {name=l24 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 460 30 3 0 {name=l25 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CB1_2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 560 -30 1 0 {name=l26 sig_type=std_logic lab=a}
-C {lab_pin.sym} 560 30 3 0 {name=l27 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 560 -30 1 0 {name=l26 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 560 30 3 0 {name=l27 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CB2_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 1 0 {name=l28 sig_type=std_logic lab=a}
-C {lab_pin.sym} 720 30 3 0 {name=l29 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 720 -30 1 0 {name=l28 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 720 30 3 0 {name=l29 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 820 0 0 0 {name=CB2_2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 -30 1 0 {name=l30 sig_type=std_logic lab=a}
-C {lab_pin.sym} 820 30 3 0 {name=l31 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 820 -30 1 0 {name=l30 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 820 30 3 0 {name=l31 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 920 0 0 0 {name=CB2_3 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 920 -30 1 0 {name=l32 sig_type=std_logic lab=a}
-C {lab_pin.sym} 920 30 3 0 {name=l33 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 920 -30 1 0 {name=l32 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 920 30 3 0 {name=l33 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1020 0 0 0 {name=CB2_4 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 1 0 {name=l34 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1020 30 3 0 {name=l35 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1020 -30 1 0 {name=l34 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1020 30 3 0 {name=l35 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1180 0 0 0 {name=CB3_1 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1180 -30 1 0 {name=l36 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1180 30 3 0 {name=l37 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1180 -30 1 0 {name=l36 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1180 30 3 0 {name=l37 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CB3_2 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 1 0 {name=l38 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1280 30 3 0 {name=l39 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1280 -30 1 0 {name=l38 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1280 30 3 0 {name=l39 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1380 0 0 0 {name=CB3_3 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1380 -30 1 0 {name=l40 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1380 30 3 0 {name=l41 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1380 -30 1 0 {name=l40 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1380 30 3 0 {name=l41 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1480 0 0 0 {name=CB3_4 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1480 -30 1 0 {name=l42 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1480 30 3 0 {name=l43 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1480 -30 1 0 {name=l42 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1480 30 3 0 {name=l43 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1580 0 0 0 {name=CB3_5 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1580 -30 1 0 {name=l44 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1580 30 3 0 {name=l45 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1580 -30 1 0 {name=l44 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1580 30 3 0 {name=l45 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CB3_6 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 -30 1 0 {name=l46 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1680 30 3 0 {name=l47 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1680 -30 1 0 {name=l46 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1680 30 3 0 {name=l47 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1780 0 0 0 {name=CB3_7 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1780 -30 1 0 {name=l48 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1780 30 3 0 {name=l49 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1780 -30 1 0 {name=l48 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1780 30 3 0 {name=l49 sig_type=std_logic lab=a}
 C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=CB3_8 model=cap_cmim w=30.28e-6 l=30.28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1880 -30 1 0 {name=l50 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1880 30 3 0 {name=l51 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1880 -30 1 0 {name=l50 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1880 30 3 0 {name=l51 sig_type=std_logic lab=a}
 T {Bit switches} -560 240 0 0 0.45 0.45 {}
 T {sg13_lv NMOS with L = 0.2u. At -40 C the 0.13u device has the higher threshold,
 and 0.3u leaks twice as much at 125 C. W is the least on a 0.05u grid that gives
@@ -122,37 +121,6 @@ C {lab_pin.sym} 1620 520 0 0 {name=l67 sig_type=std_logic lab=t3}
 T {MS3: 1.2u, 1.5 kOhm at ff, filter Q
 error under 1%. Bit 3 is on only
 at the fast end.} 1580 620 0 0 0.3 0.3 {}
-T {Wire load estimates} -600 730 0 0 0.45 0.45 {}
-C {capa.sym} -600 850 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} -600 820 1 0 {name=lw1a sig_type=std_logic lab=a}
-C {lab_pin.sym} -600 880 3 0 {name=lw1b sig_type=std_logic lab=vss}
-C {capa.sym} -480 850 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} -480 820 1 0 {name=lw2a sig_type=std_logic lab=b}
-C {lab_pin.sym} -480 880 3 0 {name=lw2b sig_type=std_logic lab=vss}
-C {capa.sym} -360 850 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} -360 820 1 0 {name=lw3a sig_type=std_logic lab=n0}
-C {lab_pin.sym} -360 880 3 0 {name=lw3b sig_type=std_logic lab=vss}
-C {capa.sym} -240 850 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} -240 820 1 0 {name=lw4a sig_type=std_logic lab=n1}
-C {lab_pin.sym} -240 880 3 0 {name=lw4b sig_type=std_logic lab=vss}
-C {capa.sym} -120 850 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} -120 820 1 0 {name=lw5a sig_type=std_logic lab=n2}
-C {lab_pin.sym} -120 880 3 0 {name=lw5b sig_type=std_logic lab=vss}
-C {capa.sym} 0 850 0 0 {name=CW6 m=1 value=5f}
-C {lab_pin.sym} 0 820 1 0 {name=lw6a sig_type=std_logic lab=n3}
-C {lab_pin.sym} 0 880 3 0 {name=lw6b sig_type=std_logic lab=vss}
-C {capa.sym} 120 850 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 120 820 1 0 {name=lw7a sig_type=std_logic lab=tb0}
-C {lab_pin.sym} 120 880 3 0 {name=lw7b sig_type=std_logic lab=vss}
-C {capa.sym} 240 850 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 240 820 1 0 {name=lw8a sig_type=std_logic lab=tb1}
-C {lab_pin.sym} 240 880 3 0 {name=lw8b sig_type=std_logic lab=vss}
-C {capa.sym} 360 850 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 360 820 1 0 {name=lw9a sig_type=std_logic lab=tb2}
-C {lab_pin.sym} 360 880 3 0 {name=lw9b sig_type=std_logic lab=vss}
-C {capa.sym} 480 850 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 480 820 1 0 {name=lw10a sig_type=std_logic lab=tb3}
-C {lab_pin.sym} 480 880 3 0 {name=lw10b sig_type=std_logic lab=vss}
 T {Off-unit shorts} -560 960 0 0 0.45 0.45 {}
 T {An NMOS from each switch node to a, gated by the bit's complement, shorts an off unit.
 The unit then holds no charge and has no swing across it, and n0 to n3 have a DC path at
@@ -225,3 +193,22 @@ C {lab_pin.sym} 1660 1530 1 0 {name=l245 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1660 1590 3 0 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1560 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1560 0 0 {name=l248 sig_type=std_logic lab=t3}
+T {Dummies} -560 1700 0 0 0.45 0.45 {}
+T {Both plates of every dummy are on a, as drawn, so a dummy holds no charge.} -560 1740 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1880 0 0 {name=CDI model=cap_cmim w=30.28e-6 l=30.28e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 320 1850 1 0 {name=l249 sig_type=std_logic lab=a}
+C {lab_pin.sym} 320 1910 3 0 {name=l250 sig_type=std_logic lab=a}
+T {CDI: 3 full units, the core
+corners that C0F leaves, so
+the core is a 5 x 5 grid} 260 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 760 1880 0 0 {name=CDE model=cap_cmim w=30.28e-6 l=6e-6 m=20 spiceprefix=X}
+C {lab_pin.sym} 760 1850 1 0 {name=l251 sig_type=std_logic lab=a}
+C {lab_pin.sym} 760 1910 3 0 {name=l252 sig_type=std_logic lab=a}
+T {CDE: 20 ring strips, 30.28u to
+match the edge of the unit each
+faces, 6u deep to save area} 700 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1880 0 0 {name=CDC model=cap_cmim w=6e-6 l=6e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1200 1850 1 0 {name=l253 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1200 1910 3 0 {name=l254 sig_type=std_logic lab=a}
+T {CDC: 4 ring corners, 6u square
+to close the ring} 1140 1960 0 0 0.3 0.3 {}

@@ -1,5 +1,6 @@
 """OCAB bench measurements"""
 
-from . import ac, flow, io, loop, model, noise, results, spectrum, strings, supply, tones, trim
+from . import ac, capbank, flow, io, loop, model, noise, results, spectrum, strings, supply, tones, trim
 
-__all__ = ["ac", "flow", "io", "loop", "model", "noise", "results", "spectrum", "strings", "supply", "tones", "trim"]
+__all__ = ["ac", "capbank", "flow", "io", "loop", "model", "noise", "results", "spectrum", "strings", "supply",
+           "tones", "trim"]

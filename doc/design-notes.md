@@ -415,3 +415,29 @@ The schematic columns come from the CI run of commit 1dfa38b. The drawn array le
 ### Trim bank reverted
 
 The bank drawn on commit 58d6519 puts every bottom plate on the integrator's output (a), as one Metal5 sheet, and passes signoff/ocab_capbank.toml alone. In the filter it broke the recovery bench. recover holds both outputs and summing nodes at vdd for its operating point, which the previous drawing allowed. With the bottom plates on a, each off unit's switch node hangs on its top plates' series resistance, and the off-unit short, an NMOS, cannot conduct with both its ends at vdd. The operating point then failed gmin and source stepping, and ngspice fell back to a transient operating point with the outputs at 0.388 V, so nothing latched was presented (CI run of commit c66e425, and by hand at typical). The same deck with only the bank's plates turned back found the latched state, and with gmin 1e-10, itl1 1000 or gminsteps 50 it still failed. The bank is reverted from the product until its off-unit shorts hold the switch nodes at both ends of the range, and it stands in signoff/pending.
+
+## Drawn capacitor bank
+
+layout/ocab_capbank.tcl draws the bank as a 5 x 5 core of 30.28 um cap_cmim sites on a 31.6 um pitch. B0 sits in the centre, B1 on either side of it and B2 on the four diagonal neighbours. B3 and the six C0 units share the outer sites in two crossed patterns, so every group has its centroid in the centre. C0F takes one core corner and full dummy units take the other three. A ring of dummy strips closes the array, 6 um deep and as long as the edge of the unit each one faces, so every edge unit sees the same gap and plate edge as an inner one. Both plates of every dummy are on a.
+
+![Drawn capacitor bank](ocab_capbank_layout.png)
+
+The core with its groups, the ring of dummy strips, the TopMetal1 buses and the switch block below them, from `make doc/ocab_capbank_layout.png` on commit 34e238c.
+
+Every bottom plate is on a, one Metal5 sheet under the whole array, so the plate's load to the substrate sits on the op-amp output. Each unit takes its top plate up through one TopVia2 to a TopMetal2 track, and every column carries the same five tracks (b, n3, n2, n1, n0) down to the TopMetal1 buses, so every unit has the same metal over it and the same connection. The switches, the shorts and the inverters are placed below the buses, one column a bit. The binary units' plates were swapped from the schematic of the first cut. The operating point now converges with the bottom plates on a, because the shorts give each switch node a DC path. The entry on the bank's operating point above dates from before the shorts. The block deck benches/blocks/capbank_ac.sp, run by hand at typical on the swapped schematic, converged and read zero plate failures.
+
+C0 keeps its odd capacitor C0F (19.42 um square, 0.41 Cu). C0 is 6.41 Cu, and no small unit count makes that fraction. Six or seven units would move the low end of the span to 0.552 or 0.644 Cn against the 0.59 Cn of the datasheet, and the second misses the 0.625 Cn needed. C0 sets only the offset of C(k), so the odd capacitor's own edge ratio does not enter the steps.
+
+The cell covers 36536 um2, as the LVS check reports it, against the 20000 um2 that the architecture's 0.08 mm2 gives each of the four banks. The capacitor area of one bank alone is about 19700 um2, so the budget holds no room for spacing, dummies or switches. The 6 um strips in place of a ring of full dummy units save about 21000 um2 a bank.
+
+### Extracted steps
+
+The bank's bench drives a with AC 1 and holds each of 16 banks' b at 0.32 vdd, one bank a code, and reads C(code) from the current into b at 12 kHz. The table gives the step furthest from the mean step at each corner, from `signoff run signoff/ocab_capbank.toml -j 2` on commit 34e238c (`SIGNOFF PASS`).
+
+| Corner | C(0) | Mean step | Worst step | DNL |
+|---|---|---|---|---|
+| typ_1p20V_27C | 9.145 pF | 1.374 pF | 0 to 1 | +0.088 Cu |
+| slow_1p08V_m40C | 10.024 pF | 1.511 pF | 0 to 1 | +0.080 Cu |
+| fast_1p32V_125C | 8.266 pF | 1.237 pF | 0 to 1 | +0.097 Cu |
+
+The steps stay well inside the 0.25 Cu limit. Their error comes from the tracks that cross the units of the other bits. The extraction puts 20 to 100 fF between each pair of switch nodes and between each switch node and b, and a coupling counts between a and b only while one of its nets is on and the other off. The same couplings raise C(0) by about 0.29 pF, 3.3% above the schematic's 8.85 pF at typical, so the span now reaches about 2.5% below the 0.625 Cn needed, where the schematic left about 5%.
