@@ -132,10 +132,12 @@ set track_tb -115.0
 set row_nmos -116.2
 set row_pmos -117.8
 set t_pad -118.325
+set row_short -119.6
+set rail_low_a -120.8
 
-# Draw bit i at x: switch MS, short MH, inverter MIN over MIP on one gate line
+# Draw bit i at x: switch MS, short MH, inverter MIN over MIP and short MHP on one gate line
 proc bit {i x switch_width} {
-    global rail_b rail_a track_n row_switch track_tb row_nmos row_pmos t_pad bus
+    global rail_b rail_a track_n row_switch track_tb row_nmos row_pmos t_pad row_short rail_low_a bus
 
     # switch MS from b to the switch node, short MH from the switch node to a
     lassign [mos n [expr {$x - 1.0}] $row_switch $switch_width 0.2] b_contact n_contact
@@ -153,7 +155,7 @@ proc bit {i x switch_width} {
     # switch node down from its bus
     set drop [expr {$x - 0.35}]
     via 2 $drop $track_n
-    wire m3 $drop $track_n $drop $bus(n$i)
+    wire m3 $drop $bus(n$i) $drop $row_short
     stack $drop $bus(n$i) 3 4
     top_via $drop $bus(n$i)
 
@@ -177,6 +179,13 @@ proc bit {i x switch_width} {
     wire m2 $out_contact $track_tb [expr {$x + 0.8}] $track_tb
     via 1 $vss_contact $row_nmos
     via 1 $vdd_contact $row_pmos
+
+    # PMOS short MHP below the pad, from the switch node riser to the lower a rail
+    lassign [mos p [expr {$x - 1.15}] $row_short 0.15 1.0] short_a -
+    rect poly [expr {$x - 1.15}] [expr {$row_short + 0.25}] [expr {$x - 0.85}] $t_pad
+    stack $drop $row_short 1 3
+    wire m1 $short_a $row_short $short_a $rail_low_a
+    via 1 $short_a $rail_low_a
 
     # substrate and well taps
     tap p [expr {$x - 2.2}] $row_nmos
@@ -260,7 +269,8 @@ wire m2 -12.0 $rail_b 12.0 $rail_b
 wire m2 -12.0 $rail_a 12.0 $rail_a
 wire m2 -12.0 $row_nmos 12.0 $row_nmos
 wire m2 -12.0 $row_pmos 12.0 $row_pmos
-rect nwell -12.2 -119.0 12.2 -116.7
+wire m2 -12.0 $rail_low_a 12.0 $rail_low_a
+rect nwell -12.2 -120.3 12.2 -116.7
 
 # b from its bus, a from the sheet's tongue
 stack -11.5 $bus(b) 3 4
@@ -268,8 +278,9 @@ top_via -11.5 $bus(b)
 wire m3 -11.5 $bus(b) -11.5 $rail_b
 via 2 -11.5 $rail_b
 stack 11.5 -87.8 3 5
-wire m3 11.5 -87.8 11.5 $rail_a
+wire m3 11.5 -87.8 11.5 $rail_low_a
 via 2 11.5 $rail_a
+via 2 11.5 $rail_low_a
 
 # Bits 0 to 3, switch widths as in the schematic
 foreach i {0 1 2 3} width {0.3 0.6 1.1 1.2} {

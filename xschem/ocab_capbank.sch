@@ -122,35 +122,64 @@ T {MS3: 1.2u, 1.5 kOhm at ff, filter Q
 error under 1%. Bit 3 is on only
 at the fast end.} 1580 620 0 0 0.3 0.3 {}
 T {Off-unit shorts} -560 960 0 0 0.45 0.45 {}
-T {An NMOS from each switch node to a, gated by the bit's complement, shorts an off unit.
-The unit then holds no charge and has no swing across it, and n0 to n3 have a DC path at
-every code. It only has to hold the switch node's few fF to a, so it is the least width.
-L = 1u, because an on unit's short sits off across the integrating capacitor and its
-leakage at 125 C would cost Q.} -560 1000 0 0 0.3 0.3 {}
+T {An NMOS gated by the bit's complement and a PMOS gated by the bit, from each switch node
+to a, short an off unit. The unit then holds no charge and has no swing across it, and n0
+to n3 have a DC path at every code. The NMOS alone stops conducting once a nears vdd, as in
+a latched start, so the PMOS carries the upper part of the range. Each only has to hold
+the switch node's few fF to a, so it is the least width. L = 1u, because an on unit's
+short sits off across the integrating capacitor and its leakage at 125 C would cost Q.} -560 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=MH0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 340 1070 1 0 {name=l201 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 340 1130 3 0 {name=l202 sig_type=std_logic lab=a}
 C {lab_pin.sym} 340 1100 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 1100 0 0 {name=l204 sig_type=std_logic lab=tb0}
 T {MH0: 0.15/1u, least width, long} 260 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=MHP0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 540 1070 1 0 {name=l301 sig_type=std_logic lab=a}
+C {lab_pin.sym} 540 1130 3 0 {name=l302 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 540 1100 0 1 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1100 0 0 {name=l304 sig_type=std_logic lab=t0}
+T {MHP0: 0.15/1u as MH0,
+conducts with a near vdd} 480 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 1100 0 0 {name=MH1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 780 1070 1 0 {name=l205 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 780 1130 3 0 {name=l206 sig_type=std_logic lab=a}
 C {lab_pin.sym} 780 1100 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=l208 sig_type=std_logic lab=tb1}
 T {MH1: 0.15/1u, least width, long} 700 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=MHP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 980 1070 1 0 {name=l305 sig_type=std_logic lab=a}
+C {lab_pin.sym} 980 1130 3 0 {name=l306 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 980 1100 0 1 {name=l307 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1100 0 0 {name=l308 sig_type=std_logic lab=t1}
+T {MHP1: 0.15/1u as MH1,
+conducts with a near vdd} 920 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MH2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1220 1070 1 0 {name=l209 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1220 1130 3 0 {name=l210 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1220 1100 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 1100 0 0 {name=l212 sig_type=std_logic lab=tb2}
 T {MH2: 0.15/1u, least width, long} 1140 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MHP2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1420 1070 1 0 {name=l309 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1420 1130 3 0 {name=l310 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1420 1100 0 1 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1100 0 0 {name=l312 sig_type=std_logic lab=t2}
+T {MHP2: 0.15/1u as MH2,
+conducts with a near vdd} 1360 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1100 0 0 {name=MH3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1660 1070 1 0 {name=l213 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1660 1130 3 0 {name=l214 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1660 1100 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1100 0 0 {name=l216 sig_type=std_logic lab=tb3}
 T {MH3: 0.15/1u, least width, long} 1580 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1100 0 0 {name=MHP3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1860 1070 1 0 {name=l313 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1860 1130 3 0 {name=l314 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1860 1100 0 1 {name=l315 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 1100 0 0 {name=l316 sig_type=std_logic lab=t3}
+T {MHP3: 0.15/1u as MH3,
+conducts with a near vdd} 1800 1170 0 0 0.3 0.3 {}
 T {Bit complements} -560 1300 0 0 0.45 0.45 {}
 T {Least sg13_lv inverter from vdd for each bit. It drives one short's gate only.} -560 1340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1440 0 0 {name=MIP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
