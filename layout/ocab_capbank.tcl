@@ -134,10 +134,11 @@ set row_pmos -117.8
 set t_pad -118.325
 set row_short -119.6
 set rail_low_a -120.8
+set rail_low_b -121.6
 
-# Draw bit i at x: switch MS, short MH, inverter MIN over MIP and short MHP on one gate line
+# Draw bit i at x: switch MS, short MH, inverter MIN over MIP and short MHP on one gate line, switch MSP
 proc bit {i x switch_width} {
-    global rail_b rail_a track_n row_switch track_tb row_nmos row_pmos t_pad row_short rail_low_a bus
+    global rail_b rail_a track_n row_switch track_tb row_nmos row_pmos t_pad row_short rail_low_a rail_low_b bus
 
     # switch MS from b to the switch node, short MH from the switch node to a
     lassign [mos n [expr {$x - 1.0}] $row_switch $switch_width 0.2] b_contact n_contact
@@ -186,6 +187,20 @@ proc bit {i x switch_width} {
     stack $drop $row_short 1 3
     wire m1 $short_a $row_short $short_a $rail_low_a
     via 1 $short_a $rail_low_a
+
+    # PMOS switch MSP beside it, from the switch node to the lower b rail, its gate from the complement's track
+    lassign [mos p [expr {$x + 1.7}] $row_short 0.15 1.0] switch_n switch_b
+    wire m1 $drop $row_short $switch_n $row_short
+    wire m1 $switch_b $row_short $switch_b $rail_low_b
+    via 1 $switch_b $rail_low_b
+    set gate_pad [expr {$row_short + 0.75}]
+    wire m2 [expr {$x + 0.8}] $track_tb [expr {$x + 1.35}] $track_tb
+    via 2 [expr {$x + 1.35}] $track_tb
+    wire m3 [expr {$x + 1.35}] $track_tb [expr {$x + 1.35}] $gate_pad
+    stack [expr {$x + 1.35}] $gate_pad 1 3
+    square poly [expr {$x + 1.35}] $gate_pad 0.15
+    square pc [expr {$x + 1.35}] $gate_pad 0.08
+    rect poly [expr {$x + 1.2}] $gate_pad [expr {$x + 1.5}] [expr {$row_short + 0.25}]
 
     # substrate and well taps
     tap p [expr {$x - 2.2}] $row_nmos
@@ -270,13 +285,15 @@ wire m2 -12.0 $rail_a 12.0 $rail_a
 wire m2 -12.0 $row_nmos 12.0 $row_nmos
 wire m2 -12.0 $row_pmos 12.0 $row_pmos
 wire m2 -12.0 $rail_low_a 12.0 $rail_low_a
+wire m2 -12.0 $rail_low_b 12.0 $rail_low_b
 rect nwell -12.2 -120.3 12.2 -116.7
 
 # b from its bus, a from the sheet's tongue
 stack -11.5 $bus(b) 3 4
 top_via -11.5 $bus(b)
-wire m3 -11.5 $bus(b) -11.5 $rail_b
+wire m3 -11.5 $bus(b) -11.5 $rail_low_b
 via 2 -11.5 $rail_b
+via 2 -11.5 $rail_low_b
 stack 11.5 -87.8 3 5
 wire m3 11.5 -87.8 11.5 $rail_low_a
 via 2 11.5 $rail_a

@@ -91,12 +91,21 @@ T {Bit switches} -560 240 0 0 0.45 0.45 {}
 T {sg13_lv NMOS with L = 0.2u. At -40 C the 0.13u device has the higher threshold,
 and 0.3u leaks twice as much at 125 C. W is the least on a 0.05u grid that gives
 50 kOhm per Cu (half the 100 kOhm budget) with the source at 0.42 V, bits 0 to 2
-at ss, 1.08 V, -40 C and bit 3 at ff, 1.32 V, 125 C. Junctions are the kit's estimate.} -560 280 0 0 0.3 0.3 {}
+at ss, 1.08 V, -40 C and bit 3 at ff, 1.32 V, 125 C. Junctions are the kit's estimate.
+A PMOS across each switch, gated by the complement, holds an on unit's node to b once b
+nears vdd, where the NMOS stops conducting. It is 0.15/1u, as the shorts are.} -560 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=MS0 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 340 490 1 0 {name=l52 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 340 550 3 0 {name=l53 sig_type=std_logic lab=b}
 C {lab_pin.sym} 340 520 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 520 0 0 {name=l55 sig_type=std_logic lab=t0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MSP0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 540 490 1 0 {name=l401 sig_type=std_logic lab=b}
+C {lab_pin.sym} 540 550 3 0 {name=l402 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 540 520 0 1 {name=l403 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 520 0 0 {name=l404 sig_type=std_logic lab=tb0}
+T {MSP0: 0.15/1u, on
+with b near vdd} 480 580 0 0 0.3 0.3 {}
 T {MS0: 0.3u, 19 kOhm at ss,
 filter Q error under 1%} 260 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=MS1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -104,6 +113,13 @@ C {lab_pin.sym} 780 490 1 0 {name=l56 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 780 550 3 0 {name=l57 sig_type=std_logic lab=b}
 C {lab_pin.sym} 780 520 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 520 0 0 {name=l59 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MSP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 980 490 1 0 {name=l405 sig_type=std_logic lab=b}
+C {lab_pin.sym} 980 550 3 0 {name=l406 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 980 520 0 1 {name=l407 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 520 0 0 {name=l408 sig_type=std_logic lab=tb1}
+T {MSP1: 0.15/1u, on
+with b near vdd} 920 580 0 0 0.3 0.3 {}
 T {MS1: 0.6u, 12 kOhm at ss,
 filter Q error under 1%} 700 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MS2 l=0.2u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.374p ad=0.374p ps=2.88u pd=2.88u}
@@ -111,6 +127,13 @@ C {lab_pin.sym} 1220 490 1 0 {name=l60 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1220 550 3 0 {name=l61 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1220 520 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 520 0 0 {name=l63 sig_type=std_logic lab=t2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=MSP2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1420 490 1 0 {name=l409 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1420 550 3 0 {name=l410 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1420 520 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 520 0 0 {name=l412 sig_type=std_logic lab=tb2}
+T {MSP2: 0.15/1u, on
+with b near vdd} 1360 580 0 0 0.3 0.3 {}
 T {MS2: 1.1u, 6 kOhm at ss,
 filter Q error under 1%} 1140 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 520 0 0 {name=MS3 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
@@ -118,6 +141,13 @@ C {lab_pin.sym} 1660 490 1 0 {name=l64 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1660 550 3 0 {name=l65 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1660 520 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 520 0 0 {name=l67 sig_type=std_logic lab=t3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 520 0 0 {name=MSP3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1860 490 1 0 {name=l413 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1860 550 3 0 {name=l414 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1860 520 0 1 {name=l415 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 520 0 0 {name=l416 sig_type=std_logic lab=tb3}
+T {MSP3: 0.15/1u, on
+with b near vdd} 1800 580 0 0 0.3 0.3 {}
 T {MS3: 1.2u, 1.5 kOhm at ff, filter Q
 error under 1%. Bit 3 is on only
 at the fast end.} 1580 620 0 0 0.3 0.3 {}
