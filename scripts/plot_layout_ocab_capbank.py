@@ -28,7 +28,7 @@ UNITS = [(text, (i * PITCH, j * PITCH), (i * PITCH, j * PITCH)) for (i, j), text
 OTHERS = [
     ("ring of dummy strips", (-40, 92), (-40, 82.7)),
     ("TopMetal1 buses b, n3, n2, n1, n0", (-55, -120), (-60, -107)),
-    ("switches MS, shorts MH, inverters MIN/MIP", (45, -128), (8.2, -113.0)),
+    ("switches MS and MSP, shorts MH and MHP, inverters", (45, -130), (8.2, -113.0)),
 ]
 
 

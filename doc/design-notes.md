@@ -376,22 +376,61 @@ layout/ocab_capbank.tcl draws the bank as a 5 x 5 core of 30.28 um cap_cmim site
 
 ![Drawn capacitor bank](ocab_capbank_layout.png)
 
-The core with its groups, the ring of dummy strips, the TopMetal1 buses and the switch block below them, from `make doc/ocab_capbank_layout.png` on commit 34e238c.
+The core with its groups, the ring of dummy strips, the TopMetal1 buses and the switch block below them, from `make doc/ocab_capbank_layout.png` on commit a22f370.
 
-Every bottom plate is on a, one Metal5 sheet under the whole array, so the plate's load to the substrate sits on the op-amp output. Each unit takes its top plate up through one TopVia2 to a TopMetal2 track, and every column carries the same five tracks (b, n3, n2, n1, n0) down to the TopMetal1 buses, so every unit has the same metal over it and the same connection. The switches, the shorts and the inverters are placed below the buses, one column a bit. The binary units' plates were swapped from the schematic of the first cut. The operating point now converges with the bottom plates on a, because the shorts give each switch node a DC path. The entry on the bank's operating point above dates from before the shorts. The block deck benches/blocks/capbank_ac.sp, run by hand at typical on the swapped schematic, converged and read zero plate failures.
+Every bottom plate is on a, one Metal5 sheet under the whole array, so the plate's load to the substrate sits on the op-amp output. Each unit takes its top plate up through one TopVia2 to a TopMetal2 track, and every column carries the same five tracks (b, n3, n2, n1, n0) down to the TopMetal1 buses, so every unit has the same metal over it and the same connection. The switches, the shorts and the inverters are placed below the buses, one column a bit, with the PMOS of each switch and short in a row of their own under the inverters. The binary units' plates were swapped from the schematic of the first cut. The operating point now converges with the bottom plates on a, because the shorts give each switch node a DC path. The entry on the bank's operating point above dates from before the shorts. The block deck benches/blocks/capbank_ac.sp, run by hand at typical on the swapped schematic, converged and read zero plate failures.
 
 C0 keeps its odd capacitor C0F (19.42 um square, 0.41 Cu). C0 is 6.41 Cu, and no small unit count makes that fraction. Six or seven units would move the low end of the span to 0.552 or 0.644 Cn against the 0.59 Cn of the datasheet, and the second misses the 0.625 Cn needed. C0 sets only the offset of C(k), so the odd capacitor's own edge ratio does not enter the steps.
 
-The cell covers 36536 um2, as the LVS check reports it, against the 20000 um2 that the architecture's 0.08 mm2 gives each of the four banks. The capacitor area of one bank alone is about 19700 um2, so the budget holds no room for spacing, dummies or switches. The 6 um strips in place of a ring of full dummy units save about 21000 um2 a bank.
+The cell covers 37026 um2, as the LVS check reports it (36536 um2 before the PMOS row), against the 20000 um2 that the architecture's 0.08 mm2 gives each of the four banks. The capacitor area of one bank alone is about 19700 um2, so the budget holds no room for spacing, dummies or switches. The 6 um strips in place of a ring of full dummy units save about 21000 um2 a bank.
 
 ### Extracted steps
 
-The bank's bench drives a with AC 1 and holds each of 16 banks' b at 0.32 vdd, one bank a code, and reads C(code) from the current into b at 12 kHz. The table gives the step furthest from the mean step at each corner, from `signoff run signoff/ocab_capbank.toml -j 2` on commit 34e238c (`SIGNOFF PASS`).
+The bank's bench drives a with AC 1 and holds each of 16 banks' b at 0.32 vdd, one bank a code, and reads C(code) from the current into b at 12 kHz. The table gives the step furthest from the mean step at each corner, from `signoff run signoff/ocab_capbank.toml -j 1` on commit a22f370 (`SIGNOFF PASS`, drc, lvs with 49 devices, pex and the DNL row).
 
 | Corner | C(0) | Mean step | Worst step | DNL |
 |---|---|---|---|---|
-| typ_1p20V_27C | 9.145 pF | 1.374 pF | 0 to 1 | +0.088 Cu |
-| slow_1p08V_m40C | 10.024 pF | 1.511 pF | 0 to 1 | +0.080 Cu |
-| fast_1p32V_125C | 8.266 pF | 1.237 pF | 0 to 1 | +0.097 Cu |
+| typ_1p20V_27C | 9.147 pF | 1.374 pF | 0 to 1 | +0.088 Cu |
+| slow_1p08V_m40C | 10.027 pF | 1.511 pF | 0 to 1 | +0.080 Cu |
+| fast_1p32V_125C | 8.269 pF | 1.237 pF | 0 to 1 | +0.097 Cu |
+
+Commit 34e238c, before the PMOS, read 9.145, 10.024 and 8.266 pF for C(0) with the same steps. The lower a and b rails of the PMOS row add the 3 fF.
 
 The steps stay well inside the 0.25 Cu limit. Their error comes from the tracks that cross the units of the other bits. The extraction puts 20 to 100 fF between each pair of switch nodes and between each switch node and b, and a coupling counts between a and b only while one of its nets is on and the other off. The same couplings raise C(0) by about 0.29 pF, 3.3% above the schematic's 8.85 pF at typical, so the span now reaches about 2.5% below the 0.625 Cn needed, where the schematic left about 5%.
+
+### Switch nodes with both plates at vdd
+
+The recover bench of the whole filter starts from an operating point with both outputs and both summing nodes at vdd. With the bank of commit 58d6519, an off unit's node was held to a by the NMOS short MH alone, and an on unit's node to b by the NMOS switch MS alone. Neither conducts once both of its ends sit near vdd. The operating point then failed gmin and source stepping, and ngspice fell back to a transient operating point with the outputs at 0.388 V at typical, so the bench found nothing latched. At the slow corner the transient operating point stopped on "timestep too small".
+
+Fix: a PMOS of 0.15/1 um, body on vdd, is placed in parallel with each of the eight NMOS. MHP is gated by the bit and joins the switch node to a, and MSP is gated by the complement and joins it to b. Each one conducts where its NMOS partner has no gate drive. They are long for the same reason as the shorts, since an off device sits across the integrating capacitor. They share one row in the n-well under the inverters, which the inverters' own n-taps tie to vdd, with a second a rail and b rail below it. The PMOS short alone (commit b92c58e) repaired every off unit, but an on unit still lost its path, so the PMOS switch followed (commit a22f370).
+
+benches/blocks/capbank_high_op.sp holds a and b of one bank at code 0 and one at code 15 at vdd, each through 1 MOhm, and reads every switch node against vdd in the operating point. It counts as a failure every node more than 10 mV from vdd. The slow and fast rows come from the same deck with the slow or fast kit sections, supply and temperature put in by hand, and every run uses the schematic netlist of the commit named.
+
+| Bank | Corner | Worst node, code 0 | Worst node, code 15 | Failures |
+|---|---|---|---|---|
+| NMOS only, commit 58d6519 | typical | -40.7 mV | -44.9 mV | 8 |
+| NMOS only, commit 58d6519 | slow | -0.42 mV | -0.25 mV | 0 |
+| NMOS only, commit 58d6519 | fast | -2.26 mV | -2.75 mV | 0 |
+| PMOS short, commit b92c58e | typical | -0.040 mV | -16.0 mV | 2 |
+| PMOS short, commit b92c58e | slow | -0.085 mV | -0.34 mV | 0 |
+| PMOS short, commit b92c58e | fast | -0.25 mV | -0.42 mV | 0 |
+| PMOS short and switch, commit a22f370 | typical | -0.040 mV | -0.037 mV | 0 |
+| PMOS short and switch, commit a22f370 | slow | -0.007 mV | -0.006 mV | 0 |
+| PMOS short and switch, commit a22f370 | fast | -0.25 mV | -0.21 mV | 0 |
+
+The extracted netlist of commit a22f370 from the sign-off run reads -0.038, -0.006 and -0.22 mV at worst in the same deck, with no failures. The plates themselves sit up to 0.24 mV below vdd at the fast corner, where the leakage through 1 MOhm is largest.
+
+The whole filter's recover bench was run with `signoff sim signoff/ocab.toml recover --corner CORNER --samples 0 -j 1`, each time with the bank netlist of the commit named in build/netlist.
+
+| Bank | Corner | Operating point | latched_cm_v | recover_cm_error_mv |
+|---|---|---|---|---|
+| commit 58d6519 | typical | transient | 0.388 V, bench fails | not measured |
+| commit 58d6519 | slow | transient, stopped on timestep too small | no record | not measured |
+| commit b92c58e | typical | source stepping | 1.200 V | 4.03 |
+| commit b92c58e | slow | transient, stopped on timestep too small | no record | not measured |
+| commit b92c58e | fast | dynamic gmin stepping | 1.320 V | 1.12 |
+| commit a22f370 | typical | dynamic gmin stepping | 1.200 V | 4.03 |
+| commit a22f370 | slow | dynamic gmin stepping | 1.080 V | 8.86 |
+| commit a22f370 | fast | dynamic gmin stepping | 1.320 V | 1.12 |
+
+benches/blocks/capbank_ac.sp, run by hand at typical on commit a22f370, still reads no plate failures, switch resistances of 7.62, 7.52, 7.76 and 14.11 kOhm per Cu and C of 8.850, 15.751 and 29.552 pF at codes 0, 5 and 15, as at commit 58d6519. In the same deck with the fast sections put in by hand, the quality factor of the admittance at codes 0, 5 and 15 is 36151, 3709 and 1687 against 36159, 3702 and 1684 without the PMOS, so their leakage costs nothing measurable.
