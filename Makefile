@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
-CONFIGS := signoff/ocab_opamp.toml signoff/ocab_resistors.toml signoff/ocab.toml
+CONFIGS := signoff/ocab_opamp.toml signoff/ocab_capbank.toml signoff/ocab_resistors.toml signoff/ocab.toml
 CROSSING_JOBS ?= 2
 MODEL_JOBS ?= 3
 MISMATCH_JOBS ?= 4

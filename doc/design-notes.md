@@ -412,9 +412,9 @@ Fix, for now: signoff/ocab.toml keeps the array's schematic, and the item stands
 
 The schematic columns come from the CI run of commit 1dfa38b. The drawn array leaves f0 where it was, lowers Q by up to 0.6% and the peak gain by up to 0.05 dB.
 
-### Trim bank reverted
+### Trim bank on the output, latched start
 
-The bank drawn on commit 58d6519 puts every bottom plate on the integrator's output (a), as one Metal5 sheet, and passes signoff/ocab_capbank.toml alone. In the filter it broke the recovery bench. recover holds both outputs and summing nodes at vdd for its operating point, which the previous drawing allowed. With the bottom plates on a, each off unit's switch node hangs on its top plates' series resistance, and the off-unit short, an NMOS, cannot conduct with both its ends at vdd. The operating point then failed gmin and source stepping, and ngspice fell back to a transient operating point with the outputs at 0.388 V, so nothing latched was presented (CI run of commit c66e425, and by hand at typical). The same deck with only the bank's plates turned back found the latched state, and with gmin 1e-10, itl1 1000 or gminsteps 50 it still failed. The bank is reverted from the product until its off-unit shorts hold the switch nodes at both ends of the range, and it stands in signoff/pending.
+The bank drawn on commit 58d6519 puts every bottom plate on the integrator's output (a), as one Metal5 sheet, and passes signoff/ocab_capbank.toml alone. In the filter it broke the recovery bench. recover holds both outputs and summing nodes at vdd for its operating point, which the previous drawing allowed. With the bottom plates on a, each off unit's switch node hangs on its top plates' series resistance, and the off-unit short, an NMOS, cannot conduct with both its ends at vdd. The operating point then failed gmin and source stepping, and ngspice fell back to a transient operating point with the outputs at 0.388 V, so nothing latched was presented (CI run of commit c66e425, and by hand at typical). The same deck with only the bank's plates turned back found the latched state, and with gmin 1e-10, itl1 1000 or gminsteps 50 it still failed. The bank was taken out of the product (commit cbae94e) while its shorts were repaired. Fix: each off-unit short and each switch has a PMOS in parallel, so both conduct over the whole output range (commits b92c58e and a22f370, and the bank's own section below), and the bank is back in signoff/ocab.toml.
 
 ## Drawn capacitor bank
 
