@@ -19,27 +19,29 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-Both configurations sign off (`SIGNOFF PASS`) in the CI run of commit 1dfa38b below. The filter's figures come from the transistors, with both op-amps simulated as the extraction of the drawn ocab_opamp and the other blocks as schematics with junction areas and estimated wire loads. The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register. The drawn op-amp with its CMFB takes 9303 um2, as the LVS check reports it. It is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.6 dB down at the worst corner without mismatch.
+All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit a3fb6d6 below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array and test mux as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
+
+The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the filter), ocab_capbank 37026 um2 (four in the filter, against 20000 um2 each in the architecture's budget, because the capacitors alone take about 19700 um2) and ocab_resistors 11108 um2. The op-amp is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.3 dB down at the worst corner without mismatch. The bank's DNL is 0.080 to 0.097 of a unit and the array's R2 over R3 holds 9.5 at the three corners without mismatch.
 
 | Row | Limit | Worst figure | Where | Margin | Status | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 11.82 kHz | slow | 0.3023 kHz | met | transistors |
-| Q | 8.5 to 11.5 | 10.53 | slow | 0.9692 | met | transistors |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.4277 dB | fast | 1.072 dB | met | transistors |
-| Q over 30 mismatch samples | 8 to 12 | 10.62 | slow sample 6 | 1.382 | met | transistors |
-| Phase margin, op-amp 1 differential loop | at least 55 deg | 70.77 deg | fast | 15.77 deg | met | transistors |
-| Phase margin, op-amp 2 differential loop | at least 55 deg | 70.48 deg | fast | 15.48 deg | met | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 66.16 deg | typical | 21.16 deg | met | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 66.39 deg | typical | 21.39 deg | met | transistors |
-| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 70.8 deg | fast | 15.8 deg | met | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -88.53 dB | slow | 33.53 dB | met | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -95.85 dBc | typical | 35.85 dB | met | transistors |
-| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms | typical | 24.09 uV rms | met | transistors, .noise estimate |
+| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.34 kHz | slow | 0.1446 kHz | met | transistors |
+| Q | 8.5 to 11.5 | 9.685 | typical | 1.185 | met | transistors |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.4329 dB | fast | 1.067 dB | met | transistors |
+| Q over 30 mismatch samples | 8 to 12 | 9.746 | slow sample 15 | 1.746 | met | transistors |
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 69.55 deg | fast | 14.55 deg | met | transistors |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 69.23 deg | fast | 14.23 deg | met | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.51 deg | typical | 19.51 deg | met | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.7 deg | typical | 19.7 deg | met | transistors |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 71.1 deg | fast | 16.1 deg | met | transistors, extracted layout |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -96.2 dB | slow | 41.2 dB | met | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -94.25 dBc | typical | 34.25 dB | met | transistors |
+| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms | typical | 24.14 uV rms | met | transistors, .noise estimate |
 | Supply current, idle | at most 80 uA | 50.72 uA | typical | 29.28 uA | met | transistors |
-| Output common-mode error after power-up | at most 50 mV | 8.842 mV | slow | 41.16 mV | met | transistors |
+| Output common-mode error after power-up | at most 50 mV | 8.841 mV | slow | 41.16 mV | met | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9501 | slow | 0.1501 | met | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.3548 dB | typical | 1.855 dB | met | transistors |
-| Model f0 against the transistors | at most 2% | 0.55% | fast | 1.45% | met | model against transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.441 dB | fast | 1.941 dB | met | transistors |
+| Model f0 against the transistors | at most 2% | 0.5505% | fast | 1.45% | met | model against transistors |
 | Logic bench failures | at most 0 | 0 | no corner | 0 | met | logic simulation of the register |
 | Outputs unknown after reset | at most 0 | 0 | no corner | 0 | met | logic simulation of the register |
 | Setup slack, slow cells, 5% derate | at least 0 ns | 8.937 ns | no corner | 8.937 ns | met | layout flow of the register |
@@ -48,20 +50,20 @@ Both configurations sign off (`SIGNOFF PASS`) in the CI run of commit 1dfa38b be
 | Hold slack, fast cells, 5% derate | at least 0 ns | 0.1415 ns | no corner | 0.1415 ns | met | layout flow of the register |
 | Detailed-routing violations | at most 0 | 0 | no corner | 0 | met | layout flow of the register |
 | Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.8791 | slow | 0.07907 | met | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.8755 | slow sample 2 | 0.07548 | met | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.8766 | slow sample 2 | 0.07655 | met | transistors |
 | Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9959 | slow | 0.1959 | met | transistors |
 | Recovery from a latched start (project row) | at most 50 mV | 8.856 mV | slow | 41.14 mV | met | transistors |
-| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.2059 mV | slow | 19.79 mV | met | transistors |
-| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.06949 dB | slow | 0.4305 dB | met | transistors |
-| Taps against their nodes, phase (project row) | -10 to 10 deg | -7.103 deg | slow | 2.897 deg | met | transistors |
-| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.04232 dB | fast | 0.9577 dB | met | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.2046 deg | fast | 9.795 deg | met | transistors |
-| Model Q against the transistors (project row) | at most 5% | 1.10% | slow | 3.90% | met | model against transistors |
-| Supply rejection at f0 (psrr, project row) | at least 70 dB | 89.58 dB | slow | 19.58 dB | met | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.2058 mV | slow | 19.79 mV | met | transistors |
+| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.06656 dB | slow | 0.4334 dB | met | transistors |
+| Taps against their nodes, phase (project row) | -10 to 10 deg | -7.014 deg | slow | 2.986 deg | met | transistors |
+| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.033 dB | fast | 0.967 dB | met | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.2593 deg | fast | 9.741 deg | met | transistors |
+| Model Q against the transistors (project row) | at most 5% | 1.258% | slow | 3.742% | met | model against transistors |
+| Supply rejection at f0 (psrr, project row) | at least 70 dB | 89.25 dB | slow | 19.25 dB | met | transistors |
 
-They were printed by `signoff run` on signoff/ocab.toml and signoff/ocab_opamp.toml in one run of .ci/run on a fresh clone of commit 1dfa38b on 2026-12-23, which took 893 s on 8 cores and caught all four planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit a3fb6d6 on 2026-12-24, which took 791 s on 8 cores and caught all five planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
-Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds two items of the project's own and no specification row. The crossings of the corners ran whole on commit 81445f7, where the late-bias transient stops at two of the six crossings and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp is its extraction in every bench, so the source is taken from each run's cells.spice instead.
+Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds three items of the project's own and no specification row. The crossings of the corners ran whole on commit 81445f7, before the bank was drawn, where the late-bias transient stops at two of the six crossings and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
 ## Ports
 
@@ -93,7 +95,7 @@ Hold rst_n low until vdd has settled. While rst_n is low, init resets both integ
 
 The bias current may arrive before or after you release rst_n. The bias cell holds init high inside the IP until ibias is present and for about 25 to 35 us after it crosses the cell's threshold, whatever rst_n does, so each battery is set from the settled PMOS bias line. Your reference must therefore reach its final value within that time of passing about 2 uA. The register's init and rst_n work as before once the bias is there. doc/datasheet.md gives the threshold and the hold at every corner.
 
-The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (5, 4).
+The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn as drawn (the extracted bank reads C0 = 0.61 Cn at typical, because its tracks cross the units), where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (5, 4).
 
 ## Building and checking
 
@@ -104,7 +106,7 @@ You need these tools on the machine:
 | signoff | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells, and the schematic pictures under Xvfb (xvfb-run) |
-| Magic, with the kit's magicrc | the layouts of the op-amp and the resistor array, drawn by the scripts in layout/, and their extraction inside signoff |
+| Magic, with the kit's magicrc | the layouts of the op-amp, the trim bank and the resistor array, drawn by the scripts in layout/, and their extraction inside signoff |
 | Netgen and KLayout | LVS and DRC inside signoff |
 | Yosys | synthesis of the test register onto the kit's standard cells, and its cell models for Icarus |
 | Icarus Verilog | the real-number model and the register's logic and reset benches |
@@ -141,12 +143,12 @@ These targets run outside CI, and their results are recorded in the files named:
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ocab_opamp with ocab_cmfb, ocab_bias, ocab_capbank, ocab_resistors, ocab_testmux |
-| layout/ | one Magic script for each drawn cell: ocab_opamp with its CMFB, and ocab_resistors |
+| layout/ | one Magic script for each drawn cell: ocab_opamp with its CMFB, ocab_capbank and ocab_resistors |
 | spice/ | compositions: ocab_filter and the top cell ocab |
 | rtl/ | the test register and the real-number filter model in SystemVerilog, and the register's synthesis script |
 | flow/ | the register's OpenROAD flow script, its configuration, constraints and timing script |
 | benches/ | signoff's benches, their fixture, block benches in blocks/, the model's tone testbench in model/ and the register's testbenches in logic/ |
-| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables, resistor ratios) |
+| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables, bank steps, resistor ratios) |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the supply-step bench, outside CI |
 | mismatch/ | the configuration of the supply-rejection spread over mismatch samples, outside CI |

@@ -14,25 +14,25 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Where the figures come from
 
-Every figure below was printed by one run of .ci/run on a fresh clone of commit 1dfa38b on 2026-12-23 (893 s on 8 cores), unless its row names another run. The sources are:
+Every figure below was printed by one run of .ci/run on a fresh clone of commit a3fb6d6 on 2026-12-24 (791 s on 8 cores), unless its row names another run. The sources are:
 
 | Source | What is simulated |
 |---|---|
-| transistors | ngspice, both op-amps as the capacitance extraction of the drawn ocab_opamp, the bias cell, banks, resistors and test mux as schematics with junction areas and estimated wire loads, the register as its synthesised kit cells where it acts |
+| transistors | ngspice, both op-amps and the four trim banks as the capacitance extractions of the drawn ocab_opamp and ocab_capbank, the bias cell, resistor array and test mux as schematics with junction areas (the bias cell and test mux also with estimated wire loads), the register as its synthesised kit cells where it acts |
 | model | the real-number SystemVerilog model in Icarus, its parameters taken from block runs of the transistors at the same corner, compared with the transistors |
 | logic | the test register in Icarus, as RTL and as its synthesised cells |
 | flow | the register routed by the kit's stock OpenROAD flow and timed by OpenSTA |
 
-signoff labels the rows of signoff/ocab.toml "on the schematic" because the blocks other than the op-amp stay schematics. Each run folder's cells.spice shows the extracted op-amp.
+signoff labels the rows of signoff/ocab.toml "on the schematic" because some blocks stay schematics. Each run folder's cells.spice shows the extracted op-amp and bank. The resistor array is drawn (11108 um2) and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). Its own figures are in doc/design-notes.md.
 
 ## Response
 
 | Parameter | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Trim pair picked (trim1, trim2) | | (5,4) | (1,0) | (14,13) |
-| Centre frequency f0 | 11.52 to 12.48 kHz | 11.94 kHz | 11.82 kHz | 12.14 kHz |
-| Q | 8.5 to 11.5 | 10.14 | 10.53 | 9.76 |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.15 dB | -0.43 dB |
+| Trim pair picked (trim1, trim2) | | (4,4) | (0,0) | (14,13) |
+| Centre frequency f0 | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz |
+| Q | 8.5 to 11.5 | 9.68 | 9.81 | 9.74 |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.13 dB | -0.43 dB |
 
 ![Bandpass and lowpass responses at the picked trim pair of each corner](bandpass.png)
 
@@ -40,7 +40,7 @@ The bandpass output peaks at f0 and inverts there. The lowpass output follows th
 
 ## Trim
 
-Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn, where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The walk holds 46 pairs. The benches sweep fewer: f0 falls with the sum of the two codes, since each pair of one sum holds at least the capacitance of every pair of the sum below in both banks, so the walk's two ends predict the sum, the pairs of that sum and of the sums beside it are swept, and further sums are added until the highest and lowest f0 swept lie further from 12 kHz than the best pair and outside its 0.1% tie window. That picks the walk's pair from 5 sweeps at slow and 6 at typical and fast, and the same on the recorded walks of the three corners, the six crossings and 11 mismatch samples in tests/test_trim_search.py; where a pair's peak lies outside the sweep, or f0 does not fall with the code sum, the bench sweeps the whole walk.
+Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn as drawn (the extracted bank reads C0 = 0.61 Cn at typical, because its tracks cross the units), where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The walk holds 46 pairs. The benches sweep fewer: f0 falls with the sum of the two codes, since each pair of one sum holds at least the capacitance of every pair of the sum below in both banks, so the walk's two ends predict the sum, the pairs of that sum and of the sums beside it are swept, and further sums are added until the highest and lowest f0 swept lie further from 12 kHz than the best pair and outside its 0.1% tie window. That picks the walk's pair from 4 to 7 sweeps at the three corners of the CI run named above, and from 5 or 6 on the recorded walks of the three corners, the six crossings and 11 mismatch samples in tests/test_trim_search.py, made before the bank was drawn; where a pair's peak lies outside the sweep, or f0 does not fall with the code sum, the bench sweeps the whole walk.
 
 ![Model f0 at every trim pair of each corner](model_f0_map.png)
 
@@ -67,11 +67,11 @@ Select 10 taps the bandpass at its output port and 11 taps the first op-amp's ou
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| 12 kHz through the whole chip onto the bus, bandpass selected | -4.3 to 1.5 dB | -0.35 dB | -0.68 dB | -0.59 dB | transistors |
+| 12 kHz through the whole chip onto the bus, bandpass selected | -4.3 to 1.5 dB | -0.59 dB | -1.27 dB | -0.44 dB | transistors |
 | Taps against their nodes, gain | -0.5 to 0.5 dB | -0.03 dB | -0.07 dB | -0.01 dB | transistors |
-| Taps against their nodes, phase | -10 to 10 deg | -4.7 deg | -7.1 deg | -2.9 deg | transistors |
-| Injection against the input pins, gain | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.04 dB | transistors |
-| Injection against the input pins, phase | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.20 deg | transistors |
+| Taps against their nodes, phase | -10 to 10 deg | -4.7 deg | -7.0 deg | -2.9 deg | transistors |
+| Injection against the input pins, gain | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.03 dB | transistors |
+| Injection against the input pins, phase | -10 to 10 deg | 0.09 deg | 0.03 deg | 0.26 deg | transistors |
 | Logic bench failures | 0 | 0 (no corner) | | | logic |
 
 The logic bench writes all eight words after 000 and checks the enables, the bus and the filter input around the model for each. It also covers the taps in turn, injection between two writes of 000, short frames, a frame without clocks, a four-bit frame, tdo, and resets inside and before a frame and at the end of reset. It runs on the RTL and on the synthesised cells.
@@ -97,7 +97,7 @@ The bias cell's figures come from benches/blocks/bias_op.sp, through `make block
 | Output common-mode error after power-up | at most 50 mV | 4.0 mV | 8.8 mV | 1.1 mV | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | transistors |
 | Each output PMOS against its held value (iq_branch) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | transistors |
-| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.875 to 0.878 |  | transistors |
+| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.877 to 0.878 |  | transistors |
 | Recovery from a latched start, common-mode error | at most 50 mV | 4.0 mV | 8.9 mV | 1.1 mV | transistors |
 | Outputs unknown after reset, Icarus | 0 | 0 (no corner) | | | logic |
 
@@ -115,23 +115,23 @@ The last column gives the figure nearest to a limit, its corner and its distance
 
 | Parameter | Limit | Typical | Slow | Fast | Worst, margin | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 11.94 kHz | 11.82 kHz | 12.14 kHz | slow, 0.30 kHz | transistors |
-| Q | 8.5 to 11.5 | 10.14 | 10.53 | 9.76 | slow, 0.97 | transistors |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.15 dB | -0.43 dB | fast, 1.07 dB | transistors |
-| Q over 30 mismatch samples | 8 to 12 |  | 10.48 to 10.62 |  | slow, 1.38 | transistors |
-| Phase margin, op-amp 1 differential loop | at least 55 deg | 79.7 deg | 93.2 deg | 70.8 deg | fast, 15.8 deg | transistors |
-| Phase margin, op-amp 2 differential loop | at least 55 deg | 79.8 deg | 93.3 deg | 70.5 deg | fast, 15.5 deg | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 66.2 deg | 73.7 deg | 66.7 deg | typical, 21.2 deg | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 66.4 deg | 73.9 deg | 66.5 deg | typical, 21.4 deg | transistors |
-| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 79.7 deg | 93.2 deg | 70.8 deg | fast, 15.8 deg | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -114.4 dB | -88.5 dB | -107.4 dB | slow, 33.5 dB | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -95.8 dBc |  |  | typical, 35.8 dB | transistors |
+| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz | slow, 0.14 kHz | transistors |
+| Q | 8.5 to 11.5 | 9.68 | 9.81 | 9.74 | typical, 1.18 | transistors |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.13 dB | -0.43 dB | fast, 1.07 dB | transistors |
+| Q over 30 mismatch samples | 8 to 12 |  | 9.75 to 9.89 |  | slow, 1.75 | transistors |
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 77.6 deg | 90.8 deg | 69.5 deg | fast, 14.5 deg | transistors |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 77.6 deg | 90.8 deg | 69.2 deg | fast, 14.2 deg | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.5 deg | 71.7 deg | 65.7 deg | typical, 19.5 deg | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.7 deg | 71.9 deg | 65.4 deg | typical, 19.7 deg | transistors |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 80.4 deg | 94.0 deg | 71.1 deg | fast, 16.1 deg | transistors, extracted layout |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -117.2 dB | -96.2 dB | -107.3 dB | slow, 41.2 dB | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -94.3 dBc |  |  | typical, 34.3 dB | transistors |
 | Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV |  |  | typical, 24.1 uV | transistors, .noise estimate |
 | Supply current, idle | at most 80 uA | 50.7 uA |  |  | typical, 29.3 uA | transistors |
 | Output common-mode error after power-up | at most 50 mV | 4.0 mV | 8.8 mV | 1.1 mV | slow, 41.2 mV | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | slow, 0.150 | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.35 dB | -0.68 dB | -0.59 dB | typical, 1.85 dB | transistors |
-| Model f0 against the transistors | at most 2% | 0.20% | 0.13% | 0.55% | fast, 1.45% | model against transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.59 dB | -1.27 dB | -0.44 dB | fast, 1.94 dB | transistors |
+| Model f0 against the transistors | at most 2% | 0.20% | 0.12% | 0.55% | fast, 1.45% | model against transistors |
 | Logic bench failures | 0 | 0 |  |  | no corner, met | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | no corner, met | logic |
 | Setup slack, slow cells, 5% derate | at least 0 ns | 8.94 ns |  |  | no corner, 8.94 ns | flow |
@@ -140,16 +140,16 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Hold slack, fast cells, 5% derate | at least 0 ns | 0.14 ns |  |  | no corner, 0.14 ns | flow |
 | Detailed-routing violations | 0 | 0 |  |  | no corner, met | flow |
 | Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | slow, 0.079 | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.875 to 0.878 |  | slow, 0.075 | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.877 to 0.878 |  | slow, 0.077 | transistors |
 | Recovery from a latched start (project row) | at most 50 mV | 4.0 mV | 8.9 mV | 1.1 mV | slow, 41.1 mV | transistors |
 | Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.03 dB | -0.07 dB | -0.01 dB | slow, 0.43 dB | transistors |
-| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.7 deg | -7.1 deg | -2.9 deg | slow, 2.9 deg | transistors |
-| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.04 dB | fast, 0.96 dB | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.11 deg | 0.10 deg | 0.20 deg | fast, 9.80 deg | transistors |
-| Model Q against the transistors (project row) | at most 5% | 0.56% | 1.10% | 1.06% | slow, 3.90% | model against transistors |
+| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.7 deg | -7.0 deg | -2.9 deg | slow, 3.0 deg | transistors |
+| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.03 dB | fast, 0.97 dB | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.09 deg | 0.03 deg | 0.26 deg | fast, 9.74 deg | transistors |
+| Model Q against the transistors (project row) | at most 5% | 0.53% | 1.26% | 1.06% | slow, 3.74% | model against transistors |
 | Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 1.000 | 0.996 | 1.000 | slow, 0.196 | transistors |
-| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.03 mV | 0.21 mV | 0.0001 mV | slow, 19.8 mV | transistors |
-| Supply rejection at f0 (psrr, project row) | at least 70 dB | 93.4 dB | 89.6 dB | 95.1 dB | slow, 19.6 dB | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.03 mV | 0.21 mV | 0.0001 mV | slow, 19.79 mV | transistors |
+| Supply rejection at f0 (psrr, project row) | at least 70 dB | 93.5 dB | 89.3 dB | 95.2 dB | slow, 19.3 dB | transistors |
 
 The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current and the first whole-chip row are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. The rows from iq_branch down to injection are the project's own, added by the reviews.
 
@@ -159,12 +159,12 @@ rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in
 
 | Parameter | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Model f0 | | 11.969 kHz | 11.838 kHz | 12.206 kHz |
-| Transistors' f0 | | 11.945 kHz | 11.822 kHz | 12.139 kHz |
-| f0 error | at most 2% | 0.20% | 0.13% | 0.55% |
-| Model Q | | 10.08 | 10.42 | 9.66 |
-| Transistors' Q | | 10.14 | 10.53 | 9.76 |
-| Q error (project row) | at most 5% | 0.56% | 1.10% | 1.06% |
+| Model f0 | | 12.198 kHz | 12.350 kHz | 12.036 kHz |
+| Transistors' f0 | | 12.174 kHz | 12.335 kHz | 11.970 kHz |
+| f0 error | at most 2% | 0.20% | 0.12% | 0.55% |
+| Model Q | | 9.63 | 9.69 | 9.64 |
+| Transistors' Q | | 9.68 | 9.81 | 9.74 |
+| Q error (project row) | at most 5% | 0.53% | 1.26% | 1.06% |
 
 These figures come from the model bench of the CI run named above. The model reads Q about 1% low. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
 
@@ -196,13 +196,21 @@ The battery couples the first-stage output onto the output PMOS gate above a hig
 
 ![Spectrum of the bandpass output at the corner with the worst THD](thd_spectrum.png)
 
-The bandpass output of the THD bench at the corner with the worst THD, which is the slow corner at -88.5 dB. The spectrum is taken over the last 10 periods of the 0.5 Vpp differential tone at f0, as the bench takes it, and the third harmonic dominates, about 24 dB above the second.
+The bandpass output of the THD bench at the corner with the worst THD, which is the slow corner at -96.2 dB. The spectrum is taken over the last 10 periods of the 0.5 Vpp differential tone at f0, as the bench takes it, and the third harmonic dominates, about 17 dB above the second.
 
 ![Layout of ocab_opamp with its CMFB](ocab_opamp_layout.png)
 
 The drawn op-amp with its CMFB. The upper view shows the whole cell with its ports, the batteries CBA and CBB and the Miller capacitors CC1 and CC2. The frame marks the part that the lower view enlarges. There the A half on the left is the mirror image of the B half on the right, and the shared devices sit on the axis between them: the CMFB pairs, the tail row, the input quad, the first-stage loads, the CMFB diodes and the init inverter.
 
-Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.6 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 48.4 to 65.2 dB with a standard deviation of 4.5 dB (`make psrr-mismatch` on commit c42f4a6), so the rejection of a real chip is set by random mismatch and not by the drawing.
+![Layout of one trim bank](ocab_capbank_layout.png)
+
+One of the four trim banks, 37026 um2 by LVS. The 30.28 um units of C0 and of the groups of 1, 2, 4 and 8 share one centroid in a 5 x 5 core, with C0's odd capacitor in one corner and a ring of dummy strips around the core. The TopMetal1 buses below the core lead to the switches, the off-unit shorts and the bit inverters. The bank's DNL is 0.080 to 0.097 of a unit at the three corners (benches/capbank.py, signoff/ocab_capbank.toml).
+
+![Layout of the resistor array](ocab_resistors_layout.png)
+
+The resistor array, 11108 um2 by LVS: 86 rhigh segments and four dummies in one row, the N half the mirror image of the P half, and the groups of each half interdigitated about one centre column. The lower view enlarges the top of the P half at its centre.
+
+Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.3 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 48.4 to 65.2 dB with a standard deviation of 4.5 dB (`make psrr-mismatch` on commit c42f4a6), so the rejection of a real chip is set by random mismatch and not by the drawing.
 
 ## Crossings of the corners
 

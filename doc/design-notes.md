@@ -412,6 +412,18 @@ Fix, for now: signoff/ocab.toml keeps the array's schematic, and the item stands
 
 The schematic columns come from the CI run of commit 1dfa38b. The drawn array leaves f0 where it was, lowers Q by up to 0.6% and the peak gain by up to 0.05 dB.
 
+### The filter on the drawn bank
+
+The CI run of commit 1dfa38b simulated the filter with the schematic bank and resistor array, and the CI run of commit a3fb6d6 with the extracted bank and the array's schematic:
+
+| Corner | Pair, schematic bank | Pair, drawn bank | f0 | Q | Peak gain |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | (5,4) | (4,4) | 11.94 to 12.17 kHz | 10.14 to 9.68 | -0.28 to -0.28 dB |
+| slow_1p08V_m40C | (1,0) | (0,0) | 11.82 to 12.34 kHz | 10.53 to 9.81 | -0.15 to -0.13 dB |
+| fast_1p32V_125C | (14,13) | (14,13) | 12.14 to 11.97 kHz | 9.76 to 9.74 | -0.43 to -0.43 dB |
+
+The tracks that cross every unit raise C(0) by about 3%, so each corner's walk moves down by one code sum or keeps its pair with a lower f0. At the slow corner the search now takes the lowest pair, (0,0), at 12.34 kHz, 0.14 kHz inside the limit, so the slow corner has no trim range left below it. Q falls by up to 7%, which the bank's coupling between switch nodes and b gives. Every row stays met.
+
 ### Trim bank on the output, latched start
 
 The bank drawn on commit 58d6519 puts every bottom plate on the integrator's output (a), as one Metal5 sheet, and passes signoff/ocab_capbank.toml alone. In the filter it broke the recovery bench. recover holds both outputs and summing nodes at vdd for its operating point, which the previous drawing allowed. With the bottom plates on a, each off unit's switch node hangs on its top plates' series resistance, and the off-unit short, an NMOS, cannot conduct with both its ends at vdd. The operating point then failed gmin and source stepping, and ngspice fell back to a transient operating point with the outputs at 0.388 V, so nothing latched was presented (CI run of commit c66e425, and by hand at typical). The same deck with only the bank's plates turned back found the latched state, and with gmin 1e-10, itl1 1000 or gminsteps 50 it still failed. The bank was taken out of the product (commit cbae94e) while its shorts were repaired. Fix: each off-unit short and each switch has a PMOS in parallel, so both conduct over the whole output range (commits b92c58e and a22f370, and the bank's own section below), and the bank is back in signoff/ocab.toml.
