@@ -422,7 +422,7 @@ The CI run of commit 1dfa38b simulated the filter with the schematic bank and re
 | slow_1p08V_m40C | (1,0) | (0,0) | 11.82 to 12.34 kHz | 10.53 to 9.81 | -0.15 to -0.13 dB |
 | fast_1p32V_125C | (14,13) | (14,13) | 12.14 to 11.97 kHz | 9.76 to 9.74 | -0.43 to -0.43 dB |
 
-The tracks that cross every unit raise C(0) by about 3%, so each corner's walk moves down by one code sum or keeps its pair with a lower f0. At the slow corner the search now takes the lowest pair, (0,0), at 12.34 kHz, 0.14 kHz inside the limit, so the slow corner has no trim range left below it. Q falls by up to 7%, which the bank's coupling between switch nodes and b gives. Every row stays met.
+The tracks that cross every unit raise C(0) by about 3%, so each corner's walk moves down by one code sum or keeps its pair with a lower f0. At the slow corner the search now takes the lowest pair, (0,0), at 12.34 kHz, 0.14 kHz inside the limit, so the bank has no code left for an RC product larger than the slow corner's. Q falls by up to 7%. The pair changed at the same time, and the cause was not traced further. Every row stays met.
 
 ### Trim bank on the output, latched start
 
