@@ -63,7 +63,7 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 
 They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit a3fb6d6 on 2026-12-24, which took 791 s on 8 cores and caught all five planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
-Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds three items of the project's own and no specification row. The crossings of the corners ran whole on commit 81445f7, before the bank was drawn, where the late-bias transient stops at two of the six crossings and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
+Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds three items of the project's own and no specification row. The crossings of the corners ran whole on commit 196b664 with the drawn bank, where every filter row was met, the bank's switch-resistance deck could not read its renumbered switches, and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
 ## Ports
 
@@ -129,7 +129,7 @@ These targets run outside CI, and their results are recorded in the files named:
 |---|---|---|
 | `make layout-plot` | redraws the picture of each drawn cell | doc/CELL_layout.png |
 | `make schematic-plots` | exports the op-amp and CMFB drawings from xschem under Xvfb | doc/ocab_opamp_schematic.png, doc/ocab_cmfb_schematic.png |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 25 minutes with three; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 22 minutes with three; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
 | `make supply-step` | a late release of rst_n and supply steps at ss, 1.08 V, -40 C, about a minute | doc/design-notes.md |
 | `make recover-hold` | the recovery bench without its rst_n pulse at each corner, about three minutes | doc/design-notes.md |
 | `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |

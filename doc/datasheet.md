@@ -214,13 +214,13 @@ Because the halves match, a tone on vdd reaches the differential bandpass output
 
 ## Crossings of the corners
 
-The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 81445f7, the final design (doc/crossings.md, 78 runs in 24.4 minutes). The benches bias, bias_late, capbank, loop, opamp_ol, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
+The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 196b664, with the extracted op-amp and trim bank (doc/crossings.md, 78 runs in 21.8 minutes). The benches bias, bias_late, capbank, loop, opamp_ol, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
 
-Every row of the filter was met at every crossing where it ran: f0, Q, peak gain, the four phase margins (least 68.8 degrees differential and 55.6 degrees common mode, at slow MOS with fast passives), psrr (least 89.8 dB), THD, startup_cm, iq_hold and iq_branch. iq_branch_bias_late was met at the four other crossings (least 0.995), but its transient stopped with "timestep too small" at slow MOS, 1.32 V, -40 C and at slow MOS with fast passives, so it has no figure there (doc/design-notes.md). The op-amp's own rows are below.
+Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 90.0 dB), THD, startup_cm, iq_hold, iq_branch and iq_branch_bias_late (least 0.994). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
 
 ## Open items
 
-The op-amp's open-loop unity-gain frequency falls to 3.79 to 4.02 MHz at the three 125 C crossings (doc/crossings.md, commit 81445f7) and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending, with the two crossings where the late-bias transient stops.
+The op-amp's open-loop unity-gain frequency falls to 3.79 to 4.02 MHz at the three 125 C crossings (doc/crossings.md, commit 196b664) and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending, with the bank's switch-resistance rows at the crossings.
 
 signoff labels every row of signoff/ocab.toml "on the schematic", although every bench simulates the extracted op-amp. This stands in signoff/pending, and the sources above are read from each run's cells.spice.
 

@@ -320,7 +320,7 @@ Fix: the late bias is its own bench, bias_late (`benches/startup.py --late`), wh
 | cshunt 1e-17 on every node | ran to the end, but sample 3 of the slow corner then stopped in the ramp |
 | 50 fF on ready or on held, an ideal 2.4 pF in place of the hold's cap_cmim, or the ready inverter's length doubled | ran to the end, or stopped 3 us later |
 
-The records up to each stop show only the hold's ramp and ready moving, smoothly, with every other node still. No change of step control reached every deck, and every small change of the circuit moves the stop, so the case stays with its stops at these two crossings, listed in signoff/pending. It runs to the end at the three corners of signoff/ocab.toml, where each run is the same from one CI run to the next.
+The records up to each stop show only the hold's ramp and ready moving, smoothly, with every other node still. No change of step control reached every deck, and every small change of the circuit moves the stop, so the case stays with its stops at these two crossings, listed in signoff/pending. On commit 196b664, with the drawn bank's extraction in the crossings, the late transient ran to the end at all six crossings, which fits a stop that moves with the circuit rather than a fault of the hold. It runs to the end at the three corners of signoff/ocab.toml, where each run is the same from one CI run to the next.
 
 ## Bias arriving after the release of rst_n
 
