@@ -212,24 +212,16 @@ def trim_sweeps(corner, folder, points_per_decade=400):
     return sweep
 
 
-def trim_search(corner, folder, pairs=None, points_per_decade=400):
+def trim_search(corner, folder, points_per_decade=400):
     """The trim pair that the architecture's rule names from the walk over all 46 pairs.
 
-    By default the walk's ends predict the pair and its neighbours confirm it (trim.search),
-    which picks the same pair from fewer sweeps; given pairs, every one of them is swept.
+    The walk's ends predict the pair and its neighbours confirm it (trim.search), which picks
+    the same pair from fewer sweeps.
     """
-    sweep = trim_sweeps(corner, folder, points_per_decade)
-    if pairs is None:
-        try:
-            chosen, swept = trim.search(sweep)
-        except ValueError as error:
-            raise BenchError(f"trim search: {error}") from error
-    else:
-        table = [row for row in sweep(list(pairs)).values() if row is not None]
-        if not table:
-            raise BenchError("no trim pair gave a bandpass peak")
-        best = trim.pick([row[:4] for row in table])
-        chosen, swept = next(row for row in table if row[:2] == best[:2]), list(pairs)
+    try:
+        chosen, swept = trim.search(trim_sweeps(corner, folder, points_per_decade))
+    except ValueError as error:
+        raise BenchError(f"trim search: {error}") from error
     log(f"trim at {corner.name}, input at {input_cm()} V: pair ({chosen[0]},{chosen[1]}), "
         f"f0 {chosen[2]:.1f} Hz, Q {chosen[3]:.2f}, peak {chosen[4]:.2f} dB, from {len(swept)} sweeps")
     return chosen
