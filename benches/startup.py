@@ -151,25 +151,28 @@ def late_ratio(t, pmos, held, window):
     return ratio, settle
 
 
+def trimmed_and_held(corner):
+    """The trim pair with its f0, the output PMOS fingers, and the operating point with the battery held."""
+    code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
+    codes = (code1, code2)
+    fingers = output_fingers(corner.netlist)
+    idd_held, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12", fingers)
+    return codes, f0, fingers, idd_held, pmos_held
+
+
 def main_late():
     """The bias switched on after the release of rst_n, against the held operating point."""
     corner = benchlib.Corner()
-    code1, code2, _, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
-    codes = (code1, code2)
-    fingers = output_fingers(corner.netlist)
-    _, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12", fingers)
+    codes, _, fingers, _, pmos_held = trimmed_and_held(corner)
     late_ratio, late_settle, late_delay = late_bias(corner, codes, fingers, pmos_held)
     benchlib.report(late_branch_ratio=late_ratio, late_settle_pct=late_settle, late_release_us=1e6 * late_delay)
 
 
 def main():
     corner = benchlib.Corner()
-    code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
-    codes = (code1, code2)
 
     # operating points with the battery held and left to its leakage
-    fingers = output_fingers(corner.netlist)
-    idd_held, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12", fingers)
+    codes, f0, fingers, idd_held, pmos_held = trimmed_and_held(corner)
     idd_float, pmos_float = operating_point(corner, corner.folder / "op", codes, 0, "1e-18", fingers)
 
     # power-up transient with the overload burst at the trimmed f0
