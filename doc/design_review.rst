@@ -1,7 +1,7 @@
 OCAB design review
 ==================
 
-The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The test register's frame rules, the real-number model and their benches were reviewed before they landed (H1 to H3). The signed-off design was then read again as a whole, netlists, layout script, extraction, benches and model (K1 to K8). The benches named here are those in signoff/ocab.toml unless another file is named.
+The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The test register's frame rules, the real-number model and their benches were reviewed before they landed (H1 to H3). The signed-off design was then read again as a whole, netlists, layout script, extraction, benches and model (K1 to K8), and the mirrored op-amp with the init hold once more (L1 to L6). The benches named here are those in signoff/ocab.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -185,5 +185,35 @@ The plan was reviewed twice before design work by reviewers who had no part in i
    * - K8
      - The op-amp's open-loop block run loaded vcm and read its figures 4 to 38 mV above its operating point in the filter, the noise deck fixed pair (5,4), and the datasheet gave 31 sweeps for the search's 46.
      - minor
-     - The block runs copy the filter's operating point and fail when they miss it by more than 1 mV, noise takes the search's pair, and the datasheet gives the search's sweeps: the 46 pairs of the walk, of which the benches now sweep 5 or 6 and pick the same pair (tests/test_trim_search.py).
+     - The block runs copy the filter's operating point and fail when they miss it by more than 1 mV, noise takes the search's pair, and the datasheet gives the search's sweeps: the 46 pairs of the walk, of which the benches now sweep 4 to 7 and pick the same pair (tests/test_trim_search.py).
      - benches/blocks/opamp_ol.sp and model at every corner, noise at typical.
+   * - L1
+     - Slow corner, ibias steps to 2.2 uA at 6 us and rises to 5 uA at 30 us, rst_n released at 20 us. The hold never starts, and each output PMOS is left at 0.733 of its held current.
+     - serious
+     - Not built yet: a hold that runs from the latest of the bias, rst_n and power-down.
+     - Not covered. It stands in signoff/pending.
+   * - L2
+     - Slow corner, ibias ramping from 0 to 5 uA between 200 and 400 us. The hold ends on its timer at 338.5 us, and each output PMOS is left at 0.675 of its held current.
+     - serious
+     - Not built yet: a hold that ends once the bias has settled.
+     - Not covered. It stands in signoff/pending.
+   * - L3
+     - The psrr row is taken without mismatch, so it measures the drawing's symmetry. Thirty samples at typical spread from 48.4 to 65.2 dB.
+     - moderate
+     - Not built yet: a psrr_mismatch row over the slow corner's five samples.
+     - `make psrr-mismatch` gives the spread, outside CI. The row stands in signoff/pending.
+   * - L4
+     - The model resets its integrators on init alone and has no bias input, so it filters while the chip is still held.
+     - moderate
+     - Not built yet: a bias-present input with the same hold in rtl/ocab_model.sv.
+     - Not covered. It stands in signoff/pending.
+   * - L5
+     - Each command bench walked all 46 trim pairs, so CI spent about 88 of its 167 CPU minutes on trim searches.
+     - minor
+     - The search predicts the code sum from the walk's two ends and confirms it with the sums beside it (trim.search), in 4 to 7 sweeps at the three corners, and sweeps the whole walk when a row is missing or f0 does not fall with the code sum.
+     - tests/test_trim_search.py, on 20 recorded walks of the corners, crossings and mismatch samples, model tables with 12 kHz beyond either end code, and ties, wrong predictions and garbled rows.
+   * - L6
+     - On a machine whose python3 is the distribution's, pip refuses to install outside a virtual environment and CI fails at once.
+     - minor
+     - Not built yet: .ci/run makes its own virtual environment.
+     - Not covered. It stands in signoff/pending.
