@@ -63,7 +63,7 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 
 They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit a3fb6d6 on 2026-12-24, which took 791 s on 8 cores and caught all five planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
-Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds three items of the project's own and no specification row. The crossings of the corners ran whole on commit 196b664 with the drawn bank, where every filter row was met, the bank's switch-resistance deck could not read its renumbered switches, and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
+Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds no specification row. It holds three open items of the project's own (the crossings, and two that the sign-off tool can't serve) and the five findings of the last design review that are not built yet (L1 to L4 and L6 in doc/design_review.rst). The crossings of the corners ran whole on commit 196b664 with the drawn bank, where every filter row was met, the bank's switch-resistance deck could not read its renumbered switches, and the op-amp's unity-gain frequency falls below its budget at 125 C (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
 ## Ports
 
