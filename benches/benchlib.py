@@ -61,7 +61,7 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-CELLS = ("ocab_opamp", "ocab_bias", "ocab_capbank", "ocab_resistors", "ocab_testmux", "ocab_testreg")
+CELLS = ("ocab_opamp", "ocab_bias", "ocab_capbank", "ocab_resistors", "ocab_testmux", "ocab_clamp", "ocab_testreg")
 
 
 def schematic_includes(netlist):
@@ -78,20 +78,24 @@ def schematic_includes(netlist):
 
 
 FIXTURE_BIAS = "ibias vdd ibias 5u"
+FIXTURE_POWER_DOWN = "vpd s_pd vss 0"
 
 
-def fixture_lines(bias=None):
-    """The fixture's include, or with bias its text inline with that line in place of the bias source."""
+def fixture_lines(bias=None, power_down=None):
+    """The fixture's include, or its text inline with the bias or power-down source replaced."""
     path = ROOT / "benches" / "fixture.inc"
-    if bias is None:
+    if bias is None and power_down is None:
         return [f".include {path}"]
     lines = path.read_text().splitlines()
-    if lines.count(FIXTURE_BIAS) != 1:
-        raise BenchError(f"{path} holds no single line '{FIXTURE_BIAS}'")
-    return [bias if line == FIXTURE_BIAS else line for line in lines]
+    for line, replacement in ((FIXTURE_BIAS, bias), (FIXTURE_POWER_DOWN, power_down)):
+        if lines.count(line) != 1:
+            raise BenchError(f"{path} holds no single line '{line}'")
+        if replacement is not None:
+            lines[lines.index(line)] = replacement
+    return lines
 
 
-def deck_head(corner, title, params, supply=None, bias=None):
+def deck_head(corner, title, params, supply=None, bias=None, power_down=None):
     """Title, models, cells, compositions, supply and fixture of a bench deck."""
     lines = [f"* {title}",
              f".include {corner.header}",
@@ -99,7 +103,7 @@ def deck_head(corner, title, params, supply=None, bias=None):
              *schematic_includes(corner.netlist),
              f".include {ROOT / 'spice' / 'ocab_filter.spice'}",
              f".include {ROOT / 'spice' / 'ocab.spice'}",
-             *fixture_lines(bias),
+             *fixture_lines(bias, power_down),
              supply or "vsup vdd 0 {vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
@@ -156,7 +160,7 @@ def filter_core(ctl):
     # first here as in the whole-chip decks, and every deck of one sample sees one chip.
     text += ("xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn\n"
              "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
-             "+ init en_lp en_bp en_op en_inj en_in ocab_filter\n")
+             "+ init en_lp en_bp en_op en_inj en_in pd ocab_filter\n")
     text += f".include {ROOT / 'benches' / 'fixture_ctrl.inc'}\n"
     return text
 
@@ -388,10 +392,10 @@ def bandpass_transient(corner, name, codes, stimulus, stop, max_step):
 def chip_instance():
     # Each digital pin carries its pad capacitance; without it ngspice's step control
     # fails on the 1 kOhm sources' edges.
-    pins = ("rst_n", "tclk", "tcs_n", "tdi", "tdo")
+    pins = ("rst_n", "pd", "tclk", "tcs_n", "tdi", "tdo")
     return "\n".join(["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
                       "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
-                      "+ rst_n tclk tcs_n tdi tdo ocab"] + [f"cpad_{pin} {pin} vss 0.5p" for pin in pins])
+                      "+ rst_n pd tclk tcs_n tdi tdo ocab"] + [f"cpad_{pin} {pin} vss 0.5p" for pin in pins])
 
 
 def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):
@@ -399,15 +403,15 @@ def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):
 
 
 def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False,
-                   bias=None):
+                   bias=None, power_down=None):
     """Run the whole chip with its register through one transient and read the named vectors.
 
-    saves names what the vectors need; with uic every node starts at zero. bias replaces
-    the fixture's bias source.
+    saves names what the vectors need; with uic every node starts at zero. bias and
+    power_down replace the fixture's bias and power-down sources.
     """
     params = {"vdd": corner.vdd, **trim_params(*codes)}
     lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
-    deck = [deck_head(corner, f"OCAB {name}", params, supply, bias), chip_instance(), *stimulus,
+    deck = [deck_head(corner, f"OCAB {name}", params, supply, bias, power_down), chip_instance(), *stimulus,
             ".control",
             "save " + " ".join(saves),
             f"tran {max_step / 4:.6g} {stop:.9g} 0 {max_step:.6g}{' uic' if uic else ''}",

@@ -1,8 +1,10 @@
 * OCAB bench fixture around the filter core
 
-* ground and bias
+* ground, bias and power-down
 vgnd vss 0 0
 ibias vdd ibias 5u
+vpd s_pd vss 0
+rpd s_pd pd 1k
 
 * input source, 1 kOhm differential at 0.6 V common mode
 rsrcp drvp inp 500

@@ -1,16 +1,10 @@
 """OCAB start-up bench
 
-Run as it is, the bench powers the chip up with the bias present and overloads it with a burst.
-With --late it runs only the case in which the bias arrives after the release of rst_n, as its
-own bench: its nodes carry only gate charge until the bias arrives, and such a case stops
-ngspice's step control in mismatch samples that change from run to run, so it stays out of the
-bench whose rows run over mismatch samples.
+The bench powers the chip up with the bias present and overloads it with a burst. The other
+power-up orders run in the power_order bench.
 """
 
 import sys
-import time
-
-import numpy as np
 
 import benchlib
 from ocabmeas import spectrum, supply
@@ -29,11 +23,6 @@ OVERLOAD_PERIODS = 5
 OVERLOAD_THD_DB = -40  # an overloaded output distorts by 1% or more
 BATTERIES = [(opamp, node) for opamp in ("xop1", "xop2") for node in ("ya", "yb")]
 OUTPUT_PMOS = [(opamp, gate) for opamp in ("xop1", "xop2") for gate in ("ya", "yb")]
-BIAS_CURRENT = 5e-6
-LATE_BIAS = 200e-6  # after the release of rst_n
-LATE_EDGE = 1e-6
-LATE_WINDOW = (LATE_BIAS + 0.8e-3, LATE_BIAS + 1.0e-3)
-LATE_MAX_STEP = 4e-6
 
 
 def output_fingers(netlist):
@@ -89,68 +78,6 @@ def operating_point(corner, folder, codes, init, gmin, fingers):
     return idd, pmos
 
 
-def late_bias(corner, codes, fingers, pmos_held):
-    """Worst output PMOS ratio 1 ms after a bias that arrives after the release, its settling and the hold's delay."""
-    serial = benchlib.Serial(corner.vdd, ramp=RAMP)
-    serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
-    stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(), "vdrvp drvp vss 0.6", "vdrvn drvn vss 0.6"]
-    # The bias pin carries 2 pF of pad and ESD capacitance here. With no current, ibias and vbn
-    # hold only gate charge, and with 0.5 pF ngspice's step control failed in the supply ramp
-    # in two of the five mismatch samples at the slow corner.
-    bias = (f"ibias vdd ibias pwl(0 0 {LATE_BIAS:.9g} 0 {LATE_BIAS + LATE_EDGE:.9g} {BIAS_CURRENT:.6g})\n"
-            "cpad_ibias ibias vss 2p")
-    vectors = {f"pmos{k}": pmos_current("xdut.xcore", o, fingers[g]) for k, (o, g) in enumerate(OUTPUT_PMOS)}
-    vectors.update({f"battery{k}": f"v(xdut.xcore.{o}.{n}) - v(xdut.xcore.vbp)" for k, (o, n) in enumerate(BATTERIES)})
-    vectors["hold"] = "v(xdut.xcore.opamp_init)"
-    saves = [current for o, g in OUTPUT_PMOS for current in finger_currents("xdut.xcore", o, fingers[g])]
-    saves += ["v(xdut.xcore.vbp)", "v(xdut.xcore.opamp_init)"] + [f"v(xdut.xcore.{o}.{n})" for o, n in BATTERIES]
-    started = time.monotonic()
-    t, *records = benchlib.chip_transient(
-        corner, corner.folder / "late", "late_bias", codes, stimulus, LATE_WINDOW[1], LATE_MAX_STEP, vectors, saves,
-        supply=f"vsup vdd 0 pwl(0 0 {RAMP} {{vdd}})", uic=True, bias=bias)
-    benchlib.log(f"late-bias transient took {time.monotonic() - started:.0f} s")
-    pmos, batteries = records[:len(OUTPUT_PMOS)], records[len(OUTPUT_PMOS):-1]
-    delay = hold_release(t, records[-1].real, corner.vdd, RELEASE + 20e-6, LATE_BIAS, LATE_WINDOW)
-    benchlib.log(f"init released {1e6 * delay:.1f} us after the bias arrived")
-    ratio, settle = late_ratio(t, pmos, pmos_held, LATE_WINDOW)
-    offsets = benchlib.window_means(t, LATE_WINDOW, *batteries)
-    benchlib.log("batteries " + ", ".join(f"{1e3 * v:+.1f}" for v in offsets) + " mV from vbp in the window")
-    return ratio, settle, delay
-
-
-def hold_release(t, hold, vdd, held_from, arrival, window):
-    """Delay from the bias's arrival to the fall of init, which must be high before it and low in the window."""
-    t, hold = np.asarray(t, dtype=float), np.asarray(hold, dtype=float)
-    if t.size == 0 or t.shape != hold.shape or not np.all(np.isfinite(hold)):
-        raise benchlib.BenchError("no usable record of init")
-    waiting = (t > held_from) & (t < arrival)
-    inside = (t >= window[0]) & (t <= window[1])
-    if not waiting.any() or not inside.any():
-        raise benchlib.BenchError("the record of init does not cover the hold and the window")
-    if hold[waiting].min() < 0.9 * vdd:
-        raise benchlib.BenchError(f"init fell to {hold[waiting].min():.3f} V before the bias arrived")
-    low = np.flatnonzero((t > arrival) & (hold < vdd / 2))
-    if low.size == 0 or hold[inside].max() > 0.1 * vdd:
-        raise benchlib.BenchError("init was not released before the window after the late bias")
-    return float(t[low[0]] - arrival)
-
-
-def late_ratio(t, pmos, held, window):
-    """Output PMOS currents over their held values in a window whose halves agree, the one furthest from 1."""
-    late = benchlib.window_means(t, window, *pmos)
-    ratio = supply.branch_ratios(held, late)
-    first, second = benchlib.half_means(t, window, *pmos)
-    if min(first) <= 0:
-        raise benchlib.BenchError("an output PMOS carries no current in the first half of the window")
-    settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
-    benchlib.log("output PMOS " + ", ".join(f"{1e6 * i:.3f}" for i in late) + f" uA after the late bias, "
-                 f"worst ratio {ratio:.4g}, halves differ by {settle:.2f}%")
-    if settle > SETTLE_LIMIT_PCT:
-        raise benchlib.BenchError(f"output PMOS currents still move by {settle:.2f}% between the halves of the window "
-                                  f"after the late bias")
-    return ratio, settle
-
-
 def trimmed_and_held(corner):
     """The trim pair with its f0, the output PMOS fingers, and the operating point with the battery held."""
     code1, code2, f0, _, _ = benchlib.trim_search(corner, corner.folder / "trim")
@@ -158,14 +85,6 @@ def trimmed_and_held(corner):
     fingers = output_fingers(corner.netlist)
     idd_held, pmos_held = operating_point(corner, corner.folder / "op", codes, 1, "1e-12", fingers)
     return codes, f0, fingers, idd_held, pmos_held
-
-
-def main_late():
-    """The bias switched on after the release of rst_n, against the held operating point."""
-    corner = benchlib.Corner()
-    codes, _, fingers, _, pmos_held = trimmed_and_held(corner)
-    late_ratio, late_settle, late_delay = late_bias(corner, codes, fingers, pmos_held)
-    benchlib.report(late_branch_ratio=late_ratio, late_settle_pct=late_settle, late_release_us=1e6 * late_delay)
 
 
 def main():
@@ -237,9 +156,6 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--late"]:
-        benchlib.run("bias_late", main_late)
-    elif sys.argv[1:]:
-        sys.exit(f"startup: unknown arguments {' '.join(sys.argv[1:])}; the only one is --late")
-    else:
-        benchlib.run("startup", main)
+    if sys.argv[1:]:
+        sys.exit(f"startup: unknown arguments {' '.join(sys.argv[1:])}")
+    benchlib.run("startup", main)

@@ -17,7 +17,7 @@ RUNS = Path("build/crossings")
 TABLE = Path("doc/crossings.md")
 MAX_JOBS = 3
 # Start the long transients first, so that the short decks fill the gaps at the end
-ORDER = ("startup", "thd", "thd_cm0p7", "bias_late", "loop", "trim", "trim_cm0p7")
+ORDER = ("power_order", "startup", "thd", "thd_cm0p7", "loop", "trim", "trim_cm0p7")
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
 # benches that have a make target of their own
 OWN_TARGETS = {"supply_step": "make supply-step"}

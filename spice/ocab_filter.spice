@@ -2,10 +2,10 @@
 
 .subckt ocab_filter vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
-+ init en_lp en_bp en_op en_inj en_in
++ init en_lp en_bp en_op en_inj en_in pd
 
-* bias, common-mode reference and the init hold
-xbias vdd vss ibias vbn vbp vcm init opamp_init ocab_bias
+* bias, common-mode reference, init hold and power-down
+xbias vdd vss ibias pd vbn vbp vcm init opamp_init sleep ocab_bias
 
 * first integrator, bandpass output
 xop1 vdd vss s1p s1n vcm vbp opamp_init bpp bpn ocab_opamp
@@ -19,6 +19,10 @@ xc2n lpn s2p trim2_0 trim2_1 trim2_2 trim2_3 vdd vss ocab_capbank
 
 * input, damping, feedback and coupling resistors
 xres finp finn s1p s1n s2p s2n bpp bpn lpp lpn vss ocab_resistors
+
+* output clamps for power-down
+xclamp1 vss sleep bpp bpn ocab_clamp
+xclamp2 vss sleep lpp lpn ocab_clamp
 
 * test bus taps and input switch
 xmux vdd vss inp inn finp finn lpp lpn bpp bpn bpp bpn tbusp tbusn

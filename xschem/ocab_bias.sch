@@ -8,11 +8,13 @@ T {ocab_bias} -700 -600 0 0 0.6 0.6 {}
 C {iopin.sym} -680 -480 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -680 -440 0 1 {name=p2 lab=vss}
 C {ipin.sym} -660 -400 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -660 -320 0 0 {name=p9 lab=pd}
 C {opin.sym} 2340 -480 0 0 {name=p4 lab=vbn}
 C {opin.sym} 2340 -440 0 0 {name=p5 lab=vbp}
 C {opin.sym} 2340 -400 0 0 {name=p6 lab=vcm}
 C {ipin.sym} -660 -360 0 0 {name=p7 lab=init_in}
 C {opin.sym} 2340 -360 0 0 {name=p8 lab=init}
+C {opin.sym} 2340 -320 0 0 {name=p10 lab=sleep}
 T {Reference mirror} -560 -340 0 0 0.45 0.45 {}
 C {sg13g2_pr/rhigh.sym} -480 0 0 0 {name=RIN w=0.5e-6 l=1.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=3.6k}
 C {lab_pin.sym} -480 -30 1 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -49,7 +51,7 @@ T {RT, RB: 25 identical rhigh units, w = 0.5u l = 14.72u (48 kOhm each),
 17 above and 8 below vcm, so vcm = 8/25 vdd = 0.32 vdd.
 1.2 MOhm draws 1 uA at 1.2 V. Thevenin resistance 261 kOhm.} 560 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 620 0 0 0 {name=RT_1 w=0.5e-6 l=14.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=48k}
-C {lab_pin.sym} 620 -30 1 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -30 1 0 {name=l21 sig_type=std_logic lab=rtop_0}
 C {lab_pin.sym} 620 30 3 0 {name=l22 sig_type=std_logic lab=rtop_1}
 C {sg13g2_pr/rhigh.sym} 720 0 0 0 {name=RT_2 w=0.5e-6 l=14.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=48k}
 C {lab_pin.sym} 720 -30 1 0 {name=l23 sig_type=std_logic lab=rtop_1}
@@ -209,19 +211,23 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 mod
 C {lab_pin.sym} 780 870 1 0 {name=lh201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 930 3 0 {name=lh202 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 780 900 0 1 {name=lh203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 900 0 0 {name=lh204 sig_type=std_logic lab=present}
+C {lab_pin.sym} 740 900 0 0 {name=lh204 sig_type=std_logic lab=run}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 1100 0 0 {name=MR1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 780 1070 1 0 {name=lh205 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 780 1130 3 0 {name=lh206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1130 3 0 {name=lh206 sig_type=std_logic lab=stack_1}
 C {lab_pin.sym} 780 1100 0 1 {name=lh207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1100 0 0 {name=lh208 sig_type=std_logic lab=vbn}
 C {sg13g2_pr/cap_cmim.sym} 960 1100 0 0 {name=CR model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1070 1 0 {name=lh209 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 960 1130 3 0 {name=lh210 sig_type=std_logic lab=vss}
-T {MR2: holds ramp at vdd while the bias is absent.
-MR1: 0.15u/10u on vbn, about 60 nA, discharges CR.
-CR: 40u square, 2.4 pF, so ready rises 25 to 35 us
-after the bias arrives.} 680 1180 0 0 0.3 0.3 {}
+T {MR2: holds ramp at vdd until run rises, which is
+the later of the bias arriving and the release
+of init_in and pd.
+MR1, MR1B, MR1C: 0.15u/10u on vbn in series,
+about 20 nA at 5 uA of ibias, discharge CR and CR2.
+CR, CR2: 40u squares, 4.8 pF, so ready rises 160 us
+(typical) to 215 us (slow) after the last release,
+and a reference ramp of 200 us has ended by then.} 680 1180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 900 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1260 870 1 0 {name=lh211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 930 3 0 {name=lh212 sig_type=std_logic lab=ready}
@@ -307,3 +313,102 @@ C {lab_pin.sym} 480 620 3 0 {name=lw10b sig_type=std_logic lab=vss}
 C {capa.sym} 600 590 0 0 {name=CW11 m=1 value=5f}
 C {lab_pin.sym} 600 560 1 0 {name=lw11a sig_type=std_logic lab=init_n}
 C {lab_pin.sym} 600 620 3 0 {name=lw11b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MR1B l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1420 1470 1 0 {name=lh301 sig_type=std_logic lab=stack_1}
+C {lab_pin.sym} 1420 1530 3 0 {name=lh302 sig_type=std_logic lab=stack_2}
+C {lab_pin.sym} 1420 1500 0 1 {name=lh303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1500 0 0 {name=lh304 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MR1C l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1420 1570 1 0 {name=lh305 sig_type=std_logic lab=stack_2}
+C {lab_pin.sym} 1420 1630 3 0 {name=lh306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1600 0 1 {name=lh307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1600 0 0 {name=lh308 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/cap_cmim.sym} 1600 1560 0 0 {name=CR2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1530 1 0 {name=lh309 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1600 1590 3 0 {name=lh310 sig_type=std_logic lab=vss}
+T {MR1B, MR1C, CR2: stretch the hold from
+30 us to 160 us, which covers a reference
+that soft-starts over 200 us.} 1480 1680 0 0 0.3 0.3 {}
+T {Power-down and the timer start} -600 1460 0 0 0.45 0.45 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 1600 0 0 {name=MQ2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -500 1570 1 0 {name=lh311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -500 1630 3 0 {name=lh312 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -500 1600 0 1 {name=lh313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -540 1600 0 0 {name=lh314 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 1700 0 0 {name=MQ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} -500 1670 1 0 {name=lh315 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -500 1730 3 0 {name=lh316 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -500 1700 0 1 {name=lh317 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -540 1700 0 0 {name=lh318 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 1600 0 0 {name=MQ4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+C {lab_pin.sym} -300 1570 1 0 {name=lh319 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -300 1630 3 0 {name=lh320 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} -300 1600 0 1 {name=lh321 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -340 1600 0 0 {name=lh322 sig_type=std_logic lab=pd_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 1700 0 0 {name=MQ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} -300 1670 1 0 {name=lh323 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} -300 1730 3 0 {name=lh324 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 1700 0 1 {name=lh325 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -340 1700 0 0 {name=lh326 sig_type=std_logic lab=pd_n}
+T {MQ1 to MQ4: buffer pd onto sleep,
+which also drives the four output
+clamps of the filter.} -600 1780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 1700 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -60 1670 1 0 {name=lh327 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -60 1730 3 0 {name=lh328 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 1700 0 1 {name=lh329 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 1700 0 0 {name=lh330 sig_type=std_logic lab=sleep}
+T {MPN: takes ibias to vss in power-down.
+1u/0.13u leaves vbn at 3.5 mV with
+5 uA at typical, so every mirror is off
+with the reference still on.} -160 1780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 1600 0 0 {name=MVS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 200 1570 1 0 {name=lh331 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 1630 3 0 {name=lh332 sig_type=std_logic lab=rtop_0}
+C {lab_pin.sym} 200 1600 0 1 {name=lh333 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 1600 0 0 {name=lh334 sig_type=std_logic lab=sleep}
+T {MVS: opens the vcm divider in
+power-down. About 1 kOhm on, 0.1 % of
+the divider, so vcm moves by 0.3 mV.} 120 1680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1560 0 0 {name=MG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 580 1530 1 0 {name=lh335 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1590 3 0 {name=lh336 sig_type=std_logic lab=run_1}
+C {lab_pin.sym} 580 1560 0 1 {name=lh337 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1560 0 0 {name=lh338 sig_type=std_logic lab=absent}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1660 0 0 {name=MG2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 580 1630 1 0 {name=lh339 sig_type=std_logic lab=run_1}
+C {lab_pin.sym} 580 1690 3 0 {name=lh340 sig_type=std_logic lab=run_2}
+C {lab_pin.sym} 580 1660 0 1 {name=lh341 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1660 0 0 {name=lh342 sig_type=std_logic lab=init_in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1760 0 0 {name=MG3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 580 1730 1 0 {name=lh343 sig_type=std_logic lab=run_2}
+C {lab_pin.sym} 580 1790 3 0 {name=lh344 sig_type=std_logic lab=run}
+C {lab_pin.sym} 580 1760 0 1 {name=lh345 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1760 0 0 {name=lh346 sig_type=std_logic lab=sleep}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1900 0 0 {name=MG4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 780 1870 1 0 {name=lh347 sig_type=std_logic lab=run}
+C {lab_pin.sym} 780 1930 3 0 {name=lh348 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 1900 0 1 {name=lh349 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1900 0 0 {name=lh350 sig_type=std_logic lab=absent}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1900 0 0 {name=MG5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 980 1870 1 0 {name=lh351 sig_type=std_logic lab=run}
+C {lab_pin.sym} 980 1930 3 0 {name=lh352 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1900 0 1 {name=lh353 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 1900 0 0 {name=lh354 sig_type=std_logic lab=init_in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1900 0 0 {name=MG6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1180 1870 1 0 {name=lh355 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1180 1930 3 0 {name=lh356 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 1900 0 1 {name=lh357 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 1900 0 0 {name=lh358 sig_type=std_logic lab=sleep}
+T {MG1 to MG6: run is the NOR of absent,
+init_in and sleep, so the timer starts from
+the last of the three to release.} 760 1560 0 0 0.3 0.3 {}
+C {capa.sym} 720 590 0 0 {name=CW12 m=1 value=5f}
+C {lab_pin.sym} 720 560 1 0 {name=lh359 sig_type=std_logic lab=run}
+C {lab_pin.sym} 720 620 3 0 {name=lh360 sig_type=std_logic lab=vss}
+C {capa.sym} 840 590 0 0 {name=CW13 m=1 value=5f}
+C {lab_pin.sym} 840 560 1 0 {name=lh361 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 840 620 3 0 {name=lh362 sig_type=std_logic lab=vss}
+C {capa.sym} 960 590 0 0 {name=CW14 m=1 value=60f}
+C {lab_pin.sym} 960 560 1 0 {name=lh363 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 960 620 3 0 {name=lh364 sig_type=std_logic lab=vss}

@@ -8,6 +8,7 @@ OCAB op-amp open-loop gain and battery coupling
 .include ../../build/netlist/ocab_capbank.spice
 .include ../../build/netlist/ocab_resistors.spice
 .include ../../build/netlist/ocab_testmux.spice
+.include ../../build/netlist/ocab_clamp.spice
 .include ../../spice/ocab_filter.spice
 .include ../fixture.inc
 .param vdd=1.2
@@ -25,9 +26,10 @@ Venbp en_bp vss 0
 Venop en_op vss 0
 Veninj en_inj vss 0
 Venin en_in vss {vdd}
+Vpd pd vss 0
 xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
-+ init en_lp en_bp en_op en_inj en_in ocab_filter
++ init en_lp en_bp en_op en_inj en_in pd ocab_filter
 
 * Copy the filter's bias lines
 * The load resistors would otherwise pull vcm, which has about 260 kOhm behind it.
