@@ -9,11 +9,14 @@ module ocab_model #(
     parameter real LP_GAIN    = -0.1,
     parameter real BP_LIMIT_V = 0.8,
     parameter real LP_LIMIT_V = 0.8,
-    parameter real STEP_NS    = 100.0
+    parameter real STEP_NS    = 100.0,
+    parameter real HOLD_NS    = 150.0e3
 ) (
     input  real  vin,
     input  real  vbus_drive,
     input  logic init,
+    input  logic pd,
+    input  logic bias_ok,
     input  logic en_lp,
     input  logic en_bp,
     input  logic en_op,
@@ -40,6 +43,9 @@ module ocab_model #(
     real x;
     real drive;
     integer taps;
+    logic request = 1'b0;
+    logic timing = 1'b0;
+    logic held;
 
     function automatic real clip(input real value, input real limit);
         if (value > limit)
@@ -63,6 +69,22 @@ module ocab_model #(
             vfilter = 0.0;
     end
 
+    // hold from any request until HOLD_NS after the last release
+    // A new request cancels the running timer, and the next release starts it again.
+    always @* request = init || pd || !bias_ok;
+    assign held = request || timing;
+
+    always @(posedge request) begin
+        disable release_timer;
+        timing = 1'b0;
+    end
+
+    always @(negedge request) begin : release_timer
+        timing = 1'b1;
+        #(HOLD_NS);
+        timing = 1'b0;
+    end
+
     // integrate both states each step
     // The bandpass state is updated first and the lowpass state takes the new
     // value (semi-implicit Euler), which keeps the loop lossless, so the
@@ -72,7 +94,7 @@ module ocab_model #(
         x  = 0.0;
         forever begin
             #(STEP_NS);
-            if (init) begin
+            if (held) begin
                 bp = 0.0;
                 x  = 0.0;
             end else begin
@@ -85,6 +107,15 @@ module ocab_model #(
             vop1 = bp;
             vlp  = LP_SCALE * x;
         end
+    end
+
+    // drop the outputs at once in power-down
+    // The hold clears both states on the next step and keeps them clear while pd
+    // is high, so only the outputs are set here.
+    always @(posedge pd) begin
+        vbp  = 0.0;
+        vop1 = 0.0;
+        vlp  = 0.0;
     end
 
     // drive the test bus from the selected taps

@@ -27,7 +27,7 @@ module ocab_logic_tb;
     );
 
     ocab_model #(.F0_HZ(F0_HZ), .Q(10.0), .PEAK_GAIN(GAIN), .LP_GAIN(0.1)) model (
-        .vin(vin), .vbus_drive(vbus_drive), .init(init),
+        .vin(vin), .vbus_drive(vbus_drive), .init(init), .pd(1'b0), .bias_ok(1'b1),
         .en_lp(en_lp), .en_bp(en_bp), .en_op(en_op), .en_inj(en_inj), .en_in(en_in),
         .vfilter(vfilter), .vbp(vbp), .vlp(vlp), .vop1(vop1), .vbus(vbus), .bus_driven(bus_driven)
     );

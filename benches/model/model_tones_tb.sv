@@ -27,7 +27,7 @@ module model_tones_tb;
         .F0_HZ(F0_HZ), .Q(Q), .PEAK_GAIN(PEAK_GAIN), .LP_GAIN(LP_GAIN),
         .BP_LIMIT_V(BP_LIMIT_V), .LP_LIMIT_V(LP_LIMIT_V), .STEP_NS(STEP_NS)
     ) model (
-        .vin(vin), .vbus_drive(0.0), .init(1'b0),
+        .vin(vin), .vbus_drive(0.0), .init(1'b0), .pd(1'b0), .bias_ok(1'b1),
         .en_lp(1'b0), .en_bp(1'b0), .en_op(1'b0), .en_inj(1'b0), .en_in(1'b1),
         .vfilter(vfilter), .vbp(vbp), .vlp(vlp), .vop1(vop1), .vbus(vbus), .bus_driven(bus_driven)
     );
