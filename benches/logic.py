@@ -13,6 +13,7 @@ REGISTER = ROOT / "rtl" / "ocab_testreg.sv"
 MODEL = ROOT / "rtl" / "ocab_model.sv"
 LOGIC_TB = ROOT / "benches" / "logic" / "ocab_logic_tb.sv"
 RESET_TB = ROOT / "benches" / "logic" / "ocab_reset_tb.sv"
+HOLD_TB = ROOT / "benches" / "logic" / "ocab_hold_tb.sv"
 SYNTH = ROOT / "build" / "synth" / "ocab_testreg.json"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -64,6 +65,10 @@ def main():
     failures = 0
     for name, register in (("logic_rtl", [REGISTER]), ("logic_gates", gates)):
         failures += simulate(folder, name, [*register, MODEL, LOGIC_TB], "failures")[0]
+
+    # Init hold through the model, from rst_n, the bias and power-down
+    for name, register in (("hold_rtl", [REGISTER]), ("hold_gates", gates)):
+        failures += simulate(folder, name, [*register, MODEL, HOLD_TB], "failures")[0]
 
     # Reset with every input unknown
     unknowns = 0
