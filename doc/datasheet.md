@@ -168,6 +168,16 @@ rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in
 
 These figures come from the model bench of the CI run named above. The model reads Q about 1% low. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
 
+The model also follows the init hold of the bias cell, through two inputs and a parameter.
+
+| Name | Kind | Use |
+|---|---|---|
+| pd | input | power-down, active high |
+| bias_ok | input | bias current present, active high |
+| HOLD_NS | real parameter | hold time after the last release, in ns |
+
+Both integrators are held at zero while init or pd is high or bias_ok is low, and for HOLD_NS after the last of them is released. A request that comes during the hold restarts the timer from its own release. vbp, vlp and vop1 read 0 V from the moment pd rises, because both pins of each pair sit at vss in power-down, and the register keeps its word. The model acts on its 100 ns step, so a hold clears the states at the first step after its request and frees them at the first step after its time has run. HOLD_NS defaults to 150 us, which is not yet the bias cell's hold time given above. The logic bench checks both edges of each window, taken from the model's HOLD_NS, for a bias that arrives 40 us after the release of rst_n, a 20 us bias dropout, a reset pulse halfway through a running hold and a 30 us power-down, with a 12 kHz tone on the pins.
+
 ## The register's implementation
 
 rtl/ocab_testreg.sv is synthesised onto the kit's standard cells by Yosys for the whole-chip benches, and taken through the kit's stock OpenROAD flow by flow/run_flow.sh (`make flow`). tcs_n is constrained as a clock whose edges come on tclk's falling edges, so the shift-to-load paths and the load-to-shift path each get half a tclk period, and the enables must follow tcs_n within 20 ns. OpenSTA times the routed register one corner at a time with a 5% derate and parasitics from the flow's extraction.
