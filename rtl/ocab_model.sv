@@ -10,7 +10,7 @@ module ocab_model #(
     parameter real BP_LIMIT_V = 0.8,
     parameter real LP_LIMIT_V = 0.8,
     parameter real STEP_NS    = 100.0,
-    parameter real HOLD_NS    = 150.0e3
+    parameter real HOLD_NS    = 157.7e3
 ) (
     input  real  vin,
     input  real  vbus_drive,

@@ -176,7 +176,7 @@ The model also follows the init hold of the bias cell, through two inputs and a 
 | bias_ok | input | bias current present, active high |
 | HOLD_NS | real parameter | hold time after the last release, in ns |
 
-Both integrators are held at zero while init or pd is high or bias_ok is low, and for HOLD_NS after the last of them is released. A request that comes during the hold restarts the timer from its own release. vbp, vlp and vop1 read 0 V from the moment pd rises, because both pins of each pair sit at vss in power-down, and the register keeps its word. The model acts on its 100 ns step, so a hold clears the states at the first step after its request and frees them at the first step after its time has run. HOLD_NS defaults to 150 us, which is not yet the bias cell's hold time given above. The logic bench checks both edges of each window, taken from the model's HOLD_NS, for a bias that arrives 40 us after the release of rst_n, a 20 us bias dropout, a reset pulse halfway through a running hold and a 30 us power-down, with a 12 kHz tone on the pins.
+Both integrators are held at zero while init or pd is high or bias_ok is low, and for HOLD_NS after the last of them is released. A request that comes during the hold restarts the timer from its own release. vbp, vlp and vop1 read 0 V from the moment pd rises, because both pins of each pair sit at vss in power-down, and the register keeps its word. The model acts on its 100 ns step, so a hold clears the states at the first step after its request and frees them at the first step after its time has run. HOLD_NS defaults to 157.7 us, the bias cell's hold at typical from its block testbench (release_delay_us of benches/blocks/bias_op.sp in `make blocks`, commit 31414f4). The logic bench checks both edges of each window, taken from the model's HOLD_NS, for a bias that arrives 40 us after the release of rst_n, a 20 us bias dropout, a reset pulse halfway through a running hold and a 30 us power-down, with a 12 kHz tone on the pins.
 
 ## The register's implementation
 
