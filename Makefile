@@ -13,7 +13,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_
 SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux ocab_clamp
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
-.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step psrr-mismatch recover-hold flow plots results model-map schematic-plots clean
+.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step psrr-mismatch recover-hold ramp-limit flow plots results model-map schematic-plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -95,6 +95,15 @@ recover-hold: netlists layout
 	    --out build/recover_hold/$$corner; \
 	  grep -q '^hold_latch_ns = ' build/recover_hold/$$corner/spec/recover/$$corner/command.log || exit 1; \
 	done
+
+# The longest linear reference ramp from 0 to 5 uA that still meets iq_branch_power_order at the
+# slow corner, by bisection over at most 8 runs, outside CI. signoff sim calls the bench's rows not
+# measured, because this run prints none of their figures, so the target judges its own line instead.
+ramp-limit: netlists layout
+	@rm -rf build/ramp_limit
+	-OCAB_RAMP_SEARCH=1 signoff sim signoff/ocab.toml power_order --corner slow_1p08V_m40C --samples 0 \
+	  --out build/ramp_limit -j 1
+	@grep '^longest_ramp_us = ' build/ramp_limit/spec/power_order/slow_1p08V_m40C/command.log
 
 # The test register through the stock OpenROAD flow, timed at slow and fast
 flow:

@@ -20,7 +20,7 @@ from ocabmeas import supply
 RAMP = 10e-6
 BIAS_CURRENT = 5e-6
 EDGE = 1e-6
-MAX_STEP = 4e-6
+MAX_STEP = 2e-6
 WINDOW_START, WINDOW_END = 0.8e-3, 1.0e-3  # after the last event
 SETTLE_LIMIT_PCT = 0.5
 SETTLE_LIMIT_MV = 1.0
@@ -130,9 +130,11 @@ def cm_error(t, cms, vdd, window):
 def run_case(corner, codes, fingers, pmos_held, case):
     """One order through one transient: the branch ratio, the hold's delay and the power-down figures."""
     vdd = corner.vdd
+    # The bias pin carries the 0.5 pF of a digital pad. With 2 pF the comparator saw an early
+    # bias late enough that the old hold ran by chance, so the smaller pad is the harder case.
     bias = ("vrefsup refsup vss {vdd}\n"
             f"ibias refsup ibias {breakpoints(case.bias)}\n"
-            "cpad_ibias ibias vss 2p")
+            "cpad_ibias ibias vss 0.5p")
     power_down = f"vpd s_pd vss {breakpoints([(time, vdd * level) for time, level in case.pd])}" if case.pd else None
     stimulus = [benchlib.reset_source(vdd, case.release)]
     if case.pd:

@@ -27,6 +27,14 @@ C {lab_pin.sym} -160 -30 1 0 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -160 30 3 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 0 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -200 0 0 0 {name=l12 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/cap_cmim.sym} -480 300 0 0 {name=CVBN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -480 270 1 0 {name=lh400 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -480 330 3 0 {name=lh401 sig_type=std_logic lab=vss}
+T {CVBN: 20u square, 0.6 pF, bottom plate on vss.
+Keeps the edges of held and sleep, which reach vbn
+through the gate overlap of MO5 and MPN, off every
+NMOS mirror. Without it the power-up transients
+stopped at the hold's release (step too small at ibias).} -600 360 0 0 0.3 0.3 {}
 T {MN1: 5 units of 1u/2u at 1 uA each,
 sinks the 5 uA of ibias.
 L = 2u for matching.} -300 100 0 0 0.3 0.3 {}
@@ -354,14 +362,16 @@ T {MQ1 to MQ4: buffer pd onto sleep,
 which also drives the four output
 clamps of the filter.} -600 1780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 1700 0 0 {name=MPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} -60 1670 1 0 {name=lh327 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -60 1670 1 0 {name=lh327 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -60 1730 3 0 {name=lh328 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 1700 0 1 {name=lh329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 1700 0 0 {name=lh330 sig_type=std_logic lab=sleep}
-T {MPN: takes ibias to vss in power-down.
-1u/0.13u leaves vbn at 3.5 mV with
-5 uA at typical, so every mirror is off
-with the reference still on.} -160 1780 0 0 0.3 0.3 {}
+T {MPN: takes ibias to vss at the pin in
+power-down. 1u/0.13u leaves the pin and
+vbn at 3.5 mV with 5 uA at typical, so
+every mirror is off with the reference
+still on. At vbn instead, its edge stopped
+the power-down transient at the slow corner.} -160 1780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 1600 0 0 {name=MVS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 200 1570 1 0 {name=lh331 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1630 3 0 {name=lh332 sig_type=std_logic lab=rtop_0}

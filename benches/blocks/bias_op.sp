@@ -149,7 +149,8 @@ let failures = failures + (hold_min_v lt high) + (release_delay_us le 0) + (init
 * The hold must restart from the later release, so each delay is the timer's own, over 100 us.
 let failures = failures + (release_delay_us lt 100) + (reset_delay_us lt 100) + (wake_delay_us lt 100)
 let failures = failures + (pd_min_v lt high) + (init_pd lt high)
-let failures = failures + (vbn_pd_mv gt 50) + (vcm_pd_mv gt 10) + (idd_pd_na gt 100)
+* The power-down current is held to the chip's standby limit of 1 uA, which leakage nears only when hot.
+let failures = failures + (vbn_pd_mv gt 50) + (vcm_pd_mv gt 10) + (idd_pd_na gt 1000)
 echo "failures = $&failures"
 .endc
 .end
