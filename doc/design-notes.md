@@ -492,3 +492,33 @@ The whole filter's recover bench was run with `signoff sim signoff/ocab.toml rec
 | commit a22f370 | fast | dynamic gmin stepping | 1.320 V | 1.12 |
 
 benches/blocks/capbank_ac.sp, run by hand at typical on commit a22f370, still reads no plate failures, switch resistances of 7.62, 7.52, 7.76 and 14.11 kOhm per Cu and C of 8.850, 15.751 and 29.552 pF at codes 0, 5 and 15, as at commit 58d6519. In the same deck with the fast sections put in by hand, the quality factor of the admittance at codes 0, 5 and 15 is 36151, 3709 and 1687 against 36159, 3702 and 1684 without the PMOS, so their leakage costs nothing measurable.
+
+## Hold that missed two power-up orders
+
+The hold of commit 7be9455 charged its timing capacitor only while the bias was absent. A bias that was already there when rst_n was released never let it charge, so init followed rst_n alone, and a bias that rose slowly was still rising when the timer ran out. Both leave each battery above the settled vbp, and at -40 C the cut-off diode does not bring it back within milliseconds.
+
+The power_order bench runs both orders at the slow corner. The before rows come from a copy of commit d5de977 whose bias netlist had the old hold put back by hand (MR2 driven by present, one discharge device and one capacitor), run by `signoff sim signoff/ocab.toml power_order --corner slow_1p08V_m40C --samples 0`. The after rows come from the same command on commit a1cc732.
+
+| Order at the slow corner | Hold | init released | Each output PMOS against its held value |
+|---|---|---|---|
+| ibias 2.2 uA at 6 us and 5 uA at 30 us, rst_n released at 20 us | old, 0.5 pF on the bias pin | 24.5 us | 0.427 |
+| same | old, 2 pF on the bias pin | 33.7 us | 0.983 |
+| same | new | 235.4 us | 0.998 |
+| rst_n released at 100 us, ibias ramping from 0 to 5 uA over 200 to 400 us | old | 338.6 us | 0.676 |
+| same | new | 522.7 us | 0.998 |
+
+The design review's own runs of these orders read 0.733 and 0.675. With 2 pF on the bias pin, as the old late-bias case had, the comparator saw the early bias only after the timing capacitor had charged during the supply ramp, so the old hold ran by chance. The bench therefore gives the pin 0.5 pF, the pad capacitance of every digital pin. The old hold's ramp run stopped on "timestep too small" at ibias at 282.7 us with 4 us steps, so its deck was rerun by hand with 2 us steps.
+
+### Fix
+
+The timer now starts from the last of three releases. A NOR of absent, init_in and sleep (MG1 to MG6) drives MR2, so the capacitor is held at vdd while the bias is absent, the register's init is high or pd is high, and discharges only once all three have ended. Three 0.15/10 um copies of vbn in series (about 20 nA) discharge two 40 um squares (4.8 pF), which makes the hold 158 us at typical, 211 us at slow and 158 us at fast (benches/blocks/bias_op.sp, `make blocks` at typical and by hand with the kit's slow and fast sections, commit a1cc732). The discharge current follows ibias, so a reference that is still rising also stretches the hold, and a 200 us ramp ends about 120 us before the release at the slow corner. `make ramp-limit` finds the longest ramp that still meets the row.
+
+### Step control at the hold's release
+
+With 0.5 pF on the bias pin the first runs stopped on "timestep too small" at ibias, once at the hold's release at 234.5 us and once at the entry into power-down at 600.4 us, each only with some print steps. The edges of held and sleep reached vbn through the gate overlap of MO5 and of the power-down switch, which sat on vbn then. A 0.6 pF cap_cmim on vbn (CVBN) and the power-down switch moved onto the bias pin (MPN) let every case run, and the maximum step is 2 us. Each change alone let the power-down case run, as did a 2 pF pad, a longer MPN or 1 us steps. Note that this is step control, not a margin of the circuit.
+
+## Power-down
+
+pd, buffered in the bias cell onto sleep, turns the filter off. MPN takes the bias pin to vss, so vbn falls to a few mV and the hold sees the bias as absent, which asserts init and lets MUP take vbp to vdd. Every mirror, both op-amps with their CMFB and the hold then carry no current. MVS opens the top of the vcm divider, and two NMOS clamps in each output pair (ocab_clamp) hold bpp, bpn, lpp and lpn at vss, because with the output stages off the outputs would otherwise float. The register is not touched, so it keeps its word. On the release of pd the bias returns and the hold runs its full time, as for a bias that arrives.
+
+At the slow corner on commit a1cc732 the chip draws 1.08 nA from vdd in power-down, with the reference still on and fed from its own supply, the outputs sit within 0.1 uV of vss, and 1 ms after pd falls the output common mode is 8.3 mV from 0.32 vdd. The figures at every corner are in doc/datasheet.md.
