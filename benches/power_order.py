@@ -20,7 +20,10 @@ from ocabmeas import supply
 RAMP = 10e-6
 BIAS_CURRENT = 5e-6
 EDGE = 1e-6
-MAX_STEP = 2e-6
+# With 2 us steps ngspice stopped on 'timestep too small' at ibias as the comparator tripped in the
+# 200 us ramp at ss, 1.32 V, -40 C
+MAX_STEP = 1e-6
+CSHUNT = 1e-15
 WINDOW_START, WINDOW_END = 0.8e-3, 1.0e-3  # after the last event
 SETTLE_LIMIT_PCT = 0.5
 SETTLE_LIMIT_MV = 1.0
@@ -44,15 +47,25 @@ class Case:
     last: float  # the case's last event
     held_from: float = SUPPLY_HIGH
     pd: list = field(default_factory=list)
+    held_until: float = None  # the case's last event unless given
+
+    @property
+    def held_span(self):
+        return (self.held_from, self.last if self.held_until is None else self.held_until)
 
     @property
     def window(self):
         return (self.last + WINDOW_START, self.last + WINDOW_END)
 
 
-def ramp_case(length):
-    return Case(f"ramp_{1e6 * length:.0f}us", [(0, 0), (200e-6, 0), (200e-6 + length, BIAS_CURRENT)],
-                100e-6, 200e-6, 200e-6 + length)
+def ramp_case(length, held_to_end=True):
+    """rst_n released at 100 us and ibias ramping from 0 to 5 uA from 200 us.
+
+    Without held_to_end, init must be held only until the ramp starts, so the row alone judges the case.
+    """
+    start = 200e-6
+    return Case(f"ramp_{1e6 * length:.0f}us", [(0, 0), (start, 0), (start + length, BIAS_CURRENT)],
+                100e-6, start, start + length, held_until=None if held_to_end else start + EDGE)
 
 
 def cases():
@@ -136,7 +149,9 @@ def run_case(corner, codes, fingers, pmos_held, case):
             f"ibias refsup ibias {breakpoints(case.bias)}\n"
             "cpad_ibias ibias vss 0.5p")
     power_down = f"vpd s_pd vss {breakpoints([(time, vdd * level) for time, level in case.pd])}" if case.pd else None
-    stimulus = [benchlib.reset_source(vdd, case.release)]
+    # Every node gets 1 fF, a floor of wiring capacitance. Without it ngspice stopped on 'timestep too
+    # small' at ibias as pd clamped the pin at typical.
+    stimulus = [benchlib.reset_source(vdd, case.release), f".option cshunt={CSHUNT}"]
     if case.pd:
         serial = benchlib.Serial(vdd, ramp=RAMP)
         serial.write(case.release + 10e-6, SELECT_BANDPASS)
@@ -159,7 +174,7 @@ def run_case(corner, codes, fingers, pmos_held, case):
     pmos = records[:len(startup.OUTPUT_PMOS)]
     hold, idd, cm1, cm2, outmax, en_bp = (record.real for record in records[len(startup.OUTPUT_PMOS):])
 
-    delay = hold_release(t, hold, vdd, (case.held_from, case.last), case.start, case.window)
+    delay = hold_release(t, hold, vdd, case.held_span, case.start, case.window)
     benchlib.log(f"{case.name}: init released {1e6 * delay:.1f} us after {1e6 * case.start:.1f} us")
     figures = {"ratio": branch_ratio(t, pmos, pmos_held, case.window), "delay": delay}
     if case.pd:
@@ -215,12 +230,9 @@ def main_ramp():
     corner = benchlib.Corner()
     codes, _, fingers, _, pmos_held = startup.trimmed_and_held(corner)
 
+    # A run that fails to simulate or to settle stops the search, because it says nothing of the row
     def passes(length):
-        try:
-            ratio = run_case(corner, codes, fingers, pmos_held, ramp_case(length))["ratio"]
-        except benchlib.BenchError as error:
-            benchlib.log(f"ramp of {1e6 * length:.0f} us: {error}")
-            return False
+        ratio = run_case(corner, codes, fingers, pmos_held, ramp_case(length, held_to_end=False))["ratio"]
         benchlib.log(f"ramp of {1e6 * length:.0f} us: worst ratio {ratio:.4f}")
         return 0.8 <= ratio <= 1.25
 

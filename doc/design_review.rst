@@ -190,23 +190,23 @@ The plan was reviewed twice before design work by reviewers who had no part in i
    * - L1
      - Slow corner, ibias steps to 2.2 uA at 6 us and rises to 5 uA at 30 us, rst_n released at 20 us. The hold never starts, and each output PMOS is left at 0.733 of its held current.
      - serious
-     - Not built yet: a hold that runs from the latest of the bias, rst_n and power-down.
-     - Not covered. It stands in signoff/pending.
+     - The hold's timer starts from the last release of the bias, rst_n and pd, through a NOR that drives its reset switch. The old hold reads 0.427 in this order with 0.5 pF on the bias pin, and the new one 0.998 (doc/design-notes.md).
+     - power_order (iq_branch_power_order, cases during_ramp and late, and iq_branch_bias_late) at every corner.
    * - L2
      - Slow corner, ibias ramping from 0 to 5 uA between 200 and 400 us. The hold ends on its timer at 338.5 us, and each output PMOS is left at 0.675 of its held current.
      - serious
-     - Not built yet: a hold that ends once the bias has settled.
-     - Not covered. It stands in signoff/pending.
+     - The hold lasts 158 us at typical and 211 us at slow from the last release, discharged by a copy of ibias, so a 200 us ramp has ended before it releases. `make ramp-limit` finds the longest ramp that still meets the row at the slow corner, and the datasheet gives it as the limit on the reference.
+     - power_order (case ramp_200us, which also fails if init falls before the ramp ends) at every corner, and `make ramp-limit` outside CI.
    * - L3
      - The psrr row is taken without mismatch, so it measures the drawing's symmetry. Thirty samples at typical spread from 48.4 to 65.2 dB.
      - moderate
-     - Not built yet: a psrr_mismatch row over the slow corner's five samples.
-     - `make psrr-mismatch` gives the spread, outside CI. The row stands in signoff/pending.
+     - A psrr_mismatch row of at least 40 dB over the slow corner's five mismatch samples, beside the symmetry row. The datasheet quotes the spread of `make psrr-mismatch` as the chip's supply rejection.
+     - psrr_mismatch in CI, and `make psrr-mismatch` outside it.
    * - L4
      - The model resets its integrators on init alone and has no bias input, so it filters while the chip is still held.
      - moderate
-     - Not built yet: a bias-present input with the same hold in rtl/ocab_model.sv.
-     - Not covered. It stands in signoff/pending.
+     - rtl/ocab_model.sv has pd and bias_ok inputs and holds its integrators for HOLD_NS after the last release, as the bias cell does.
+     - The logic bench (benches/logic/ocab_hold_tb.sv) with a late bias, a dropout, a reset during the hold and a power-down cycle, on the RTL and the synthesised register.
    * - L5
      - Each command bench walked all 46 trim pairs, so CI spent about 88 of its 167 CPU minutes on trim searches.
      - minor
@@ -215,5 +215,5 @@ The plan was reviewed twice before design work by reviewers who had no part in i
    * - L6
      - On a machine whose python3 is the distribution's, pip refuses to install outside a virtual environment and CI fails at once.
      - minor
-     - Not built yet: .ci/run makes its own virtual environment.
-     - Not covered. It stands in signoff/pending.
+     - .ci/run makes a virtual environment in build/venv and installs into it.
+     - The CI run of the datasheet, with the distribution's python3 first on PATH.

@@ -156,3 +156,17 @@ def test_bisection_whole_span_passes():
 
 def test_bisection_shortest_ramp_fails():
     assert power_order.bisect_ramp(lambda length: False, (200e-6, 3.2e-3), 8) == (None, 200e-6, 1)
+
+
+def test_ramp_cases_hold_to_the_end_or_to_the_start():
+    held = power_order.ramp_case(200e-6)
+    free = power_order.ramp_case(2e-3, held_to_end=False)
+    assert held.held_span == (power_order.SUPPLY_HIGH, 400e-6)
+    assert free.held_span == (power_order.SUPPLY_HIGH, 201e-6)
+    assert free.window == pytest.approx((3.0e-3, 3.2e-3))
+    assert free.bias[-1] == (2.2e-3, power_order.BIAS_CURRENT)
+
+
+def test_every_order_holds_past_its_last_event():
+    for case in power_order.cases():
+        assert case.held_span[0] < case.held_span[1] == case.last < case.window[0]

@@ -11,8 +11,8 @@ Both integrators use a two-stage op-amp with a free class-AB output. The output 
                                 |                       C2 + bank 2   |
                                 +--R3 (crossed) <---------------------+
  tbusp,tbusn <--> [mux taps, each a gate and 100 kOhm: lp, bp, op-amp 1 output | inject]
- ibias --> [bias] --> vbp, vcm to both op-amps
- rst_n, tclk, tcs_n, tdi --> [test register] --> tap enables, inject, init
+ ibias, pd --> [bias, init hold, power-down] --> vbp, vcm, held init to both op-amps, sleep to the output clamps
+ rst_n, tclk, tcs_n, tdi --> [test register] --> tap enables, inject, init to the hold
 ```
 
 With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain is R2/R1 (Chapter 3: The TT2 structure, sections 3.1 and 3.3, of a thesis on tunable continuous-time filters, in Spanish). R is 884 kOhm, R1 is 8.84 MOhm and R2 is set 5% low at 8.40 MOhm, because the op-amps' phase lag raises Q.
@@ -70,7 +70,8 @@ Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every 
 | Port | Direction | Use |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | in | 5 uA, sunk by a diode-connected NMOS |
+| ibias | in | 5 uA, sunk by a diode-connected NMOS, and to vss at a few mV in power-down |
+| pd | in | power-down, active high |
 | inp, inn | in | differential input, common mode 0.3 to 0.7 V |
 | bpp, bpn | out | bandpass output, common mode 0.32 vdd, 2 pF next-stage load on each pin |
 | lpp, lpn | out | lowpass output, common mode 0.32 vdd, 2 pF on each pin |
