@@ -50,8 +50,8 @@ module ocab_logic_tb;
         #1;
         if (int'(en_lp) + int'(en_bp) + int'(en_op) + int'(en_inj) > 1) begin
             failures = failures + 1;
-            $display("FAIL at %0t ns: enables lp %b bp %b op %b inj %b on together",
-                     $time, en_lp, en_bp, en_op, en_inj);
+            $display("FAIL at %0.1f ns: enables lp %b bp %b op %b inj %b on together",
+                     $realtime, en_lp, en_bp, en_op, en_inj);
         end
     end
 
@@ -59,7 +59,7 @@ module ocab_logic_tb;
         checks = checks + 1;
         if (!condition) begin
             failures = failures + 1;
-            $display("FAIL at %0t ns: %s", $time, what);
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
         end
     endtask
 

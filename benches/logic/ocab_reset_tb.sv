@@ -23,8 +23,8 @@ module ocab_reset_tb;
         if (watching) begin
             for (int bit_index = 0; bit_index < 7; bit_index++) begin
                 if ($isunknown(outputs[bit_index]) && !unknown[bit_index])
-                    $display("unknown output bit %0d (tdo init lp bp op inj in, from 6) = %b at %0t ns",
-                             bit_index, outputs[bit_index], $time);
+                    $display("unknown output bit %0d (tdo init lp bp op inj in, from 6) = %b at %0.1f ns",
+                             bit_index, outputs[bit_index], $realtime);
                 unknown[bit_index] = unknown[bit_index] | $isunknown(outputs[bit_index]);
             end
         end
