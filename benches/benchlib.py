@@ -402,6 +402,16 @@ def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):
     return f"{name} {node} {ref} sin({offset} {amplitude:.6g} {freq:.9g} {delay:.9g} 0 0)"
 
 
+def undriven_inputs(stimulus):
+    """The fixture's driver nodes (drvp, drvn) on which no voltage source of the stimulus lands."""
+    driven = set()
+    for line in "\n".join(stimulus).splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0].lower() == "v":
+            driven.update(fields[1:3])
+    return [node for node in ("drvp", "drvn") if node not in driven]
+
+
 def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False,
                    bias=None, power_down=None):
     """Run the whole chip with its register through one transient and read the named vectors.
@@ -409,6 +419,9 @@ def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vector
     saves names what the vectors need; with uic every node starts at zero. bias and
     power_down replace the fixture's bias and power-down sources.
     """
+    undriven = undriven_inputs(stimulus)
+    if undriven:
+        raise BenchError(f"{name}: no source drives {', '.join(undriven)}, so the input pins would float")
     params = {"vdd": corner.vdd, **trim_params(*codes)}
     lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
     deck = [deck_head(corner, f"OCAB {name}", params, supply, bias, power_down), chip_instance(), *stimulus,

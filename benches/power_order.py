@@ -23,7 +23,7 @@ EDGE = 1e-6
 # With 2 us steps ngspice stopped on 'timestep too small' at ibias as the comparator tripped in the
 # 200 us ramp at ss, 1.32 V, -40 C
 MAX_STEP = 1e-6
-CSHUNT = 1e-15
+TRTOL = 1
 WINDOW_START, WINDOW_END = 0.8e-3, 1.0e-3  # after the last event
 SETTLE_LIMIT_PCT = 0.5
 SETTLE_LIMIT_MV = 1.0
@@ -149,9 +149,10 @@ def run_case(corner, codes, fingers, pmos_held, case):
             f"ibias refsup ibias {breakpoints(case.bias)}\n"
             "cpad_ibias ibias vss 0.5p")
     power_down = f"vpd s_pd vss {breakpoints([(time, vdd * level) for time, level in case.pd])}" if case.pd else None
-    # Every node gets 1 fF, a floor of wiring capacitance. Without it ngspice stopped on 'timestep too
-    # small' at ibias as pd clamped the pin at typical.
-    stimulus = [benchlib.reset_source(vdd, case.release), f".option cshunt={CSHUNT}"]
+    # A tighter truncation-error limit keeps ngspice's step from collapsing at ibias, where with the
+    # default it stopped on 'timestep too small' as pd clamped the pin or the comparator tripped.
+    stimulus = [benchlib.reset_source(vdd, case.release), f".option trtol={TRTOL}",
+                f"vdrvp drvp vss {benchlib.input_cm()}", f"vdrvn drvn vss {benchlib.input_cm()}"]
     if case.pd:
         serial = benchlib.Serial(vdd, ramp=RAMP)
         serial.write(case.release + 10e-6, SELECT_BANDPASS)

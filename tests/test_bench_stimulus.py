@@ -71,3 +71,20 @@ def test_steady_record_passes(moved):
 def test_moving_record_fails_either_way(moved):
     with pytest.raises(benchlib.BenchError, match="not steady"):
         benchlib.require_steady(moved, 0.1)
+
+
+# Input drive of the whole-chip decks
+
+def test_tone_and_dc_drivers_count_as_driven():
+    stimulus = [benchlib.tone("vdrvp1", "drvp", 0.6, 0.1, 12e3, ref="drvp2"), "vdrvn drvn vss 0.6"]
+    assert benchlib.undriven_inputs(stimulus) == []
+
+
+@pytest.mark.parametrize("stimulus, missing", [
+    (["vdrvp drvp vss 0.6"], ["drvn"]),
+    (["vdrvn drvn vss 0.6"], ["drvp"]),
+    (["rsrc drvp drvn 1k", "vrst s_rst vss 0"], ["drvp", "drvn"]),
+    ([], ["drvp", "drvn"]),
+])
+def test_missing_driver_is_named(stimulus, missing):
+    assert benchlib.undriven_inputs(stimulus) == missing
