@@ -497,32 +497,32 @@ benches/blocks/capbank_ac.sp, run by hand at typical on commit a22f370, still re
 
 The hold of commit 7be9455 charged its timing capacitor only while the bias was absent. A bias that was already there when rst_n was released never let it charge, so init followed rst_n alone, and a bias that rose slowly was still rising when the timer ran out. Both leave each battery above the settled vbp, and at -40 C the cut-off diode does not bring it back within milliseconds.
 
-The power_order bench runs both orders at the slow corner. The before rows come from a copy of commit d5de977 whose bias netlist had the old hold put back by hand (MR2 driven by present, one discharge device and one capacitor), run by `signoff sim signoff/ocab.toml power_order --corner slow_1p08V_m40C --samples 0`. The after rows come from the same command on commit a1cc732.
+The power_order bench runs both orders at the slow corner. The before rows come from a copy of commit d5de977 whose bias netlist had the old hold put back by hand (MR2 driven by present, one discharge device and one capacitor), run by `signoff sim signoff/ocab.toml power_order --corner slow_1p08V_m40C --samples 0`, whose decks did not yet drive the input pins (see below). The after rows come from the same command on commit b79216c.
 
 | Order at the slow corner | Hold | init released | Each output PMOS against its held value |
 |---|---|---|---|
 | ibias 2.2 uA at 6 us and 5 uA at 30 us, rst_n released at 20 us | old, 0.5 pF on the bias pin | 24.5 us | 0.427 |
 | same | old, 2 pF on the bias pin | 33.7 us | 0.983 |
-| same | new | 235.4 us | 0.998 |
+| same | new | 235.4 us | 0.996 |
 | rst_n released at 100 us, ibias ramping from 0 to 5 uA over 200 to 400 us | old | 338.6 us | 0.676 |
-| same | new | 522.7 us | 0.998 |
+| same | new | 523.0 us | 0.996 |
 
 The design review's own runs of these orders read 0.733 and 0.675. With 2 pF on the bias pin, as the old late-bias case had, the comparator saw the early bias only after the timing capacitor had charged during the supply ramp, so the old hold ran by chance. The bench therefore gives the pin 0.5 pF, the pad capacitance of every digital pin. The old hold's ramp run stopped on "timestep too small" at ibias at 282.7 us with 4 us steps, so its deck was rerun by hand with 2 us steps.
 
 ### Fix
 
-The timer now starts from the last of three releases. A NOR of absent, init_in and sleep (MG1 to MG6) drives MR2, so the capacitor is held at vdd while the bias is absent, the register's init is high or pd is high, and discharges only once all three have ended. Three 0.15/10 um copies of vbn in series (about 20 nA) discharge two 40 um squares (4.8 pF), which makes the hold 158 us at typical, 211 us at slow and 158 us at fast (benches/blocks/bias_op.sp, `make blocks` at typical and by hand with the kit's slow and fast sections, commit a1cc732). The discharge current follows ibias, so a reference that is still rising also stretches the hold, and a 200 us ramp ends about 120 us before the release at the slow corner. `make ramp-limit` finds the longest ramp that still meets the row.
+The timer now starts from the last of three releases. A NOR of absent, init_in and sleep (MG1 to MG6) drives MR2, so the capacitor is held at vdd while the bias is absent, the register's init is high or pd is high, and discharges only once all three have ended. Three 0.15/10 um copies of vbn in series (about 20 nA) discharge two 40 um squares (4.8 pF), which makes the hold 158 us at typical, 211 us at slow and 158 us at fast (benches/blocks/bias_op.sp, `make blocks` at typical and by hand with the kit's slow and fast sections, commit 6ed7a42). The discharge current follows ibias, so a reference that is still rising also stretches the hold, and a 200 us ramp ends about 120 us before the release at the slow corner. `make ramp-limit` finds the longest ramp that still meets the row.
 
 ### Step control at the hold's release
 
-With 0.5 pF on the bias pin the first runs stopped on "timestep too small" at ibias, once at the hold's release at 234.5 us and once at the entry into power-down at 600.4 us, each only with some print steps. The edges of held and sleep reached vbn through the gate overlap of MO5 and of the power-down switch, which sat on vbn then. A 0.6 pF cap_cmim on vbn (CVBN) and the power-down switch moved onto the bias pin (MPN) let every case run at the slow corner with 2 us steps. Each change alone let the power-down case run, as did a 2 pF pad, a longer MPN or 1 us steps. In `make crossings` on commit a1cc732 the 200 us ramp at ss, 1.32 V, -40 C still stopped at 323.3 us, as the comparator tripped, again at ibias. Its deck ran through with 1 us steps, with cshunt of 1 fF and with trtol of 1, each by hand, and the whole bench at that crossing with 1 us steps. With 1 us steps the power-down case then stopped at typical at 600.36 us, as pd clamped the bias pin, and that deck ran through with cshunt of 1 fF, trtol of 1, a 1 um long MPN or a 2 pF pad, each by hand. With 1 us steps and 1 fF on every node the bench ran whole at the three corners and at ss, 1.32 V, -40 C, but the dropout case then stopped 4.1 us into the supply ramp at slow MOS with fast passives, again at ibias. That deck ran through with trtol of 1, without the 1 fF or with a 2 pF pad, and stopped at the same point with 0.5 us steps. The bench now takes 1 us steps with trtol of 1, which every one of these decks passed, and it then ran whole at the three corners and the six crossings (`signoff sim` on commit 67c0f4e). Note that this is step control, not a margin of the circuit.
+With 0.5 pF on the bias pin the first runs stopped on "timestep too small" at ibias, once at the hold's release at 234.5 us and once at the entry into power-down at 600.4 us, each only with some print steps. The edges of held and sleep reached vbn through the gate overlap of MO5 and of the power-down switch, which sat on vbn then. A 0.6 pF cap_cmim on vbn (CVBN) and the power-down switch moved onto the bias pin (MPN) let every case run at the slow corner with 2 us steps. Each change alone let the power-down case run, as did a 2 pF pad, a longer MPN or 1 us steps. In `make crossings` on commit a1cc732 the 200 us ramp at ss, 1.32 V, -40 C still stopped at 323.3 us, as the comparator tripped, again at ibias. Its deck ran through with 1 us steps, with cshunt of 1 fF and with trtol of 1, each by hand, and the whole bench at that crossing with 1 us steps. With 1 us steps the power-down case then stopped at typical at 600.36 us, as pd clamped the bias pin, and that deck ran through with cshunt of 1 fF, trtol of 1, a 1 um long MPN or a 2 pF pad, each by hand. With 1 us steps and 1 fF on every node the bench ran whole at the three corners and at ss, 1.32 V, -40 C, but the dropout case then stopped 4.1 us into the supply ramp at slow MOS with fast passives, again at ibias. That deck ran through with trtol of 1, without the 1 fF or with a 2 pF pad, and stopped at the same point with 0.5 us steps. The bench now takes 1 us steps with trtol of 1, which every one of these decks passed, and it then ran whole at the three corners and the six crossings (`signoff sim` on commit b79216c). Note that this is step control, not a margin of the circuit.
 
 ### Input pins left undriven
 
-The first power_order bench left the fixture's input drivers (drvp, drvn) out of its decks, so the input pins reached only the summing nodes through R1 and sat wherever those did. The stop in the supply ramp above named drvp at first, which showed it. The decks now drive both pins at the input common mode, and the whole-chip transient refuses a deck in which no voltage source drives drvp and drvn. The figures of this section before commit 67c0f4e came from decks without the drivers. Rerun with them at the slow corner, the orders read 0.996 instead of 0.998, and the wake error 8.6 mV instead of 8.3 mV.
+The first power_order bench left the fixture's input drivers (drvp, drvn) out of its decks, so the input pins reached only the summing nodes through R1 and sat wherever those did. The stop in the supply ramp above named drvp at first, which showed it. The decks now drive both pins at the input common mode, and the whole-chip transient refuses a deck in which no voltage source drives drvp and drvn. Rerun with them at the slow corner, the orders read 0.996 instead of 0.998, and the wake error 8.6 mV instead of 8.3 mV. The after rows of the table at the top of this section and the power-down figures below come from runs with the drivers.
 
 ## Power-down
 
 pd, buffered in the bias cell onto sleep, turns the filter off. MPN takes the bias pin to vss, so vbn falls to a few mV and the hold sees the bias as absent, which asserts init and lets MUP take vbp to vdd. Every mirror, both op-amps with their CMFB and the hold then carry no current. MVS opens the top of the vcm divider, and two NMOS clamps in each output pair (ocab_clamp) hold bpp, bpn, lpp and lpn at vss, because with the output stages off the outputs would otherwise float. The register is not touched, so it keeps its word. On the release of pd the bias returns and the hold runs its full time, as for a bias that arrives.
 
-At the slow corner on commit a1cc732 the chip draws 1.08 nA from vdd in power-down, with the reference still on and fed from its own supply, the outputs sit within 0.1 uV of vss, and 1 ms after pd falls the output common mode is 8.3 mV from 0.32 vdd. The figures at every corner are in doc/datasheet.md.
+At the slow corner on commit b79216c the chip draws 1.07 nA from vdd in power-down, with the reference still on and fed from its own supply, the outputs sit within 0.04 mV of vss, and 1 ms after pd falls the output common mode is 8.6 mV from 0.32 vdd. The figures at every corner are in doc/datasheet.md.
