@@ -151,7 +151,7 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - Slow corner, rst_n released at 100 us and ibias switched on at 200 us. init ties each battery to a vbp that floats near 0.94 V without bias, so the batteries are left 160 mV above the biased vbp and the output PMOS carries 0.5% of its held current 0.1 ms later.
      - serious
      - A current comparator on the bias mirror in ocab_bias holds init high inside the IP until the bias current is present and vbp has settled. It is ORed with the register's init.
-     - the late-bias bench bias_late (project row iq_branch_bias_late) at every corner, and benches/blocks/bias_op.sp, which shows the hold with no bias and its release.
+     - the late case of the power_order bench (project row iq_branch_bias_late) at every corner, and benches/blocks/bias_op.sp, which shows the hold with no bias and its release.
    * - K2
      - Typical corner, pair (5,4), no mismatch. The drawn op-amp's halves differ (xa 98 against 80 fF, inp to outn 8.7 against 0.2 fF), and a tone on vdd reaches the differential bandpass output at -50.6 dB against -143 dB on the schematic.
      - serious

@@ -76,21 +76,23 @@ Select 10 taps the bandpass at its output port and 11 taps the first op-amp's ou
 
 The logic bench writes all eight words after 000 and checks the enables, the bus and the filter input around the model for each. It also covers the taps in turn, injection between two writes of 000, short frames, a frame without clocks, a four-bit frame, tdo, and resets inside and before a frame and at the end of reset. It runs on the RTL and on the synthesised cells.
 
-## Start-up and reset
+## Start-up, reset and power-down
 
 Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state, and nothing steps at the release.
 
-Power up in this order: apply vdd with rst_n low, release rst_n once vdd has settled, and start the bias current whenever your reference is ready. The bias may come after the release of rst_n, because the bias cell holds init high inside the IP until ibias is present, whatever rst_n does. A current comparator on the bias mirror senses ibias, and init stays high for a further hold time after ibias crosses its release threshold, long enough for the PMOS bias line and both batteries to settle. Your reference must reach its final value within the hold time of crossing that threshold. If ibias later falls below the hold threshold, init is asserted again until the bias returns. With no bias the cell ties vbn to vss and vbp to vdd, so every op-amp is off and no bias node floats.
+You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for a further hold time after the last of these ends, so each battery is set from a settled PMOS bias line. A current comparator on the bias mirror senses ibias. The hold is timed by a capacitor that a copy of ibias discharges, so a reference that is still rising stretches it. Your reference must rise from 0 to 5 uA within RAMP_LIMIT. If ibias later falls below the hold threshold, init is asserted again, and the hold runs again once the bias returns. With no bias the cell ties vbn to vss and vbp to vdd, so every op-amp is off and no bias node floats.
 
 | Parameter | Typical | Slow | Fast | Source |
 |---|---|---|---|---|
 | ibias that releases the hold | 1.83 uA | 2.10 uA | 1.15 uA | transistors, bias cell |
-| ibias below which the hold returns | 0.80 uA | 0.68 uA | 0.87 uA | transistors, bias cell |
-| Hold time after ibias crosses the release threshold | 26.4 us | 34.8 us | 25.0 us | transistors, bias cell |
-| Supply current of the hold circuit, bias present | 0.19 uA | 0.15 uA | 0.22 uA | transistors, bias cell |
-| Each output PMOS 1 ms after a bias that arrives 100 us after the release, against its held value (iq_branch_bias_late) | 1.000 | 0.996 | 1.000 | transistors |
+| ibias below which the hold returns | 0.79 uA | 0.68 uA | 0.78 uA | transistors, bias cell |
+| Hold time after the last release | 158 us | 211 us | 158 us | transistors, bias cell |
 
-The bias cell's figures come from benches/blocks/bias_op.sp, through `make blocks` at typical and by hand with the kit's slow and fast sections, on commit f797507. At the six crossings (`signoff sim crossings/ocab_crossings.toml bias` at each) the release threshold spans 0.77 to 3.23 uA, the highest at ff, 1.32 V and -40 C, and the hold 18.5 to 42.3 us. The threshold follows the supply, because the comparator's reference is a PMOS whose gate is on vss. The last row is the late-bias bench bias_late of the CI run named above, in which ibias steps from 0 to 5 uA in 1 us at 200 us.
+The bias cell's figures come from benches/blocks/bias_op.sp, through `make blocks` at typical and by hand with the kit's slow and fast sections, on commit 6ed7a42. The threshold follows the supply, because the comparator's reference is a PMOS whose gate is on vss.
+
+The power_order bench starts the whole chip from a 10 us supply ramp in five orders, with the reference fed from a supply of its own and 0.5 pF on the bias pin. It reads each output PMOS over 0.8 to 1 ms after the order's last event against its value with the battery held, from a window whose halves agree within 0.5%, and it fails if init is released before that last event. The table gives the ratio furthest from 1 and, in brackets, when init was released after the event the hold runs from.
+
+POWER_ORDER_TABLE
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -108,6 +110,12 @@ Power-up at typical: vdd ramps in 10 us, rst_n is released at 100 us and the ban
 The recovery row starts the chip with the outputs and summing nodes held at vdd in the operating point and rst_n already low, so init meets that latched state when the transient starts. The bench fails unless both output common modes read within 50 mV of vdd there, and it reads the common mode over 0.8 to 1 ms, after rst_n rises at 20 us. The latched state is no solution of the circuit. Without a pulse the outputs leave vdd within 1 ns at every corner, but the batteries are left up to 120 mV (typical) and 280 mV (slow) below vbp, while the common mode stays within 31 mV of 0.32 vdd. With the pulse every battery ends within 0.3 mV of vbp (`signoff sim signoff/ocab.toml recover` and `make recover-hold` at each corner on commit e1747ba, doc/design-notes.md).
 
 Pulse rst_n again after any supply step, because at -40 C the floating battery takes seconds to follow the supply. `make supply-step` at the slow corner shows each output PMOS at 4.8 times its design current after rst_n was released at 0.97 V in the ramp, at 7.5 times after a 0.12 V step up and at 0.29 times after a 0.12 V step down, and one 20 us pulse of rst_n brings every branch back to within 0.4% (doc/design-notes.md, commit 69dde7a). A drift of 20 mV either way moves the output stage by 0.84 to 1.17 and needs no pulse. The reset test runs the register in Icarus with every input unknown until rst_n falls and with tclk unknown and floating during reset, and finds every output known after reset.
+
+### Power-down
+
+Drive pd high to put the filter into standby. The bias mirrors, both op-amps with their CMFB, the vcm divider and the hold then carry no current from vdd. The four output pins sit at vss, held by a clamp on each, and the register keeps its word, so you need not write it again. The ibias pin keeps sinking the reference current to vss at about 4 mV, so you can leave your reference on, and its current then comes from the reference's own supply. Each input pin sees R1 (8.84 MOhm) to vss, because init ties each summing node to a clamped output. Release pd to wake the filter. The hold then runs as for a bias that arrives.
+
+POWER_DOWN_TABLE
 
 ## Performance at every corner
 

@@ -305,7 +305,7 @@ Three more attempts on the decks of the five slow-corner samples (`signoff sim s
 
 A sample that stops moves with every change of step or node, and the same deck runs to the end when only its stop time is cut. ngspice names ibias in each case, but ibias is the deck's first node after vdd, and in the saved records of sample 4 it sat at 93 uV and moved smoothly up to the stop while the register's flip-flops resolved at 0.4 V of supply. So the name says little about the node that failed to converge.
 
-Fix: the late bias is its own bench, bias_late (`benches/startup.py --late`), which runs at the corners of its row iq_branch_bias_late and over no mismatch samples; startup, whose row iq_branch_mismatch runs over the samples, no longer runs the case. The same command with `bias_late startup` gave iq_branch_mismatch 0.8755 to 0.8785 over the five samples and late_branch_ratio 0.9959 at the slow corner. In the same run, bias_late over the five samples (which `signoff sim --samples 5` runs, though no row asks for it) stopped sample 3, so the case is not known to run over mismatch.
+Fix: the late bias is its own bench, bias_late (`benches/startup.py --late`, since moved into the power_order bench as its case late), which runs at the corners of its row iq_branch_bias_late and over no mismatch samples; startup, whose row iq_branch_mismatch runs over the samples, no longer runs the case. The same command with `bias_late startup` gave iq_branch_mismatch 0.8755 to 0.8785 over the five samples and late_branch_ratio 0.9959 at the slow corner. In the same run, bias_late over the five samples (which `signoff sim --samples 5` runs, though no row asks for it) stopped sample 3, so the case is not known to run over mismatch.
 
 ### At the crossings
 
@@ -515,7 +515,7 @@ The timer now starts from the last of three releases. A NOR of absent, init_in a
 
 ### Step control at the hold's release
 
-With 0.5 pF on the bias pin the first runs stopped on "timestep too small" at ibias, once at the hold's release at 234.5 us and once at the entry into power-down at 600.4 us, each only with some print steps. The edges of held and sleep reached vbn through the gate overlap of MO5 and of the power-down switch, which sat on vbn then. A 0.6 pF cap_cmim on vbn (CVBN) and the power-down switch moved onto the bias pin (MPN) let every case run at the slow corner with 2 us steps. Each change alone let the power-down case run, as did a 2 pF pad, a longer MPN or 1 us steps. In `make crossings` on commit a1cc732 the 200 us ramp at ss, 1.32 V, -40 C still stopped at 323.3 us, as the comparator tripped, again at ibias. Its deck ran through with 1 us steps, with cshunt of 1 fF and with trtol of 1, each by hand, and the whole bench at that crossing with 1 us steps. With 1 us steps the power-down case then stopped at typical at 600.36 us, as pd clamped the bias pin, and that deck ran through with cshunt of 1 fF, trtol of 1, a 1 um long MPN or a 2 pF pad, each by hand. With 1 us steps and 1 fF on every node the bench ran whole at the three corners and at ss, 1.32 V, -40 C, but the dropout case then stopped 4.1 us into the supply ramp at slow MOS with fast passives, again at ibias. That deck ran through with trtol of 1, without the 1 fF or with a 2 pF pad, and stopped at the same point with 0.5 us steps. The bench now takes 1 us steps with trtol of 1, which every one of these decks passed, and it then ran whole at the three corners and the six crossings (`signoff sim` on commit b79216c). Note that this is step control, not a margin of the circuit.
+With 0.5 pF on the bias pin the first runs stopped on "timestep too small" at ibias, once at the hold's release at 234.5 us and once at the entry into power-down at 600.4 us, each only with some print steps. The edges of held and sleep reached vbn through the gate overlap of MO5 and of the power-down switch, which sat on vbn then. A 0.6 pF cap_cmim on vbn (CVBN) and the power-down switch moved onto the bias pin (MPN) let every case run at the slow corner with 2 us steps. Each change alone let the power-down case run, as did a 2 pF pad, a longer MPN or 1 us steps. In `make crossings` on commit a1cc732 the 200 us ramp at ss, 1.32 V, -40 C still stopped at 323.3 us, as the comparator tripped, again at ibias. Its deck ran through with 1 us steps, with cshunt of 1 fF and with trtol of 1, each by hand, and the whole bench at that crossing with 1 us steps. With 1 us steps the power-down case then stopped at typical at 600.36 us, as pd clamped the bias pin, and that deck ran through with cshunt of 1 fF, trtol of 1, a 1 um long MPN or a 2 pF pad, each by hand. With 1 us steps and 1 fF on every node the bench ran whole at the three corners and at ss, 1.32 V, -40 C, but the dropout case then stopped 4.1 us into the supply ramp at slow MOS with fast passives, again at ibias. That deck ran through with trtol of 1, without the 1 fF or with a 2 pF pad, and stopped at the same point with 0.5 us steps. The bench now takes 1 us steps with trtol of 1, which every one of these decks passed, and it then ran whole at the three corners and the six crossings (`signoff sim` on commit b79216c). ngspice named ibias each time, one of the deck's first nodes, which as noted under 'Late-bias case stopped in the supply ramp' says little about the node that failed. Note that this is step control, not a margin of the circuit.
 
 ### Input pins left undriven
 
