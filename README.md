@@ -94,7 +94,7 @@ A frame of fewer than three bits leaves the word as it was, and a longer one kee
 
 Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state whatever it held before, and nothing steps at the release. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
 
-You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for about 160 us (211 us at the slow corner) after the last of these ends, so each battery is set from the settled PMOS bias line. A copy of ibias times the hold, so a reference that is still rising stretches it, and a linear ramp from 0 to 5 uA may take up to RAMP_LIMIT. doc/datasheet.md gives the thresholds, the hold and each power-up order at every corner.
+You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for about 160 us (211 us at the slow corner) after the last of these ends, so each battery is set from the settled PMOS bias line. A copy of ibias times the hold, so a reference that is still rising stretches it, and a linear ramp from 0 to 5 uA may take up to 750 us. doc/datasheet.md gives the thresholds, the hold and each power-up order at every corner.
 
 Drive pd high for standby. The bias mirrors, both op-amps, the vcm divider and the hold then carry no current from vdd, the four output pins sit at vss and the register keeps its word. The ibias pin keeps sinking the reference current to vss at about 4 mV, so the reference may stay on. Releasing pd wakes the filter through the same hold. PD_FIGURES
 
@@ -138,7 +138,7 @@ These targets run outside CI, and their results are recorded in the files named:
 | `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |
 | `make results RUN=folder RUN_NAME="CI run of commit ..."` | every row at every corner from such a run, with its worst figure, margin and source | doc/results.md |
 | `make model-map` | the model's f0 at all 256 trim pairs of each corner, its parameters from block runs there, three Icarus runs at a time (`MODEL_JOBS`), about 27 minutes | doc/model_f0_map.png |
-| `make ramp-limit` | the longest linear reference ramp from 0 to 5 uA that still meets iq_branch_power_order at the slow corner, by bisection over at most 8 runs of the power_order bench, about RAMP_MINUTES minutes | doc/datasheet.md |
+| `make ramp-limit` | the longest linear reference ramp from 0 to 5 uA that still meets iq_branch_power_order at the slow corner, by bisection over at most 8 runs of the power_order bench, about 20 minutes | doc/datasheet.md |
 | `make psrr-mismatch` | the supply-rejection bench over 30 mismatch samples at typical, from mismatch/ocab_psrr.toml, four simulations at a time (`MISMATCH_JOBS`) | doc/datasheet.md |
 | `make flow` | the register through the stock OpenROAD flow and its timing at slow and fast, as the flow bench runs it, about a minute | build/flow |
 

@@ -80,7 +80,7 @@ The logic bench writes all eight words after 000 and checks the enables, the bus
 
 Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state, and nothing steps at the release.
 
-You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for a further hold time after the last of these ends, so each battery is set from a settled PMOS bias line. A current comparator on the bias mirror senses ibias. The hold is timed by a capacitor that a copy of ibias discharges, so a reference that is still rising stretches it. Your reference must rise from 0 to 5 uA within RAMP_LIMIT. If ibias later falls below the hold threshold, init is asserted again, and the hold runs again once the bias returns. With no bias the cell ties vbn to vss and vbp to vdd, so every op-amp is off and no bias node floats.
+You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for a further hold time after the last of these ends, so each battery is set from a settled PMOS bias line. A current comparator on the bias mirror senses ibias. The hold is timed by a capacitor that a copy of ibias discharges, so a reference that is still rising stretches it. Your reference must rise from 0 to 5 uA within 750 us. At the slow corner a linear ramp of 766 us still meets the row (0.812) and one of 800 us misses it (0.798), from `make ramp-limit` on commit f75147e. If ibias later falls below the hold threshold, init is asserted again, and the hold runs again once the bias returns. With no bias the cell ties vbn to vss and vbp to vdd, so every op-amp is off and no bias node floats.
 
 | Parameter | Typical | Slow | Fast | Source |
 |---|---|---|---|---|
@@ -228,7 +228,7 @@ One of the four trim banks, 37026 um2 by LVS. The 30.28 um units of C0 and of th
 
 The resistor array, 11108 um2 by LVS: 86 rhigh segments and four dummies in one row, the N half the mirror image of the P half, and the groups of each half interdigitated about one centre column. The lower view enlarges the top of the P half at its centre.
 
-Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.3 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 48.4 to 65.2 dB with a standard deviation of 4.5 dB (`make psrr-mismatch` on commit c42f4a6), so the rejection of a real chip is set by random mismatch and not by the drawing.
+Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.3 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (PSRR_SLOW_SPREAD).
 
 ## Crossings of the corners
 

@@ -511,7 +511,7 @@ The design review's own runs of these orders read 0.733 and 0.675. With 2 pF on 
 
 ### Fix
 
-The timer now starts from the last of three releases. A NOR of absent, init_in and sleep (MG1 to MG6) drives MR2, so the capacitor is held at vdd while the bias is absent, the register's init is high or pd is high, and discharges only once all three have ended. Three 0.15/10 um copies of vbn in series (about 20 nA) discharge two 40 um squares (4.8 pF), which makes the hold 158 us at typical, 211 us at slow and 158 us at fast (benches/blocks/bias_op.sp, `make blocks` at typical and by hand with the kit's slow and fast sections, commit 6ed7a42). The discharge current follows ibias, so a reference that is still rising also stretches the hold, and a 200 us ramp ends about 120 us before the release at the slow corner. `make ramp-limit` finds the longest ramp that still meets the row.
+The timer now starts from the last of three releases. A NOR of absent, init_in and sleep (MG1 to MG6) drives MR2, so the capacitor is held at vdd while the bias is absent, the register's init is high or pd is high, and discharges only once all three have ended. Three 0.15/10 um copies of vbn in series (about 20 nA) discharge two 40 um squares (4.8 pF), which makes the hold 158 us at typical, 211 us at slow and 158 us at fast (benches/blocks/bias_op.sp, `make blocks` at typical and by hand with the kit's slow and fast sections, commit 6ed7a42). The discharge current follows ibias, so a reference that is still rising also stretches the hold, and a 200 us ramp ends about 120 us before the release at the slow corner. `make ramp-limit` finds the longest ramp that still meets the row. On commit f75147e it found 766 us (0.812), with 800 us missing at 0.798, in 8 runs and about 20 minutes, so the datasheet allows 750 us. Longer ramps fail because the hold ends while ibias is still well short of 5 uA, and the battery is then left above the settled vbp, as before the repair.
 
 ### Step control at the hold's release
 
