@@ -1,10 +1,4 @@
-"""OCAB power-up order bench
-
-Each case starts the chip from a 10 us supply ramp at the corner's trim pair, with the reference
-fed from a supply of its own, and reads each output PMOS 1 ms after the case's last event against
-its value with the battery held. With --ramp it instead finds the longest linear reference ramp
-that still meets the row, by bisection.
-"""
+"""OCAB power-up order bench"""
 
 import os
 import sys
@@ -20,8 +14,8 @@ from ocabmeas import supply
 RAMP = 10e-6
 BIAS_CURRENT = 5e-6
 EDGE = 1e-6
-# With 2 us steps ngspice stopped on 'timestep too small' at ibias as the comparator tripped in the
-# 200 us ramp at ss, 1.32 V, -40 C
+# With 2 us steps and the default trtol, ngspice's step collapsed as the comparator tripped or pd
+# clamped the bias pin at some corners
 MAX_STEP = 1e-6
 TRTOL = 1
 WINDOW_START, WINDOW_END = 0.8e-3, 1.0e-3  # after the last event
@@ -149,8 +143,6 @@ def run_case(corner, codes, fingers, pmos_held, case):
             f"ibias refsup ibias {breakpoints(case.bias)}\n"
             "cpad_ibias ibias vss 0.5p")
     power_down = f"vpd s_pd vss {breakpoints([(time, vdd * level) for time, level in case.pd])}" if case.pd else None
-    # A tighter truncation-error limit keeps ngspice's step from collapsing at ibias, where with the
-    # default it stopped on 'timestep too small' as pd clamped the pin or the comparator tripped.
     stimulus = [benchlib.reset_source(vdd, case.release), f".option trtol={TRTOL}",
                 f"vdrvp drvp vss {benchlib.input_cm()}", f"vdrvn drvn vss {benchlib.input_cm()}"]
     if case.pd:
@@ -245,6 +237,7 @@ def main_ramp():
     benchlib.report(longest_ramp_us=1e6 * longest, ramp_runs=calls)
 
 
+# With OCAB_RAMP_SEARCH set, search the longest reference ramp instead of running the orders
 if __name__ == "__main__":
     if os.environ.get("OCAB_RAMP_SEARCH"):
         benchlib.run("power_order", main_ramp)

@@ -1,8 +1,4 @@
-"""OCAB start-up bench
-
-The bench powers the chip up with the bias present and overloads it with a burst. The other
-power-up orders run in the power_order bench.
-"""
+"""OCAB start-up bench"""
 
 import sys
 
