@@ -26,7 +26,6 @@ Venbp en_bp vss 0
 Venop en_op vss 0
 Veninj en_inj vss 0
 Venin en_in vss {vdd}
-Vpd pd vss 0
 xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
 + init en_lp en_bp en_op en_inj en_in pd ocab_filter

@@ -19,7 +19,7 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit a3fb6d6 below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array and test mux as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
+All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit a3fb6d6 below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array, test mux and output clamps as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
 
 The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the filter), ocab_capbank 37026 um2 (four in the filter, against 20000 um2 each in the architecture's budget, because the capacitors alone take about 19700 um2) and ocab_resistors 11108 um2. The op-amp is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.3 dB down at the worst corner without mismatch. The bank's DNL is 0.080 to 0.097 of a unit and the array's R2 over R3 holds 9.5 at the three corners without mismatch.
 

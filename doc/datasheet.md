@@ -18,7 +18,7 @@ Every figure below was printed by one run of .ci/run on a fresh clone of commit 
 
 | Source | What is simulated |
 |---|---|
-| transistors | ngspice, both op-amps and the four trim banks as the capacitance extractions of the drawn ocab_opamp and ocab_capbank, the bias cell, resistor array and test mux as schematics with junction areas (the bias cell and test mux also with estimated wire loads), the register as its synthesised kit cells where it acts |
+| transistors | ngspice, both op-amps and the four trim banks as the capacitance extractions of the drawn ocab_opamp and ocab_capbank, the bias cell, resistor array, test mux and output clamps as schematics with junction areas (the bias cell and test mux also with estimated wire loads), the register as its synthesised kit cells where it acts |
 | model | the real-number SystemVerilog model in Icarus, its parameters taken from block runs of the transistors at the same corner, compared with the transistors |
 | logic | the test register in Icarus, as RTL and as its synthesised cells |
 | flow | the register routed by the kit's stock OpenROAD flow and timed by OpenSTA |
