@@ -372,14 +372,16 @@ vbn at 3.5 mV with 5 uA at typical, so
 every mirror is off with the reference
 still on. At vbn instead, its edge stopped
 the power-down transient at the slow corner.} -160 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 1600 0 0 {name=MVS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 1600 0 0 {name=MVS l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 200 1570 1 0 {name=lh331 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1630 3 0 {name=lh332 sig_type=std_logic lab=rtop_0}
 C {lab_pin.sym} 200 1600 0 1 {name=lh333 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 160 1600 0 0 {name=lh334 sig_type=std_logic lab=sleep}
 T {MVS: opens the vcm divider in
-power-down. About 1 kOhm on, 0.1 % of
-the divider, so vcm moves by 0.3 mV.} 120 1680 0 0 0.3 0.3 {}
+power-down. 4u/0.5u is about 2 kOhm on,
+0.15 % of the divider, so vcm sits 0.6 mV
+low. At 0.13u its leakage held vcm 10 mV
+up in power-down at 125 C.} 120 1680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1560 0 0 {name=MG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 580 1530 1 0 {name=lh335 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1590 3 0 {name=lh336 sig_type=std_logic lab=run_1}

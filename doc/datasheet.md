@@ -232,9 +232,9 @@ Because the halves match, a tone on vdd reaches the differential bandpass output
 
 ## Crossings of the corners
 
-The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 196b664, with the extracted op-amp and trim bank (doc/crossings.md, 78 runs in 21.8 minutes). The benches bias, bias_late, capbank, loop, opamp_ol, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
+The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 44ce7a6, with the extracted op-amp and trim bank (doc/crossings.md, 78 runs in 32.0 minutes). The benches bias, capbank, loop, opamp_ol, power_order, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
 
-Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 90.0 dB), THD, startup_cm, iq_hold, iq_branch and iq_branch_bias_late (least 0.994). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
+Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 89.1 dB), THD, startup_cm, iq_hold, iq_branch, every power-up order (least 0.994) and the wake from power-down (least margin 41.5 mV). The bias cell's deck missed once, at fast MOS with slow passives, 1.32 V and 125 C, where the divider switch's leakage held vcm 10.2 mV up in power-down. The longer switch that repaired it was checked by the bias deck alone at all six crossings (doc/design-notes.md). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
 
 ## Open items
 

@@ -525,4 +525,6 @@ The first power_order bench left the fixture's input drivers (drvp, drvn) out of
 
 pd, buffered in the bias cell onto sleep, turns the filter off. MPN takes the bias pin to vss, so vbn falls to a few mV and the hold sees the bias as absent, which asserts init and lets MUP take vbp to vdd. Every mirror, both op-amps with their CMFB and the hold then carry no current. MVS opens the top of the vcm divider, and two NMOS clamps in each output pair (ocab_clamp) hold bpp, bpn, lpp and lpn at vss, because with the output stages off the outputs would otherwise float. The register is not touched, so it keeps its word. On the release of pd the bias returns and the hold runs its full time, as for a bias that arrives.
 
+The divider switch MVS was first drawn 2u/0.13u. In `make crossings` on commit 44ce7a6 its leakage at ff MOS, slow passives, 1.32 V and 125 C held vcm at 10.2 mV in power-down, against the bias deck's 10 mV, which asks that the divider be open. At 4u/0.5u it holds vcm at 2.0 mV there and 0.007 mV at typical, and vcm sits 0.6 mV low in operation (vcm_ratio 0.31951 at typical against 0.31974). The bias deck then met at all six crossings (`signoff sim crossings/ocab_crossings.toml bias` at each).
+
 At the slow corner on commit b79216c the chip draws 1.07 nA from vdd in power-down, with the reference still on and fed from its own supply, the outputs sit within 0.04 mV of vss, and 1 ms after pd falls the output common mode is 8.6 mV from 0.32 vdd. The figures at every corner are in doc/datasheet.md.
