@@ -238,7 +238,7 @@ Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, p
 
 ## Open items
 
-The op-amp's open-loop unity-gain frequency falls to 3.79 to 4.02 MHz at the three 125 C crossings (doc/crossings.md, commit 196b664) and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending, with the bank's switch-resistance rows at the crossings.
+The op-amp's open-loop unity-gain frequency falls to 3.79 to 4.02 MHz at the three 125 C crossings (doc/crossings.md, commit 44ce7a6) and 4.16 MHz at the fast corner (the model bench's block run), below the 5 MHz that the architecture budgets to keep the Q error from the op-amps' phase lag under 5%. Q stays between 9.69 and 10.20 there, so the filter keeps its response. The item stands in signoff/pending, with the bank's switch-resistance rows at the crossings.
 
 signoff labels every row of signoff/ocab.toml "on the schematic", although every bench simulates the extracted op-amp. This stands in signoff/pending, and the sources above are read from each run's cells.spice.
 
