@@ -14,8 +14,8 @@ from ocabmeas import supply
 RAMP = 10e-6
 BIAS_CURRENT = 5e-6
 EDGE = 1e-6
-# With 2 us steps and the default trtol, ngspice's step collapsed as the comparator tripped or pd
-# clamped the bias pin at some corners
+# With 2 us steps, the default trtol or no floor of node capacitance, ngspice's step collapsed as the
+# comparator tripped or pd clamped the bias pin at some corners
 MAX_STEP = 1e-6
 TRTOL = 1
 WINDOW_START, WINDOW_END = 0.8e-3, 1.0e-3  # after the last event
@@ -143,7 +143,7 @@ def run_case(corner, codes, fingers, pmos_held, case):
             f"ibias refsup ibias {breakpoints(case.bias)}\n"
             "cpad_ibias ibias vss 0.5p")
     power_down = f"vpd s_pd vss {breakpoints([(time, vdd * level) for time, level in case.pd])}" if case.pd else None
-    stimulus = [benchlib.reset_source(vdd, case.release), f".option trtol={TRTOL}",
+    stimulus = [benchlib.reset_source(vdd, case.release), f".option trtol={TRTOL} cshunt={startup.CSHUNT}",
                 f"vdrvp drvp vss {benchlib.input_cm()}", f"vdrvn drvn vss {benchlib.input_cm()}"]
     if case.pd:
         serial = benchlib.Serial(vdd, ramp=RAMP)

@@ -7,6 +7,7 @@ from ocabmeas import spectrum, supply
 
 RAMP = 10e-6
 RELEASE = 100e-6
+CSHUNT = 1e-15
 SELECT_BANDPASS = 0b010
 BURST_START, BURST_LENGTH = 0.5e-3, 1.0e-3
 BURST_AMPLITUDE = 0.5  # each side, so 2 Vpp differential
@@ -95,7 +96,9 @@ def main():
     burst_end = BURST_START + periods / f0
     serial = benchlib.Serial(corner.vdd, ramp=RAMP)
     serial.write(RELEASE + 10e-6, SELECT_BANDPASS)
-    stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(),
+    # Every node gets 1 fF, a floor of wiring capacitance. Without it ngspice stopped in the supply
+    # ramp, where the register's flip-flops resolve, in one mismatch sample at the slow corner.
+    stimulus = [benchlib.reset_source(corner.vdd, RELEASE), serial.sources(), f".option cshunt={CSHUNT}",
                 benchlib.tone("vdrvp", "drvp", 0.6, BURST_AMPLITUDE, f0, BURST_START, ref="stopp"),
                 benchlib.tone("vstopp", "stopp", 0, -BURST_AMPLITUDE, f0, burst_end),
                 benchlib.tone("vdrvn", "drvn", 0.6, -BURST_AMPLITUDE, f0, BURST_START, ref="stopn"),
