@@ -517,7 +517,7 @@ The timer now starts from the last of three releases. A NOR of absent, init_in a
 
 With 0.5 pF on the bias pin the first runs stopped on "timestep too small" at ibias, once at the hold's release at 234.5 us and once at the entry into power-down at 600.4 us, each only with some print steps. The edges of held and sleep reached vbn through the gate overlap of MO5 and of the power-down switch, which sat on vbn then. A 0.6 pF cap_cmim on vbn (CVBN) and the power-down switch moved onto the bias pin (MPN) let every case run at the slow corner with 2 us steps. Each change alone let the power-down case run, as did a 2 pF pad, a longer MPN or 1 us steps. In `make crossings` on commit a1cc732 the 200 us ramp at ss, 1.32 V, -40 C still stopped at 323.3 us, as the comparator tripped, again at ibias. Its deck ran through with 1 us steps, with cshunt of 1 fF and with trtol of 1, each by hand, and the whole bench at that crossing with 1 us steps. With 1 us steps the power-down case then stopped at typical at 600.36 us, as pd clamped the bias pin, and that deck ran through with cshunt of 1 fF, trtol of 1, a 1 um long MPN or a 2 pF pad, each by hand. With 1 us steps and 1 fF on every node the bench ran whole at the three corners and at ss, 1.32 V, -40 C, but the dropout case then stopped 4.1 us into the supply ramp at slow MOS with fast passives, again at ibias. That deck ran through with trtol of 1, without the 1 fF or with a 2 pF pad, and stopped at the same point with 0.5 us steps. The bench now takes 1 us steps with trtol of 1, which every one of these decks passed, and it then ran whole at the three corners and the six crossings (`signoff sim` on commit b79216c). ngspice named ibias each time, one of the deck's first nodes, which as noted under 'Late-bias case stopped in the supply ramp' says little about the node that failed. Note that this is step control, not a margin of the circuit.
 
-The first CI run of this work, on a fresh clone of commit 0abd118 (1025 s), then failed on two more stops. startup stopped in the slow corner's mismatch sample 2 at 3.94 us, 0.43 V into the supply ramp, where a record of every node up to the stop shows the register's flip-flops resolving. power_order's power-down case stopped at the slow corner at 600.39 us, as pd crossed 0.42 V and the pd buffer began to switch, on the first run after the divider switch was lengthened. Both decks, rerun by hand from the CI folders, ran through with cshunt of 1 fF, and the startup deck also with trtol of 1. Both benches now give every node 1 fF, and power_order keeps trtol of 1. With that, startup ran at the three corners and the slow corner's five mismatch samples, and power_order at the three corners (`signoff sim` on commit 8c7c5a0).
+The first CI run of this work, on a fresh clone of commit 0abd118 (1025 s), then failed on two more stops. startup stopped in the slow corner's mismatch sample 2 at 3.94 us, 0.43 V into the supply ramp, where a record of every node up to the stop shows the register's flip-flops resolving. power_order's power-down case stopped at the slow corner at 600.39 us, as pd crossed 0.42 V and the pd buffer began to switch, on the first run after the divider switch was lengthened. Both decks, rerun by hand from the CI folders, ran through with cshunt of 1 fF, and the startup deck also with trtol of 1. Both benches now give every node 1 fF, and power_order keeps trtol of 1. With that, startup ran at the three corners and the slow corner's five mismatch samples, and power_order at the three corners (`signoff sim` on commit b3b1ba4).
 
 ### Input pins left undriven
 
