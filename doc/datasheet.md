@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Where the figures come from
 
-Every figure below was printed by one run of .ci/run on a fresh clone of commit a3fb6d6 on 2026-12-24 (791 s on 8 cores), unless its row names another run. The sources are:
+Every figure below was printed by one run of .ci/run on a fresh clone of commit 9d6ab16 on 2026-12-24 (1177 s on 8 cores), unless its row names another run. The sources are:
 
 | Source | What is simulated |
 |---|---|
@@ -71,7 +71,7 @@ Select 10 taps the bandpass at its output port and 11 taps the first op-amp's ou
 | Taps against their nodes, gain | -0.5 to 0.5 dB | -0.03 dB | -0.07 dB | -0.01 dB | transistors |
 | Taps against their nodes, phase | -10 to 10 deg | -4.7 deg | -7.0 deg | -2.9 deg | transistors |
 | Injection against the input pins, gain | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.03 dB | transistors |
-| Injection against the input pins, phase | -10 to 10 deg | 0.09 deg | 0.03 deg | 0.26 deg | transistors |
+| Injection against the input pins, phase | -10 to 10 deg | 0.10 deg | 0.03 deg | 0.25 deg | transistors |
 | Logic bench failures | 0 | 0 (no corner) | | | logic |
 
 The logic bench writes all eight words after 000 and checks the enables, the bus and the filter input around the model for each. It also covers the taps in turn, injection between two writes of 000, short frames, a frame without clocks, a four-bit frame, tdo, and resets inside and before a frame and at the end of reset. It runs on the RTL and on the synthesised cells.
@@ -92,15 +92,24 @@ The bias cell's figures come from benches/blocks/bias_op.sp, through `make block
 
 The power_order bench starts the whole chip from a 10 us supply ramp in five orders, with the reference fed from a supply of its own and 0.5 pF on the bias pin. It reads each output PMOS over 0.8 to 1 ms after the order's last event against its value with the battery held, from a window whose halves agree within 0.5%, and it fails if init is released before that last event. The table gives the ratio furthest from 1 and, in brackets, when init was released after the event the hold runs from.
 
-POWER_ORDER_TABLE
+| Order | From | Typical | Slow | Fast |
+|---|---|---|---|---|
+| ibias 2.2 uA at 6 us and 5 uA at 30 us, during the supply ramp, rst_n released at 20 us | rst_n | 0.9996 (162 us) | 0.9961 (216 us) | 1.0000 (162 us) |
+| rst_n released at 100 us, ibias ramping from 0 to 5 uA over 200 to 400 us | the ramp start | 0.9996 (262 us) | 0.9960 (323 us) | 1.0000 (250 us) |
+| rst_n released at 100 us, ibias stepping to 5 uA at 300 us (iq_branch_bias_late) | the bias | 0.9996 (158 us) | 0.9961 (211 us) | 1.0000 (158 us) |
+| ibias present from the start, rst_n released at 100 us, ibias at 0 for 20 us at 600 us | the bias return | 0.9996 (157 us) | 0.9961 (210 us) | 1.0000 (157 us) |
+| ibias present, rst_n released at 100 us, pd high from 600 to 900 us | the fall of pd | 0.9996 (157 us) | 0.9961 (210 us) | 1.0000 (157 us) |
+| Worst over the orders (iq_branch_power_order, limit 0.8 to 1.25) | | 0.9996 | 0.9960 | 1.0000 |
+
+These figures come from the CI run named above. The ratio is the same in every order at each corner, to the fourth digit, because the hold lets every order settle to the held operating point.
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Output common-mode error after power-up | at most 50 mV | 4.0 mV | 8.8 mV | 1.1 mV | transistors |
+| Output common-mode error after power-up | at most 50 mV | 3.5 mV | 8.5 mV | 2.2 mV | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | transistors |
 | Each output PMOS against its held value (iq_branch) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | transistors |
-| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.877 to 0.878 |  | transistors |
-| Recovery from a latched start, common-mode error | at most 50 mV | 4.0 mV | 8.9 mV | 1.1 mV | transistors |
+| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.877 to 0.880 |  | transistors |
+| Recovery from a latched start, common-mode error | at most 50 mV | 3.5 mV | 8.5 mV | 2.2 mV | transistors |
 | Outputs unknown after reset, Icarus | 0 | 0 (no corner) | | | logic |
 
 ![Supply current and output common mode through power-up and the overload burst](startup.png)
@@ -115,7 +124,14 @@ Pulse rst_n again after any supply step, because at -40 C the floating battery t
 
 Drive pd high to put the filter into standby. The bias mirrors, both op-amps with their CMFB, the vcm divider and the hold then carry no current from vdd. The four output pins sit at vss, held by a clamp on each, and the register keeps its word, so you need not write it again. The ibias pin keeps sinking the reference current to vss at about 4 mV, so you can leave your reference on, and its current then comes from the reference's own supply. Each input pin sees R1 (8.84 MOhm) to vss, because init ties each summing node to a clamped output. Release pd to wake the filter. The hold then runs as for a bias that arrives.
 
-POWER_DOWN_TABLE
+| Parameter | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| Current into vdd in power-down, reference on (pd_current) | at most 1 uA at typical | 17 nA | 1.07 nA | 1.99 uA | transistors |
+| Highest output pin in power-down | | 0.047 mV | 0.038 mV | 0.107 mV | transistors |
+| Output common-mode error 1 ms after pd falls (pd_wake) | at most 50 mV | 3.45 mV | 8.50 mV | 2.23 mV | transistors |
+| init released after pd falls | | 157 us | 210 us | 157 us | transistors |
+
+These come from case power_down of the power_order bench in the CI run named above. The current into vdd is leakage, so it grows about a hundredfold from the typical corner to the fast corner at 125 C. The row holds it to 1 uA at typical only.
 
 ## Performance at every corner
 
@@ -123,43 +139,47 @@ The last column gives the figure nearest to a limit, its corner and its distance
 
 | Parameter | Limit | Typical | Slow | Fast | Worst, margin | Source |
 |---|---|---|---|---|---|---|
-| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz | slow, 0.14 kHz | transistors |
-| Q | 8.5 to 11.5 | 9.68 | 9.81 | 9.74 | typical, 1.18 | transistors |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.13 dB | -0.43 dB | fast, 1.07 dB | transistors |
-| Q over 30 mismatch samples | 8 to 12 |  | 9.75 to 9.89 |  | slow, 1.75 | transistors |
-| Phase margin, op-amp 1 differential loop | at least 55 deg | 77.6 deg | 90.8 deg | 69.5 deg | fast, 14.5 deg | transistors |
-| Phase margin, op-amp 2 differential loop | at least 55 deg | 77.6 deg | 90.8 deg | 69.2 deg | fast, 14.2 deg | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.5 deg | 71.7 deg | 65.7 deg | typical, 19.5 deg | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.7 deg | 71.9 deg | 65.4 deg | typical, 19.7 deg | transistors |
-| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 80.4 deg | 94.0 deg | 71.1 deg | fast, 16.1 deg | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -117.2 dB | -96.2 dB | -107.3 dB | slow, 41.2 dB | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -94.3 dBc |  |  | typical, 34.3 dB | transistors |
-| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV |  |  | typical, 24.1 uV | transistors, .noise estimate |
-| Supply current, idle | at most 80 uA | 50.7 uA |  |  | typical, 29.3 uA | transistors |
-| Output common-mode error after power-up | at most 50 mV | 4.0 mV | 8.8 mV | 1.1 mV | slow, 41.2 mV | transistors |
-| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | slow, 0.150 | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.59 dB | -1.27 dB | -0.44 dB | fast, 1.94 dB | transistors |
-| Model f0 against the transistors | at most 2% | 0.20% | 0.12% | 0.55% | fast, 1.45% | model against transistors |
-| Logic bench failures | 0 | 0 |  |  | no corner, met | logic |
-| Outputs unknown after reset | 0 | 0 |  |  | no corner, met | logic |
-| Setup slack, slow cells, 5% derate | at least 0 ns | 8.94 ns |  |  | no corner, 8.94 ns | flow |
-| Hold slack, slow cells, 5% derate | at least 0 ns | 0.41 ns |  |  | no corner, 0.41 ns | flow |
-| Setup slack, fast cells, 5% derate | at least 0 ns | 9.56 ns |  |  | no corner, 9.56 ns | flow |
-| Hold slack, fast cells, 5% derate | at least 0 ns | 0.14 ns |  |  | no corner, 0.14 ns | flow |
-| Detailed-routing violations | 0 | 0 |  |  | no corner, met | flow |
-| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | slow, 0.079 | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.877 to 0.878 |  | slow, 0.077 | transistors |
-| Recovery from a latched start (project row) | at most 50 mV | 4.0 mV | 8.9 mV | 1.1 mV | slow, 41.1 mV | transistors |
-| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.03 dB | -0.07 dB | -0.01 dB | slow, 0.43 dB | transistors |
-| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.7 deg | -7.0 deg | -2.9 deg | slow, 3.0 deg | transistors |
-| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01 dB | -0.01 dB | -0.03 dB | fast, 0.97 dB | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.09 deg | 0.03 deg | 0.26 deg | fast, 9.74 deg | transistors |
-| Model Q against the transistors (project row) | at most 5% | 0.53% | 1.26% | 1.06% | slow, 3.74% | model against transistors |
-| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 1.000 | 0.996 | 1.000 | slow, 0.196 | transistors |
-| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.03 mV | 0.21 mV | 0.0001 mV | slow, 19.79 mV | transistors |
-| Supply rejection at f0 (psrr, project row) | at least 70 dB | 93.5 dB | 89.3 dB | 95.2 dB | slow, 19.3 dB | transistors |
+| Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz | slow, 0.1446 kHz | transistors |
+| Q | 8.5 to 11.5 | 9.685 | 9.814 | 9.740 | typical, 1.185 | transistors |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.2775 dB | -0.1349 dB | -0.4333 dB | fast, 1.067 dB | transistors |
+| Q over 30 mismatch samples | 8 to 12 |  | 9.763 to 9.860 |  | slow sample 8, 1.763 | transistors |
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 77.58 deg | 90.80 deg | 69.54 deg | fast, 14.54 deg | transistors |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 77.63 deg | 90.75 deg | 69.23 deg | fast, 14.23 deg | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.50 deg | 71.65 deg | 65.69 deg | typical, 19.50 deg | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.69 deg | 71.86 deg | 65.45 deg | typical, 19.69 deg | transistors |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 80.35 deg | 93.96 deg | 71.13 deg | fast, 16.13 deg | transistors, extracted layout |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -117.3 dB | -96.17 dB | -107.1 dB | slow, 41.17 dB | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -94.28 dBc |  |  | typical, 34.28 dBc | transistors |
+| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms |  |  | typical, 24.14 uV rms | transistors |
+| Supply current, idle | at most 80 uA | 50.72 uA |  |  | typical, 29.28 uA | transistors |
+| Output common-mode error after power-up | at most 50 mV | 3.452 mV | 8.482 mV | 2.228 mV | slow, 41.52 mV | transistors |
+| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9969 | 0.9497 | 1.022 | slow, 0.1497 | transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.5878 dB | -1.267 dB | -0.4428 dB | fast, 1.943 dB | transistors |
+| Model f0 against the transistors | at most 2 % | 0.2020 % | 0.1192 % | 0.5512 % | fast, 1.449 % | model against transistors |
+| Logic bench failures | at most 0 | 0 |  |  | no corner, 0 | logic simulation of the register |
+| Outputs unknown after reset | at most 0 | 0 |  |  | no corner, 0 | logic simulation of the register |
+| Setup slack, slow cells, 5% derate | at least 0 ns | 8.937 ns |  |  | no corner, 8.937 ns | layout flow of the register |
+| Hold slack, slow cells, 5% derate | at least 0 ns | 0.4073 ns |  |  | no corner, 0.4073 ns | layout flow of the register |
+| Setup slack, fast cells, 5% derate | at least 0 ns | 9.557 ns |  |  | no corner, 9.557 ns | layout flow of the register |
+| Hold slack, fast cells, 5% derate | at least 0 ns | 0.1415 ns |  |  | no corner, 0.1415 ns | layout flow of the register |
+| Detailed-routing violations | at most 0 | 0 |  |  | no corner, 0 | layout flow of the register |
+| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.9996 | 0.8792 | 1.000 | slow, 0.07923 | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.8771 to 0.8800 |  | slow sample 2, 0.07713 | transistors |
+| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9996 | 0.9961 | 1.000 | slow, 0.1961 | transistors |
+| Each output PMOS 1 ms after the last event of every power-up order (iq_branch_power_order, project row) | 0.8 to 1.25 | 0.9996 | 0.9960 | 1.000 | slow, 0.1960 | transistors |
+| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01698 uA |  |  | typical, 0.9830 uA | transistors |
+| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.228 mV | slow, 41.50 mV | transistors |
+| Recovery from a latched start (project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.227 mV | slow, 41.50 mV | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.02617 mV | 0.1921 mV | 0.0001149 mV | slow, 19.81 mV | transistors |
+| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.02877 dB | -0.06650 dB | -0.01129 dB | slow, 0.4335 dB | transistors |
+| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.654 deg | -7.011 deg | -2.863 deg | slow, 2.989 deg | transistors |
+| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01497 dB | -0.01666 dB | -0.03179 dB | fast, 0.9682 dB | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02866 deg | 0.2533 deg | fast, 9.747 deg | transistors |
+| Model Q against the transistors (project row) | at most 5 % | 0.5324 % | 1.259 % | 1.061 % | slow, 3.741 % | model against transistors |
+| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 93.48 dB | 90.01 dB | 95.25 dB | slow, 20.01 dB | transistors |
+| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB |  | 48.68 to 57.44 dB |  | slow sample 1, 8.676 dB | transistors |
 
-The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current and the first whole-chip row are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. The rows from iq_branch down to injection are the project's own, added by the reviews.
+The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current, the first whole-chip row and the power-down current are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. The power-down current is also given at the other corners under Power-down above. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. Each power-up order is read from a window whose halves agree within 0.5% in each output PMOS, the power-down current from one whose halves agree within 2% or 1 nA, and the wake error from one whose halves agree within 1 mV. The rows marked project row are the project's own, added by the reviews.
 
 ## The model
 
@@ -228,7 +248,7 @@ One of the four trim banks, 37026 um2 by LVS. The 30.28 um units of C0 and of th
 
 The resistor array, 11108 um2 by LVS: 86 rhigh segments and four dummies in one row, the N half the mirror image of the P half, and the groups of each half interdigitated about one centre column. The lower view enlarges the top of the P half at its centre.
 
-Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.3 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (PSRR_SLOW_SPREAD).
+Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 90.0 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (48.7 to 57.4 dB over the five samples in the CI run named above).
 
 ## Crossings of the corners
 
