@@ -370,6 +370,17 @@ def window_means(t, window, *vectors):
     return [float(np.mean(vector.real[inside])) for vector in vectors]
 
 
+CM_RATIO = 0.32  # the vcm divider, 8 of its 25 units
+
+
+def common_mode(t, window, vdd, *cms):
+    """Largest common-mode error from 0.32 vdd over a window, and how far the means moved between its halves."""
+    error = max(abs(cm - CM_RATIO * vdd) for cm in window_means(t, window, *cms))
+    first, second = half_means(t, window, *cms)
+    moved = max(abs(b - a) for a, b in zip(first, second))
+    return error, moved
+
+
 def require_steady(moved_pct, limit_pct, what="a tone"):
     """Fail a bench whose tone moved more than the limit between its last two windows."""
     if abs(moved_pct) > limit_pct:

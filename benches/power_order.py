@@ -126,12 +126,10 @@ def steady_current(t, idd, window):
 
 def cm_error(t, cms, vdd, window):
     """Largest output common-mode error from 0.32 vdd in a window whose halves agree within 1 mV."""
-    means = benchlib.window_means(t, window, *cms)
-    first, second = benchlib.half_means(t, window, *cms)
-    moved = max(abs(b - a) for a, b in zip(first, second))
+    error, moved = benchlib.common_mode(t, window, vdd, *cms)
     if moved > SETTLE_LIMIT_MV * 1e-3:
         raise benchlib.BenchError(f"common mode still moves by {1e3 * moved:.2f} mV between the halves of the window")
-    return max(abs(cm - 0.32 * vdd) for cm in means)
+    return error
 
 
 def run_case(corner, codes, fingers, pmos_held, case):

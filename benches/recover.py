@@ -54,9 +54,7 @@ def figures(t, cm1, cm2, init, batteries, vdd, hold):
         raise benchlib.BenchError(f"init at {init[0]:.3f} V at the start, so rst_n was not low in the operating point")
 
     # measure the common mode over the window and whether it has settled
-    first, second = benchlib.half_means(t, WINDOW, cm1, cm2)
-    moved = max(abs(b - a) for a, b in zip(first, second))
-    error = max(abs(cm - 0.32 * vdd) for cm in benchlib.window_means(t, WINDOW, cm1, cm2))
+    error, moved = benchlib.common_mode(t, WINDOW, vdd, cm1, cm2)
 
     # find the battery furthest from vbp, which init ties back
     offsets = benchlib.window_means(t, WINDOW, *batteries)

@@ -132,16 +132,14 @@ def main():
                                   f"{100 * worst:.1f}% (" + ", ".join(f"{1e6 * i:.2f}" for i in before) + " uA)")
 
     # idle figures from the window after the burst, once both halves agree
-    idd_after, cm1_idle, cm2_idle, *pmos_after = benchlib.window_means(t, WINDOW, idd, cm1, cm2, *pmos)
+    idd_after, *pmos_after = benchlib.window_means(t, WINDOW, idd, *pmos)
     first, second = benchlib.half_means(t, WINDOW, idd, *pmos)
     settle = max(100 * abs(b / a - 1) for a, b in zip(first, second))
     if settle > SETTLE_LIMIT_PCT:
         raise benchlib.BenchError(f"idle currents still move by {settle:.2f}% between the halves of the window")
-    cm_first, cm_second = benchlib.half_means(t, WINDOW, cm1, cm2)
-    cm_moved = max(abs(b - a) for a, b in zip(cm_first, cm_second))
+    cm_error, cm_moved = benchlib.common_mode(t, WINDOW, corner.vdd, cm1, cm2)
     if cm_moved > SETTLE_LIMIT_MV * 1e-3:
         raise benchlib.BenchError(f"common mode still moves by {1e3 * cm_moved:.2f} mV between the halves of the window")
-    cm_error = max(abs(cm - 0.32 * corner.vdd) for cm in (cm1_idle, cm2_idle))
     ratio = supply.idd_ratio(idd_held, idd_after, idd_float)
     branch = supply.branch_ratios(pmos_held + pmos_held, pmos_after + pmos_float)
     benchlib.log(f"idd held {1e6 * idd_held:.2f} uA, after burst {1e6 * idd_after:.2f} uA, "

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -88,3 +89,27 @@ def test_tone_and_dc_drivers_count_as_driven():
 ])
 def test_missing_driver_is_named(stimulus, missing):
     assert benchlib.undriven_inputs(stimulus) == missing
+
+
+# Output common mode over a window
+
+def test_common_mode_error_and_movement():
+    t = np.arange(1.0e-3, 1.2e-3, 1e-6)
+    drifting = 0.390 + 0.004 * (t - 1.0e-3) / 0.2e-3
+    error, moved = benchlib.common_mode(t, (1.0e-3, 1.2e-3), 1.2, np.full_like(t, 0.380), drifting)
+    assert error == pytest.approx(0.008, abs=1e-4)
+    assert moved == pytest.approx(0.002, abs=1e-4)
+
+
+@pytest.mark.parametrize("levels", [(0.400, 0.370), (0.370, 0.400)])
+def test_common_mode_worst_pair_in_both_orders(levels):
+    t = np.arange(1.0e-3, 1.2e-3, 1e-6)
+    error, moved = benchlib.common_mode(t, (1.0e-3, 1.2e-3), 1.2, *(np.full_like(t, level) for level in levels))
+    assert error == pytest.approx(0.016)
+    assert moved == pytest.approx(0.0, abs=1e-12)
+
+
+def test_common_mode_outside_the_record_fails():
+    t = np.arange(0, 0.5e-3, 1e-6)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.common_mode(t, (1.0e-3, 1.2e-3), 1.2, np.full_like(t, 0.384))
