@@ -38,7 +38,7 @@ module ocab_hold_tb;
 
     // take the hold and the step from the model
     // Both are read from the model rather than set here, because the hold time
-    // will follow the bias cell's simulation.
+    // follows the bias cell's simulation.
     real hold_ns = model.HOLD_NS;
     real step_ns = model.STEP_NS;
 
