@@ -65,7 +65,7 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 | Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 90.01 dB | slow | 20.01 dB | met | transistors |
 | Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB | 48.68 dB | slow sample 1 | 8.676 dB | met | transistors |
 
-They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit 9d6ab16 on 2026-12-24, with nothing beside the clone, an empty HOME and the distribution's python3 first on PATH. It took 1177 s on 8 cores and caught all five planted faults. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit 9d6ab16 on 2026-12-24, with nothing beside the clone, an empty HOME and the distribution's python3 first on PATH. It took 1177 s on 8 cores and caught all five planted faults. A second run on commit 0be08af, beside a copy of the shared lock, which it compared and passed, printed the same figures in every row (1157 s). doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
 Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds no specification row. It holds three open items of the project's own: the crossings, and two that the sign-off tool can't serve. The crossings of the corners ran whole on commit 44ce7a6, where every filter row, every power-up order and the wake from power-down were met, the bank's switch-resistance deck could not read its renumbered switches, the op-amp's unity-gain frequency falls below its budget at 125 C, and the bias cell's deck missed once on the leakage of the divider switch, since repaired (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
