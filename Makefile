@@ -10,7 +10,7 @@ MISMATCH_JOBS ?= 4
 CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
 
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
-SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux ocab_clamp
+SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux ocab_clamp ocab_gain
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
 .PHONY: all netlists test measure-test blocks signoff pending crossings supply-step psrr-mismatch recover-hold ramp-limit flow plots results model-map schematic-plots clean
@@ -28,6 +28,7 @@ PORTS_ocab_capbank := a b t0 t1 t2 t3 vdd vss
 PORTS_ocab_resistors := finp finn s1p s1n s2p s2n bpp bpn lpp lpn vss
 PORTS_ocab_testmux := vdd vss inp inn finp finn lpp lpn bpp bpn o1p o1n tbusp tbusn en_lp en_bp en_op en_inj en_in
 PORTS_ocab_clamp := vss sleep outp outn
+PORTS_ocab_gain := vdd vss finp finn s1p s1n gain0 gain1
 
 # Netlist a leaf schematic
 # xschem exits 0 when a symbol is missing, so the netlist is read back before it is kept.

@@ -61,7 +61,7 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-CELLS = ("ocab_opamp", "ocab_bias", "ocab_capbank", "ocab_resistors", "ocab_testmux", "ocab_clamp", "ocab_testreg")
+CELLS = ("ocab_opamp", "ocab_bias", "ocab_capbank", "ocab_resistors", "ocab_testmux", "ocab_clamp", "ocab_gain", "ocab_testreg")
 
 
 def schematic_includes(netlist):
@@ -105,6 +105,7 @@ def deck_head(corner, title, params, supply=None, bias=None, power_down=None):
              f".include {ROOT / 'spice' / 'ocab.spice'}",
              *fixture_lines(bias, power_down),
              supply or "vsup vdd 0 {vdd}"]
+    params = {**gain_params(gain_step()), **params}
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -119,6 +120,28 @@ def input_cm():
     if not 0.3 <= value <= 0.7:
         raise BenchError(f"OCAB_INPUT_CM {value} V lies outside the input range of 0.3 to 0.7 V")
     return value
+
+
+GAIN_STEPS = 4
+GAIN_STEP_DB = 6.0
+
+
+def gain_step():
+    """The gain step that every bench but the gain bench runs at, 0 unless OCAB_GAIN_STEP names 0 to 3."""
+    text = os.environ.get("OCAB_GAIN_STEP", "0")
+    if text not in {str(step) for step in range(GAIN_STEPS)}:
+        raise BenchError(f"OCAB_GAIN_STEP is not a step from 0 to {GAIN_STEPS - 1}: {text!r}")
+    return int(text)
+
+
+def gain_params(step):
+    if step not in range(GAIN_STEPS):
+        raise BenchError(f"gain step {step} lies outside 0 to {GAIN_STEPS - 1}")
+    return {"gain_b0": step & 1, "gain_b1": step >> 1 & 1}
+
+
+def alter_gain(step, vdd):
+    return [f"alter vgain{bit} dc={vdd * value}" for bit, value in enumerate(gain_params(step).values())]
 
 
 def trim_params(code1, code2):
@@ -160,7 +183,7 @@ def filter_core(ctl):
     # first here as in the whole-chip decks, and every deck of one sample sees one chip.
     text += ("xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn\n"
              "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
-             "+ init en_lp en_bp en_op en_inj en_in pd ocab_filter\n")
+             "+ init en_lp en_bp en_op en_inj en_in pd gain0 gain1 ocab_filter\n")
     text += f".include {ROOT / 'benches' / 'fixture_ctrl.inc'}\n"
     return text
 
@@ -393,19 +416,19 @@ def half_means(t, window, *vectors):
     return window_means(t, (window[0], middle), *vectors), window_means(t, (middle, window[1]), *vectors)
 
 
-def bandpass_transient(corner, name, codes, stimulus, stop, max_step):
+def bandpass_transient(corner, name, codes, stimulus, stop, max_step, gain=None):
     """Time and differential bandpass output of the whole chip through one transient."""
     t, vbp = chip_transient(corner, corner.folder / "tran", name, codes, stimulus, stop, max_step,
-                            {"vbp": "v(bpp) - v(bpn)"}, ["v(bpp)", "v(bpn)"])
+                            {"vbp": "v(bpp) - v(bpn)"}, ["v(bpp)", "v(bpn)"], gain=gain)
     return t, vbp.real
 
 
 def chip_instance():
     # Each digital pin carries its pad capacitance; without it ngspice's step control
     # fails on the 1 kOhm sources' edges.
-    pins = ("rst_n", "pd", "tclk", "tcs_n", "tdi", "tdo")
+    pins = ("rst_n", "pd", "tclk", "tcs_n", "tdi", "tdo", "gain0", "gain1")
     return "\n".join(["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
-                      "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
+                      "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 gain0 gain1",
                       "+ rst_n pd tclk tcs_n tdi tdo ocab"] + [f"cpad_{pin} {pin} vss 0.5p" for pin in pins])
 
 
@@ -424,16 +447,16 @@ def undriven_inputs(stimulus):
 
 
 def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False,
-                   bias=None, power_down=None):
+                   bias=None, power_down=None, gain=None):
     """Run the whole chip with its register through one transient and read the named vectors.
 
     saves names what the vectors need; with uic every node starts at zero. bias and
-    power_down replace the fixture's bias and power-down sources.
+    power_down replace the fixture's bias and power-down sources, and gain sets a gain step.
     """
     undriven = undriven_inputs(stimulus)
     if undriven:
         raise BenchError(f"{name}: no source drives {', '.join(undriven)}, so the input pins would float")
-    params = {"vdd": corner.vdd, **trim_params(*codes)}
+    params = {"vdd": corner.vdd, **trim_params(*codes), **(gain_params(gain) if gain is not None else {})}
     lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
     deck = [deck_head(corner, f"OCAB {name}", params, supply, bias, power_down), chip_instance(), *stimulus,
             ".control",

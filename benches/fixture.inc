@@ -35,3 +35,9 @@ rtrim20 t20 trim2_0 1k
 rtrim21 t21 trim2_1 1k
 rtrim22 t22 trim2_2 1k
 rtrim23 t23 trim2_3 1k
+
+* gain pins, each from a 1 kOhm source
+vgain0 g0 vss {vdd*gain_b0}
+vgain1 g1 vss {vdd*gain_b1}
+rgain0 g0 gain0 1k
+rgain1 g1 gain1 1k

@@ -108,7 +108,7 @@ def measure(corner, folder, index, mode, codes):
     if mode == "dm":
         deck += ["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
                  "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
-                 "+ init en_lp en_bp en_op en_inj en_in pd prbx_p prbx_n ocab_filter_probe"]
+                 "+ init en_lp en_bp en_op en_inj en_in pd gain0 gain1 prbx_p prbx_n ocab_filter_probe"]
         _, (out_p, out_n), _ = OPAMPS[index]
         deck += [f"vprbp prbx_p {out_p} dc 0 ac 0.5", "iprbp vss prbx_p dc 0 ac 0",
                  f"vprbn prbx_n {out_n} dc 0 ac -0.5", "iprbn vss prbx_n dc 0 ac 0"]
@@ -116,7 +116,7 @@ def measure(corner, folder, index, mode, codes):
     else:
         deck += ["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
                  "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3",
-                 "+ init en_lp en_bp en_op en_inj en_in pd cmcx cmcy ocab_filter_probe"]
+                 "+ init en_lp en_bp en_op en_inj en_in pd gain0 gain1 cmcx cmcy ocab_filter_probe"]
         deck += ["vprb cmcx cmcy dc 0 ac 1", "iprb vss cmcx dc 0 ac 0"]
         probes = [("vprb", "iprb", "cmcx", 1.0)]
 

@@ -2,7 +2,7 @@
 
 .subckt ocab_filter vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
-+ init en_lp en_bp en_op en_inj en_in pd
++ init en_lp en_bp en_op en_inj en_in pd gain0 gain1
 
 * bias, common-mode reference, init hold and power-down
 xbias vdd vss ibias pd vbn vbp vcm init opamp_init sleep ocab_bias
@@ -19,6 +19,9 @@ xc2n lpn s2p trim2_0 trim2_1 trim2_2 trim2_3 vdd vss ocab_capbank
 
 * input, damping, feedback and coupling resistors
 xres finp finn s1p s1n s2p s2n bpp bpn lpp lpn vss ocab_resistors
+
+* gain steps, input branches switched at op-amp 1's summing nodes
+xgain vdd vss finp finn s1p s1n gain0 gain1 ocab_gain
 
 * output clamps for power-down
 xclamp1 vss sleep bpp bpn ocab_clamp

@@ -9,6 +9,7 @@ OCAB op-amp open-loop gain and battery coupling
 .include ../../build/netlist/ocab_resistors.spice
 .include ../../build/netlist/ocab_testmux.spice
 .include ../../build/netlist/ocab_clamp.spice
+.include ../../build/netlist/ocab_gain.spice
 .include ../../spice/ocab_filter.spice
 .include ../fixture.inc
 .param vdd=1.2
@@ -17,6 +18,7 @@ OCAB op-amp open-loop gain and battery coupling
 * The banks carry no DC current, so the pair does not move the operating point.
 .param trim1_b0=1 trim1_b1=0 trim1_b2=1 trim1_b3=0
 .param trim2_b0=0 trim2_b1=0 trim2_b2=1 trim2_b3=0
+.param gain_b0=0 gain_b1=0
 Vdd vdd 0 {vdd}
 Vdrvp drvp vss 0.6
 Vdrvn drvn vss 0.6
@@ -28,7 +30,7 @@ Veninj en_inj vss 0
 Venin en_in vss {vdd}
 xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
-+ init en_lp en_bp en_op en_inj en_in pd ocab_filter
++ init en_lp en_bp en_op en_inj en_in pd gain0 gain1 ocab_filter
 
 * Copy the filter's bias lines
 * The load resistors would otherwise pull vcm, which has about 260 kOhm behind it.
