@@ -69,3 +69,40 @@ def test_nearest_limit_refuses_bad_input():
         steps.nearest_limit([9.0], 11.5, 8.5)
     with pytest.raises(ValueError):
         steps.nearest_limit([9.0, math.inf], 8.5, 11.5)
+
+
+LEVELS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+
+
+def test_common_mode_range_known_answer():
+    values = [17.0, 17.8, 17.85, 17.87, 17.88, 17.86, 17.7, 16.0]
+    assert steps.common_mode_range(LEVELS, values, 0.6, 0.1) == (0.3, 0.7, True, True)
+
+
+def test_common_mode_range_any_order():
+    values = [17.0, 17.8, 17.85, 17.87, 17.88, 17.86, 17.7, 16.0]
+    pairs = list(zip(LEVELS, values))[::-1]
+    levels, shuffled = zip(*pairs)
+    assert steps.common_mode_range(levels, shuffled, 0.6, 0.1) == (0.3, 0.7, True, True)
+
+
+def test_common_mode_range_open_ends():
+    values = [5.7] * len(LEVELS)
+    assert steps.common_mode_range(LEVELS, values, 0.6, 0.1) == (0.2, 0.9, False, False)
+
+
+def test_common_mode_range_stops_at_first_break():
+    # a level that comes back inside past a break does not widen the range
+    values = [5.7, 5.7, 4.0, 5.7, 5.7, 5.7, 5.7, 5.7]
+    assert steps.common_mode_range(LEVELS, values, 0.6, 0.1)[:2] == (0.5, 0.9)
+
+
+def test_common_mode_range_refuses_bad_input():
+    with pytest.raises(ValueError):
+        steps.common_mode_range(LEVELS, [1.0] * len(LEVELS), 0.65, 0.1)
+    with pytest.raises(ValueError):
+        steps.common_mode_range(LEVELS, [1.0] * 3, 0.6, 0.1)
+    with pytest.raises(ValueError):
+        steps.common_mode_range([0.6, 0.6], [1.0, 1.0], 0.6, 0.1)
+    with pytest.raises(ValueError):
+        steps.common_mode_range(LEVELS, [1.0, math.nan] + [1.0] * 6, 0.6, 0.1)

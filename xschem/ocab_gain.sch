@@ -292,9 +292,10 @@ C {lab_pin.sym} 2220 500 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 500 0 0 {name=l188 sig_type=std_logic lab=enc_n}
 T {MS..N, MS..P: one transmission gate per branch, 1u/0.2u and 2u/0.2u.
 The gate sits at the summing node, near vcm, so an on switch carries only
-the branch's signal current. About 3 kOhm at the slow corner, 0.15 % of
-branch C's 2.21 MOhm. Off, the branch end follows its input through the
-string, so it keeps a DC path. 0.2u long against the leakage of 125 C.} 2320 -120 0 0 0.3 0.3 {}
+the branch's signal current. About 3 kOhm at typical and 11 kOhm at the
+slow corner, 0.5 % of branch C's 2.21 MOhm. Off, the branch end follows its
+input through the string, so it keeps a DC path. 0.2u long against the
+leakage of 125 C.} 2320 -120 0 0 0.3 0.3 {}
 T {Step decoder} 1940 520 0 0 0.45 0.45 {}
 T {Codes 0 to 3 switch in branch A, then A and B, then A, B and C,
 so the input conductance is 1, 2, 4 and 8 times R1's.

@@ -147,50 +147,50 @@ C {lab_pin.sym} 730 1320 0 0 {name=l98 sig_type=std_logic lab=inj_pgate}
 C {lab_pin.sym} 770 1320 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {0.5/0.13 strong pull-down turns the path's NMOS off fast.} 910 1295 0 0 0.2 0.2 {}
 T {Input pass gate, closed while injection is off} 1480 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNpassp l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNpassp l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1520 -30 0 1 {name=l100 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1520 30 0 1 {name=l101 sig_type=std_logic lab=finp}
 C {lab_pin.sym} 1480 0 0 0 {name=l102 sig_type=std_logic lab=in_ngate}
 C {lab_pin.sym} 1520 0 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {0.5/0.3. L 0.3 keeps Vth low at ss, so the gate stays under 25 kOhm from 0.3 to 0.7 V.} 1660 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 120 0 0 {name=MPpassp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2/0.3. L 0.3 keeps Vth low at ss. Wide, because at the +18 dB step each input sees 1.1 MOhm.} 1660 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 120 0 0 {name=MPpassp l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.7u pd=16.7u}
 C {lab_pin.sym} 1520 90 0 1 {name=l104 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1520 150 0 1 {name=l105 sig_type=std_logic lab=finp}
 C {lab_pin.sym} 1480 120 0 0 {name=l106 sig_type=std_logic lab=in_pgate}
 C {lab_pin.sym} 1520 120 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {2/0.3 carries the top of the input range, 9 kOhm at 0.7 V at ss.} 1660 95 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MNpassn l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {8/0.3 carries the top of the input range. The pair stays under 7 kOhm from 0.3 to 0.7 V at ss.} 1660 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MNpassn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1520 270 0 1 {name=l108 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1520 330 0 1 {name=l109 sig_type=std_logic lab=finn}
 C {lab_pin.sym} 1480 300 0 0 {name=l110 sig_type=std_logic lab=in_ngate}
 C {lab_pin.sym} 1520 300 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {0.5/0.3. L 0.3 keeps Vth low at ss, so the gate stays under 25 kOhm from 0.3 to 0.7 V.} 1660 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 420 0 0 {name=MPpassn l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {2/0.3. L 0.3 keeps Vth low at ss. Wide, because at the +18 dB step each input sees 1.1 MOhm.} 1660 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 420 0 0 {name=MPpassn l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.7u pd=16.7u}
 C {lab_pin.sym} 1520 390 0 1 {name=l112 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1520 450 0 1 {name=l113 sig_type=std_logic lab=finn}
 C {lab_pin.sym} 1480 420 0 0 {name=l114 sig_type=std_logic lab=in_pgate}
 C {lab_pin.sym} 1520 420 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {2/0.3 carries the top of the input range, 9 kOhm at 0.7 V at ss.} 1660 395 0 0 0.2 0.2 {}
+T {8/0.3 carries the top of the input range. The pair stays under 7 kOhm from 0.3 to 0.7 V at ss.} 1660 395 0 0 0.2 0.2 {}
 T {Injection gate, bus to filter input} 1480 580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MNinjp l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MNinjp l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1520 670 0 1 {name=l116 sig_type=std_logic lab=tbusp}
 C {lab_pin.sym} 1520 730 0 1 {name=l117 sig_type=std_logic lab=finp}
 C {lab_pin.sym} 1480 700 0 0 {name=l118 sig_type=std_logic lab=inj_ngate}
 C {lab_pin.sym} 1520 700 0 1 {name=l119 sig_type=std_logic lab=vss}
 T {Same as the input pass NMOS, so the injected and pin gains match.} 1660 675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 820 0 0 {name=MPinjp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 820 0 0 {name=MPinjp l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.7u pd=16.7u}
 C {lab_pin.sym} 1520 790 0 1 {name=l120 sig_type=std_logic lab=tbusp}
 C {lab_pin.sym} 1520 850 0 1 {name=l121 sig_type=std_logic lab=finp}
 C {lab_pin.sym} 1480 820 0 0 {name=l122 sig_type=std_logic lab=inj_pgate}
 C {lab_pin.sym} 1520 820 0 1 {name=l123 sig_type=std_logic lab=vdd}
 T {Same as the input pass PMOS, so the injected and pin gains match.} 1660 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNinjn l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNinjn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1520 970 0 1 {name=l124 sig_type=std_logic lab=tbusn}
 C {lab_pin.sym} 1520 1030 0 1 {name=l125 sig_type=std_logic lab=finn}
 C {lab_pin.sym} 1480 1000 0 0 {name=l126 sig_type=std_logic lab=inj_ngate}
 C {lab_pin.sym} 1520 1000 0 1 {name=l127 sig_type=std_logic lab=vss}
 T {Same as the input pass NMOS, so the injected and pin gains match.} 1660 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1120 0 0 {name=MPinjn l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1120 0 0 {name=MPinjn l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.7u pd=16.7u}
 C {lab_pin.sym} 1520 1090 0 1 {name=l128 sig_type=std_logic lab=tbusn}
 C {lab_pin.sym} 1520 1150 0 1 {name=l129 sig_type=std_logic lab=finn}
 C {lab_pin.sym} 1480 1120 0 0 {name=l130 sig_type=std_logic lab=inj_pgate}
