@@ -158,30 +158,43 @@ def test_inverse_gain_garbled_fails():
         model.inverse_gain(freq, ["gain"] * len(freq), 12e3)
 
 
+def steps(r1):
+    """R1 at the four gain steps, the input conductance 1, 2, 4 and 8 times step 0's."""
+    return (r1, r1 / 2, r1 / 4, r1 / 8)
+
+
+R1 = steps(8.84e6)
+
+
 def test_biquad_parameters_ideal():
     r, c = 884e3, 15e-12
-    parameters = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
+    parameters = model.biquad_parameters(R1, 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
     print(parameters)
     assert parameters["F0_HZ"] == pytest.approx(1 / (2 * math.pi * r * c), rel=1e-9)
     assert parameters["Q"] == pytest.approx(10.0, rel=1e-6)
     assert parameters["PEAK_GAIN"] == pytest.approx(-1.0, rel=1e-6)
     assert parameters["LP_GAIN"] == pytest.approx(0.1, rel=1e-9)
+    for step, ratio in ((1, 2.0), (2, 4.0), (3, 8.0)):
+        assert parameters[f"INPUT_STEP{step}"] == pytest.approx(ratio, rel=1e-12)
+    assert abs(parameters["LOSS1"]) < 1e-11
 
 
 def test_biquad_parameters_unequal_capacitors():
-    parameters = model.biquad_parameters(8e6, 8e6, 1e6, 1e6, 20e-12, 5e-12, IDEAL, IDEAL, 1.0)
+    parameters = model.biquad_parameters(steps(8e6), 8e6, 1e6, 1e6, 20e-12, 5e-12, IDEAL, IDEAL, 1.0)
     assert parameters["F0_HZ"] == pytest.approx(1 / (2 * math.pi * 1e6 * 10e-12), rel=1e-9)
     assert parameters["Q"] == pytest.approx(16.0, rel=1e-6)
 
 
-def test_biquad_parameters_single_pole_gives_the_old_formula():
+def test_biquad_parameters_single_pole():
+    # Op-amp 1's loss counts 1.2 times here (G1 and G2 a tenth of w0 C each, G3 equal to it)
+    # and op-amp 2's once, while each lag counts once.
     r, c = 884e3, 15e-12
     f0 = 1 / (2 * math.pi * r * c)
     for a0, gbw in ((400, 1e15), (1e12, 500 * f0), (420, 5.5e6), (60, 3e6)):
         opamp = single_pole(a0, gbw)
-        q = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, opamp, opamp, 1.0)["Q"]
+        q = model.biquad_parameters(R1, 8.84e6, r, r, c, c, opamp, opamp, 1.0)["Q"]
         print(f"A0 {a0:g}, GBW {gbw:.4g} Hz: Q {q:.6f}")
-        assert q == pytest.approx(1 / (0.1 + 2 / a0 - 2 * f0 / gbw), rel=1e-6)
+        assert q == pytest.approx(1 / (0.1 + 2.2 / a0 - 2 * f0 / gbw), rel=1e-6)
 
 
 def test_biquad_parameters_take_the_gain_at_f0():
@@ -190,13 +203,54 @@ def test_biquad_parameters_take_the_gain_at_f0():
     f0 = 1 / (2 * math.pi * r * c)
     a, b = 0.005, 0.003
     opamp = linear_inverse(400, (a - 1 / 400) / f0, b / f0)
-    parameters = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, opamp, opamp, 1.0)
+    parameters = model.biquad_parameters(R1, 8.84e6, r, r, c, c, opamp, opamp, 1.0)
     print(parameters)
-    assert parameters["Q"] == pytest.approx(1 / (0.1 + 2 * a - 2 * b), rel=1e-6)
+    assert parameters["Q"] == pytest.approx(1 / (0.1 + 2.2 * a - 2 * b), rel=1e-6)
     assert parameters["PEAK_GAIN"] == pytest.approx(-parameters["Q"] / 10, rel=1e-6)
-    for wrong in (1 / (0.1 + 4 * a - 2 * b), 1 / (0.1 + a - 2 * b), 1 / (0.1 + 2 * a + 2 * b),
-                  1 / (0.1 + 2 * a - 4 * b), 1 / (0.1 + 2 / 400 - 2 * b)):
-        assert abs(parameters["Q"] / wrong - 1) > 0.01
+    assert parameters["LOSS1"] == pytest.approx(a, rel=1e-6)
+    for wrong in (1 / (0.1 + 2 * a - 2 * b), 1 / (0.1 + 4 * a - 2 * b), 1 / (0.1 + 2.2 * a + 2 * b),
+                  1 / (0.1 + 2.2 * a - 4 * b), 1 / (0.1 + 2.2 / 400 - 2 * b)):
+        assert abs(parameters["Q"] / wrong - 1) > 0.005
+
+
+def test_biquad_parameters_conductance_factors_known_answer():
+    # f0 is 1/(2 pi 1 MOhm 10 pF), so w0 C1 is 2 uS and w0 C2 0.5 uS. Op-amp 1's node carries
+    # 1/8 + 1/8 + 1 uS, a factor of 0.625, and op-amp 2's 1 uS, a factor of 2.
+    lossy = linear_inverse(1e12, 0.004 / (1e5 / (2 * math.pi)), 0)
+    parameters = model.biquad_parameters(steps(8e6), 8e6, 1e6, 1e6, 20e-12, 5e-12, lossy, IDEAL, 1.0)
+    assert parameters["Q"] == pytest.approx(1 / (1 / 16 + 0.625 * 0.004), rel=1e-6)
+    assert parameters["LOSS1"] == pytest.approx(0.004, rel=1e-6)
+
+    # the same op-amps in the other order
+    swapped = model.biquad_parameters(steps(8e6), 8e6, 1e6, 1e6, 20e-12, 5e-12, IDEAL, lossy, 1.0)
+    assert swapped["Q"] == pytest.approx(1 / (1 / 16 + 2.0 * 0.004), rel=1e-6)
+    assert swapped["LOSS1"] == pytest.approx(0, abs=1e-11)
+
+
+def test_biquad_parameters_step_loss_follows_the_conductance():
+    # At step 3 op-amp 1's node carries 8 G1 + G2 + G3, a factor of 1.9, and the step's
+    # added damping (r - 1) |PEAK_GAIN|/Q LOSS1 must bring 1/Q from 1.2 a to exactly that.
+    r, c = 884e3, 15e-12
+    f0 = 1 / (2 * math.pi * r * c)
+    a = 0.002
+    lossy = linear_inverse(1e12, a / f0, 0)
+    parameters = model.biquad_parameters(R1, 8.84e6, r, r, c, c, lossy, IDEAL, 1.0)
+    coefficient = abs(parameters["PEAK_GAIN"]) / parameters["Q"]
+    assert coefficient == pytest.approx(0.1, rel=1e-6)
+    assert 1 / parameters["Q"] == pytest.approx(0.1 + 1.2 * a, rel=1e-9)
+    for step, factor in ((1, 1.3), (2, 1.5), (3, 1.9)):
+        ratio = parameters[f"INPUT_STEP{step}"]
+        damping = 1 / parameters["Q"] + (ratio - 1) * coefficient * parameters["LOSS1"]
+        assert damping == pytest.approx(0.1 + factor * a, rel=1e-9)
+
+
+def test_biquad_parameters_switched_steps():
+    # Switches in series with the branches leave each ratio short of 2, 4 and 8.
+    r, c = 884e3, 15e-12
+    r1 = (8.84e6, 4.43e6, 2.225e6, 1.12e6)
+    parameters = model.biquad_parameters(r1, 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
+    for step in (1, 2, 3):
+        assert parameters[f"INPUT_STEP{step}"] == pytest.approx(r1[0] / r1[step], rel=1e-12)
 
 
 def test_biquad_parameters_each_integrator_counts_once():
@@ -204,27 +258,57 @@ def test_biquad_parameters_each_integrator_counts_once():
     f0 = 1 / (2 * math.pi * r * c)
     lossy = linear_inverse(200, 0, 0.001 / f0)
     lagging = linear_inverse(1e12, 0, 0.004 / f0)
-    expected = 1 / (0.1 + (1 / 200 - 0.001) + (0 - 0.004))
-    for first, second in ((lossy, lagging), (lagging, lossy)):
-        q = model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, first, second, 1.0)["Q"]
-        assert q == pytest.approx(expected, rel=1e-6)
+    expected = {"lossy first": 1 / (0.1 + (1.2 / 200 - 0.001) + (0 - 0.004)),
+                "lagging first": 1 / (0.1 + (0 - 0.004) + (1 / 200 - 0.001))}
+    for name, (first, second) in (("lossy first", (lossy, lagging)), ("lagging first", (lagging, lossy))):
+        q = model.biquad_parameters(R1, 8.84e6, r, r, c, c, first, second, 1.0)["Q"]
+        assert q == pytest.approx(expected[name], rel=1e-6)
+
+
+def test_biquad_parameters_swapped_arguments():
+    r, c = 884e3, 15e-12
+    with pytest.raises(ValueError, match="r1: expected one dimension"):
+        model.biquad_parameters(8.84e6, R1, r, r, c, c, IDEAL, IDEAL, 1.0)
+    with pytest.raises(ValueError, match="does not fall"):
+        model.biquad_parameters(R1[::-1], 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
+    with pytest.raises(ValueError, match="does not fall"):
+        model.biquad_parameters((R1[0], R1[2], R1[1], R1[3]), 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
+
+    # R2 and R3 exchanged must not give the same Q
+    f0 = 1 / (2 * math.pi * r * c)
+    lossy = linear_inverse(1e12, 0.003 / f0, 0)
+    right = model.biquad_parameters(R1, 8.84e6, r, r, c, c, lossy, IDEAL, 1.0)
+    wrong = model.biquad_parameters(R1, r, 8.84e6, r, c, c, lossy, IDEAL, 1.0)
+    assert abs(wrong["Q"] / right["Q"] - 1) > 0.01
 
 
 def test_biquad_parameters_garbled_fails():
     r, c = 884e3, 15e-12
     f0 = 1 / (2 * math.pi * r * c)
     with pytest.raises(ValueError, match="phase lag"):
-        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, single_pole(1e12, 10 * f0),
+        model.biquad_parameters(R1, 8.84e6, r, r, c, c, single_pole(1e12, 10 * f0),
                                 single_pole(1e12, 10 * f0), 1.0)
     with pytest.raises(ValueError, match="r2"):
-        model.biquad_parameters(8.84e6, -1, r, r, c, c, IDEAL, IDEAL, 1.0)
+        model.biquad_parameters(R1, -1, r, r, c, c, IDEAL, IDEAL, 1.0)
     with pytest.raises(ValueError, match="opamp2: expected a sweep"):
-        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, IDEAL, 420, 1.0)
+        model.biquad_parameters(R1, 8.84e6, r, r, c, c, IDEAL, 420, 1.0)
     with pytest.raises(ValueError, match="outside the sweep"):
-        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, single_pole(420, 5.5e6, SWEEP[:100]), IDEAL, 1.0)
+        model.biquad_parameters(R1, 8.84e6, r, r, c, c, single_pole(420, 5.5e6, SWEEP[:100]), IDEAL, 1.0)
     freq, gain = single_pole(420, 5.5e6)
     with pytest.raises(ValueError, match="not positive"):
-        model.biquad_parameters(8.84e6, 8.84e6, r, r, c, c, IDEAL, (freq, -gain), 1.0)
+        model.biquad_parameters(R1, 8.84e6, r, r, c, c, IDEAL, (freq, -gain), 1.0)
+
+
+@pytest.mark.parametrize("r1, message", [(R1[:3], "3 values"), ((*R1, R1[3] / 2), "5 values"),
+                                         ((R1[0], math.nan, R1[2], R1[3]), "non-finite"),
+                                         ((R1[0], -R1[1], R1[2], R1[3]), "zero or negative"),
+                                         ((R1[0], "4.42 MOhm", R1[2], R1[3]), "not a numeric"),
+                                         ((R1[0], R1[0], R1[2], R1[3]), "does not fall"),
+                                         ([R1], "expected one dimension")])
+def test_biquad_parameters_garbled_steps_fail(r1, message):
+    r, c = 884e3, 15e-12
+    with pytest.raises(ValueError, match=message):
+        model.biquad_parameters(r1, 8.84e6, r, r, c, c, IDEAL, IDEAL, 1.0)
 
 
 def test_error_pct_both_orders():
