@@ -3,14 +3,18 @@
 `timescale 1ns / 1ps
 
 module ocab_model #(
-    parameter real F0_HZ      = 12.0e3,
-    parameter real Q          = 10.0,
-    parameter real PEAK_GAIN  = 1.0,
-    parameter real LP_GAIN    = -0.1,
-    parameter real BP_LIMIT_V = 0.8,
-    parameter real LP_LIMIT_V = 0.8,
-    parameter real STEP_NS    = 100.0,
-    parameter real HOLD_NS    = 157.7e3
+    parameter real F0_HZ       = 12.0e3,
+    parameter real Q           = 10.0,
+    parameter real PEAK_GAIN   = 1.0,
+    parameter real LP_GAIN     = -0.1,
+    parameter real BP_LIMIT_V  = 0.8,
+    parameter real LP_LIMIT_V  = 0.8,
+    parameter real INPUT_STEP1 = 2.0,
+    parameter real INPUT_STEP2 = 4.0,
+    parameter real INPUT_STEP3 = 8.0,
+    parameter real LOSS1       = 0.0,
+    parameter real STEP_NS     = 100.0,
+    parameter real HOLD_NS     = 157.7e3
 ) (
     input  real  vin,
     input  real  vbus_drive,
@@ -22,6 +26,7 @@ module ocab_model #(
     input  logic en_op,
     input  logic en_inj,
     input  logic en_in,
+    input  logic [1:0] gain,
     output real  vfilter,
     output real  vbp,
     output real  vlp,
@@ -36,12 +41,20 @@ module ocab_model #(
 
     // lowpass scale
     // The lowpass state x follows w0 bp / s, so its DC gain is PEAK_GAIN / Q and
-    // the lowpass output LP_SCALE x has a DC gain of LP_GAIN.
+    // the lowpass output LP_SCALE x has a DC gain of LP_GAIN at the 0 dB step.
+    // The scale is -R3 Q0 / R2, so a gain step raises the lowpass gain with the
+    // input coefficient and leaves the scale alone.
     localparam real LP_SCALE = LP_GAIN * Q / PEAK_GAIN;
+
+    // input coefficient of the 0 dB step
+    localparam real INPUT_SCALE = PEAK_GAIN / Q;
+    localparam real INPUT_SIZE  = INPUT_SCALE < 0.0 ? -INPUT_SCALE : INPUT_SCALE;
 
     real bp;
     real x;
     real drive;
+    real ratio;
+    real damping;
     integer taps;
     logic request = 1'b0;
     logic timing = 1'b0;
@@ -53,6 +66,18 @@ module ocab_model #(
         if (value < -limit)
             return -limit;
         return value;
+    endfunction
+
+    // input conductance of each gain step over the 0 dB step's
+    // An unknown code gives no input, so an undriven gain pin shows as a silent bandpass.
+    function automatic real input_ratio(input logic [1:0] code);
+        case (code)
+            2'b00:   return 1.0;
+            2'b01:   return INPUT_STEP1;
+            2'b10:   return INPUT_STEP2;
+            2'b11:   return INPUT_STEP3;
+            default: return 0.0;
+        endcase
     endfunction
 
     // filter input from the pins and the bus
@@ -89,6 +114,8 @@ module ocab_model #(
     // The bandpass state is updated first and the lowpass state takes the new
     // value (semi-implicit Euler), which keeps the loop lossless, so the
     // resonance moves by (w0 h)^2 / 24, under 1e-5 at the default step.
+    // A gain step scales the input coefficient by its conductance ratio, and op-amp
+    // 1's loss on the added conductance adds (ratio - 1) INPUT_SIZE LOSS1 to 1/Q.
     initial begin
         bp = 0.0;
         x  = 0.0;
@@ -98,7 +125,9 @@ module ocab_model #(
                 bp = 0.0;
                 x  = 0.0;
             end else begin
-                bp = bp + STEP * OMEGA * (PEAK_GAIN / Q * vfilter - bp / Q - x);
+                ratio   = input_ratio(gain);
+                damping = 1.0 / Q + (ratio - 1.0) * INPUT_SIZE * LOSS1;
+                bp = bp + STEP * OMEGA * (INPUT_SCALE * ratio * vfilter - damping * bp - x);
                 bp = clip(bp, BP_LIMIT_V);
                 x  = x + STEP * OMEGA * bp;
                 x  = clip(x, LP_LIMIT_V / (LP_SCALE < 0.0 ? -LP_SCALE : LP_SCALE));

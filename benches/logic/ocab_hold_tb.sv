@@ -32,7 +32,7 @@ module ocab_hold_tb;
 
     ocab_model #(.F0_HZ(F0_HZ), .Q(10.0), .PEAK_GAIN(GAIN), .LP_GAIN(0.1)) model (
         .vin(vin), .vbus_drive(0.0), .init(init), .pd(pd), .bias_ok(bias_ok),
-        .en_lp(en_lp), .en_bp(en_bp), .en_op(en_op), .en_inj(en_inj), .en_in(en_in),
+        .en_lp(en_lp), .en_bp(en_bp), .en_op(en_op), .en_inj(en_inj), .en_in(en_in), .gain(2'b00),
         .vfilter(vfilter), .vbp(vbp), .vlp(vlp), .vop1(vop1), .vbus(vbus), .bus_driven(bus_driven)
     );
 

@@ -14,6 +14,7 @@ module ocab_logic_tb;
 
     logic rst_n, tclk, tcs_n, tdi;
     logic tdo, init, en_lp, en_bp, en_op, en_inj, en_in;
+    logic [1:0] gain = 2'b00;
     real vin, vbus_drive;
     real vfilter, vbp, vlp, vop1, vbus;
     logic bus_driven;
@@ -28,7 +29,7 @@ module ocab_logic_tb;
 
     ocab_model #(.F0_HZ(F0_HZ), .Q(10.0), .PEAK_GAIN(GAIN), .LP_GAIN(0.1)) model (
         .vin(vin), .vbus_drive(vbus_drive), .init(init), .pd(1'b0), .bias_ok(1'b1),
-        .en_lp(en_lp), .en_bp(en_bp), .en_op(en_op), .en_inj(en_inj), .en_in(en_in),
+        .en_lp(en_lp), .en_bp(en_bp), .en_op(en_op), .en_inj(en_inj), .en_in(en_in), .gain(gain),
         .vfilter(vfilter), .vbp(vbp), .vlp(vlp), .vop1(vop1), .vbus(vbus), .bus_driven(bus_driven)
     );
 
@@ -130,6 +131,17 @@ module ocab_logic_tb;
         end
     endtask
 
+    // bandpass peak at one gain code against the 0 dB step's, within 2% of the larger
+    task automatic expect_gain_step(input logic [1:0] code, input real ratio, input real reference);
+        real peak;
+        gain = code;
+        #(3.0e6);
+        bandpass_peak(peak);
+        check(peak > (ratio - 0.02 * (ratio > 1.0 ? ratio : 1.0)) * reference
+              && peak < (ratio + 0.02 * (ratio > 1.0 ? ratio : 1.0)) * reference,
+              $sformatf("gain code %b gives %.4f times the 0 dB peak, expected %.1f", code, peak / reference, ratio));
+    endtask
+
     real peak;
 
     initial begin
@@ -178,6 +190,14 @@ module ocab_logic_tb;
         bandpass_peak(peak);
         check(peak > 0.9 * BUS_AMP * -GAIN && peak < 1.1 * BUS_AMP * -GAIN,
               $sformatf("injected tone at f0 gives a bandpass peak of %.4f V, expected %.4f V", peak, BUS_AMP * -GAIN));
+
+        // gain steps on the injected tone
+        // A swapped pair of gain bits gives four times the 0 dB peak at code 1.
+        $display("logic_tb: gain steps");
+        expect_gain_step(2'b11, 8.0, peak);
+        expect_gain_step(2'b01, 2.0, peak);
+        expect_gain_step(2'bx0, 0.0, peak);
+        gain = 2'b00;
         write_word(3'b000);
         expect_word(3'b000, "000 after injection");
         expect_routing(3'b000, "000 after injection");

@@ -4,17 +4,22 @@
 
 module model_tones_tb;
 
-    parameter real F0_HZ      = 12.0e3;
-    parameter real Q          = 10.0;
-    parameter real PEAK_GAIN  = 1.0;
-    parameter real LP_GAIN    = -0.1;
-    parameter real BP_LIMIT_V = 0.8;
-    parameter real LP_LIMIT_V = 0.8;
-    parameter real AMPLITUDE  = 0.01;
-    parameter real SETTLE_TAU = 8.0;
-    parameter integer PERIODS = 12;
-    parameter real STEP_NS    = 100.0;
-    parameter real SAMPLE_NS  = 500.0;
+    parameter real F0_HZ       = 12.0e3;
+    parameter real Q           = 10.0;
+    parameter real PEAK_GAIN   = 1.0;
+    parameter real LP_GAIN     = -0.1;
+    parameter real BP_LIMIT_V  = 0.8;
+    parameter real LP_LIMIT_V  = 0.8;
+    parameter real INPUT_STEP1 = 2.0;
+    parameter real INPUT_STEP2 = 4.0;
+    parameter real INPUT_STEP3 = 8.0;
+    parameter real LOSS1       = 0.0;
+    parameter integer GAIN_STEP = 0;
+    parameter real AMPLITUDE   = 0.01;
+    parameter real SETTLE_TAU  = 8.0;
+    parameter integer PERIODS  = 12;
+    parameter real STEP_NS     = 100.0;
+    parameter real SAMPLE_NS   = 500.0;
 
     localparam real PI  = 3.14159265358979;
     localparam real TAU = 2.0 * Q / (2.0 * PI * F0_HZ);
@@ -25,10 +30,11 @@ module model_tones_tb;
 
     ocab_model #(
         .F0_HZ(F0_HZ), .Q(Q), .PEAK_GAIN(PEAK_GAIN), .LP_GAIN(LP_GAIN),
-        .BP_LIMIT_V(BP_LIMIT_V), .LP_LIMIT_V(LP_LIMIT_V), .STEP_NS(STEP_NS)
+        .BP_LIMIT_V(BP_LIMIT_V), .LP_LIMIT_V(LP_LIMIT_V), .INPUT_STEP1(INPUT_STEP1),
+        .INPUT_STEP2(INPUT_STEP2), .INPUT_STEP3(INPUT_STEP3), .LOSS1(LOSS1), .STEP_NS(STEP_NS)
     ) model (
         .vin(vin), .vbus_drive(0.0), .init(1'b0), .pd(1'b0), .bias_ok(1'b1),
-        .en_lp(1'b0), .en_bp(1'b0), .en_op(1'b0), .en_inj(1'b0), .en_in(1'b1),
+        .en_lp(1'b0), .en_bp(1'b0), .en_op(1'b0), .en_inj(1'b0), .en_in(1'b1), .gain(GAIN_STEP[1:0]),
         .vfilter(vfilter), .vbp(vbp), .vlp(vlp), .vop1(vop1), .vbus(vbus), .bus_driven(bus_driven)
     );
 
@@ -45,6 +51,12 @@ module model_tones_tb;
     real since_sample_ns;
 
     initial begin
+        // refuse a step the gain pins can't carry
+        if (GAIN_STEP < 0 || GAIN_STEP > 3) begin
+            $display("model_tones_tb: GAIN_STEP %0d lies outside 0 to 3", GAIN_STEP);
+            $finish(1);
+        end
+
         // open the tone list and the record
         if (!$value$plusargs("tones=%s", tones_path) || !$value$plusargs("out=%s", out_path)) begin
             $display("model_tones_tb: usage +tones=FILE +out=FILE");
