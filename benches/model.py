@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 import benchlib
-from ocabmeas import ac, io, loop, model, tones
+import gain
+from ocabmeas import ac, io, loop, model, steps, tones
 
 ROOT = benchlib.ROOT
 MODEL_SOURCES = (ROOT / "rtl" / "ocab_model.sv", ROOT / "benches" / "model" / "model_tones_tb.sv")
@@ -50,31 +51,46 @@ def resistor_lines(name, drive):
     return lines
 
 
+def gain_lines(name, step):
+    """One gain-step block on the driven ends and summing nodes of resistor block name."""
+    pins = " ".join("vdd" if value else "vss" for value in benchlib.gain_params(step).values())
+    return [f"x{name}_gain vdd vss {name}_dp {name}_dn {name}_s1p {name}_s1n {pins} ocab_gain"]
+
+
 def passives(corner, folder, codes):
-    """Bank capacitance at each code and R1 to R4, from AC runs of the blocks at 12 kHz."""
+    """Bank capacitance at each code, R1 at each gain step and R2 to R4, from AC runs of the blocks at 12 kHz.
+
+    R1 of a step is the input resistor block in parallel with a gain block set to that step,
+    so the branches' switches are included. resistance[1] lists it for steps 0 to 3.
+    """
     codes = sorted(set(codes))
     lines = [block_head(corner, "OCAB model passives")]
     for code in codes:
         lines += bank_lines(f"bank{code}", code)
-    for drive in ("fin", "bp", "lp"):
+    for step in range(benchlib.GAIN_STEPS):
+        lines += resistor_lines(f"rfin{step}", "fin") + gain_lines(f"rfin{step}", step)
+    for drive in ("bp", "lp"):
         lines += resistor_lines(f"r{drive}", drive)
     probes = [f"i(vb_bank{code})" for code in codes]
-    lets = ["let g1 = i(vp_rfin_s1n) - i(vp_rfin_s1p)",
-            "let g2 = i(vp_rbp_s1n) - i(vp_rbp_s1p)",
-            "let g3 = i(vp_rlp_s1p) - i(vp_rlp_s1n)",
-            "let g4 = i(vp_rbp_s2n) - i(vp_rbp_s2p)"]
+    inputs = [f"g1_{step}" for step in range(benchlib.GAIN_STEPS)]
+    lets = [f"let g1_{step} = i(vp_rfin{step}_s1n) - i(vp_rfin{step}_s1p)" for step in range(benchlib.GAIN_STEPS)]
+    lets += ["let g2 = i(vp_rbp_s1n) - i(vp_rbp_s1p)",
+             "let g3 = i(vp_rlp_s1p) - i(vp_rlp_s1n)",
+             "let g4 = i(vp_rbp_s2n) - i(vp_rbp_s2p)"]
     lines += [".control", f"ac lin 1 {BLOCK_FREQ:g} {BLOCK_FREQ:g}", *lets,
-              "wrdata passives.txt g1 g2 g3 g4 " + " ".join(probes), ".endc", ".end"]
+              f"wrdata passives.txt {' '.join(inputs)} g2 g3 g4 " + " ".join(probes), ".endc", ".end"]
     benchlib.run_ngspice(folder, "passives", "\n".join(lines) + "\n")
     data = io.read_wrdata(Path(folder) / "passives.txt")
 
     omega = 2 * math.pi * BLOCK_FREQ
-    resistance = {}
-    for index, conductance in enumerate(io.require(data, "g1", "g2", "g3", "g4"), start=1):
+    names = [*(f"R1 at step {step}" for step in range(benchlib.GAIN_STEPS)), "R2", "R3", "R4"]
+    values = []
+    for name, conductance in zip(names, io.require(data, *inputs, "g2", "g3", "g4")):
         value = float(np.real(conductance[0]))
         if value <= 0:
-            raise benchlib.BenchError(f"R{index} reads a conductance of {value:.4g} S")
-        resistance[index] = 1 / value
+            raise benchlib.BenchError(f"{name} reads a conductance of {value:.4g} S")
+        values.append(1 / value)
+    resistance = {1: values[:benchlib.GAIN_STEPS], 2: values[-3], 3: values[-2], 4: values[-1]}
     capacitance = {}
     for code, current in zip(codes, io.require(data, *probes)):
         capacitance[code] = abs(float(np.imag(current[0]))) / omega
@@ -169,8 +185,8 @@ def opamp(corner, folder, codes):
 
     data = io.read_wrdata(Path(folder) / "openloop.txt")
     freq, *gains = io.require(data, "frequency", *(f"gain{index}" for index in OPERATING_POINTS))
-    sweeps = [(freq.real, gain) for gain in gains]
-    gbw = min(loop.phase_margin(freq.real, gain).f_unity_hz for gain in gains)
+    sweeps = [(freq.real, response) for response in gains]
+    gbw = min(loop.phase_margin(freq.real, response).f_unity_hz for response in gains)
     data = io.read_wrdata(Path(folder) / "limit.txt")
     vin, vout = io.require(data, "vin", "vout")
     # the inverting stage puts the swept input in falling order of output
@@ -197,10 +213,10 @@ def compile_model(folder, parameters):
         raise benchlib.BenchError(f"iverilog exit {result.returncode}, see {folder / 'iverilog.log'}")
 
 
-def model_response(folder, parameters, span=TONE_SPAN, per_decade=TONES_PER_DECADE):
-    """f0, Q and peak gain of the model, measured from its stepped-tone response in Icarus."""
+def model_response(folder, parameters, span=TONE_SPAN, per_decade=TONES_PER_DECADE, step=0):
+    """f0, Q and peak gain of the model at one gain step, measured from its stepped-tone response in Icarus."""
     folder = Path(folder)
-    compile_model(folder, parameters)
+    compile_model(folder, {**parameters, "GAIN_STEP": step})
 
     # widen and thin the tones with the expected bandwidth
     # Unequal bank codes move Q from about 5 to 18, and the bandpass measure needs
@@ -216,15 +232,17 @@ def model_response(folder, parameters, span=TONE_SPAN, per_decade=TONES_PER_DECA
     if result.returncode != 0 or f"{len(freqs)} tones recorded" not in result.stdout:
         raise benchlib.BenchError(f"model run failed (exit {result.returncode}), see {folder / 'vvp.log'}")
     data = io.read_wrdata(folder / "record.txt")
-    freq, gain = tones.stepped_response(data, "vbp")
-    return ac.bandpass(freq, gain)
+    freq, response = tones.stepped_response(data, "vbp")
+    return ac.bandpass(freq, response)
 
 
 def blocks(corner, folder, codes, trimmed):
     resistance, capacitance = passives(corner, folder, codes)
     sweeps, gbw, limit = opamp(corner, folder, trimmed)
-    gains = ", ".join(f"{20 * math.log10(abs(gain[0])):.1f}" for _, gain in sweeps)
-    benchlib.log(f"blocks at {corner.name}: R1 {resistance[1] / 1e6:.4f} M, R2 {resistance[2] / 1e6:.4f} M, "
+    gains = ", ".join(f"{20 * math.log10(abs(response[0])):.1f}" for _, response in sweeps)
+    inputs = ", ".join(f"{value / 1e6:.4f}" for value in resistance[1])
+    benchlib.log(f"blocks at {corner.name}: R1 {inputs} M at steps 0 to {benchlib.GAIN_STEPS - 1}, "
+                 f"R2 {resistance[2] / 1e6:.4f} M, "
                  f"R3 {resistance[3] / 1e3:.1f} k, R4 {resistance[4] / 1e3:.1f} k, op-amp gain at 1 Hz {gains} dB, "
                  f"GBW {gbw / 1e6:.3f} MHz, output limit {limit:.3f} V")
     return resistance, capacitance, sweeps, limit
@@ -262,6 +280,23 @@ def map_jobs():
     return int(text)
 
 
+def step_figures(model_peaks_db, transistor_peaks_db):
+    """Peak gains of the model and the transistors at each gain step, the model's error at each
+    in dB, and gain_error_db, the error of largest size with its sign."""
+    for name, peaks in (("model", model_peaks_db), ("transistor", transistor_peaks_db)):
+        if len(peaks) != benchlib.GAIN_STEPS:
+            raise benchlib.BenchError(f"{len(peaks)} {name} peak gains, expected one for each of "
+                                      f"{benchlib.GAIN_STEPS} gain steps")
+    errors = [modelled - measured for modelled, measured in zip(model_peaks_db, transistor_peaks_db)]
+    figures = {}
+    for step, (modelled, measured, error) in enumerate(zip(model_peaks_db, transistor_peaks_db, errors)):
+        figures[f"model_peak_step{step}_db"] = modelled
+        figures[f"transistor_peak_step{step}_db"] = measured
+        figures[f"gain_error_step{step}_db"] = error
+    figures["gain_error_db"] = steps.largest(errors)
+    return figures
+
+
 def main():
     corner = benchlib.Corner()
     code1, code2, f0_transistors, q_transistors, _ = benchlib.trim_search(corner, corner.folder / "trim")
@@ -271,21 +306,31 @@ def main():
     codes = range(16) if sweep_all else (code1, code2)
     blocks_run = blocks(corner, corner.folder / "blocks", codes, (code1, code2))
 
-    # Model at the trimmed pair
+    # Model parameters at the trimmed pair
     parameters = parameters_at(blocks_run, code1, code2)
-    for index, (freq, gain) in enumerate(blocks_run[2], start=1):
-        inverse = model.inverse_gain(freq, gain, parameters["F0_HZ"])
+    for index, (freq, response) in enumerate(blocks_run[2], start=1):
+        inverse = model.inverse_gain(freq, response, parameters["F0_HZ"])
         benchlib.log(f"op-amp {index} at f0: |A| {1 / abs(inverse):.1f} at {-math.degrees(math.atan2(inverse.imag, inverse.real)):.1f} deg, "
                      f"1/A = {inverse.real:.5f} + j {inverse.imag:.5f}")
     benchlib.log("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in parameters.items()))
-    response = model_response(corner.folder / "model", parameters)
-    benchlib.log(f"model f0 {response.f0:.1f} Hz, Q {response.q:.2f}; transistors f0 {f0_transistors:.1f} Hz, "
+
+    # Transistors and model at each gain step
+    transistors = gain.sweep_steps(corner, corner.folder / "gain", (code1, code2))
+    results = []
+    for step, measured in enumerate(transistors):
+        results.append(model_response(corner.folder / "model" / f"step{step}", parameters, step=step))
+        benchlib.log(f"step {step}: model f0 {results[-1].f0:.1f} Hz, Q {results[-1].q:.3f}, "
+                     f"peak {results[-1].peak_db:+.3f} dB; transistors f0 {measured.f0:.1f} Hz, "
+                     f"Q {measured.q:.3f}, peak {measured.peak_db:+.3f} dB")
+    result = results[0]
+    benchlib.log(f"model f0 {result.f0:.1f} Hz, Q {result.q:.2f}; transistors f0 {f0_transistors:.1f} Hz, "
                  f"Q {q_transistors:.2f} at pair ({code1},{code2})")
 
-    benchlib.report(f0_error_pct=model.error_pct(response.f0, f0_transistors),
-                    q_error_pct=model.error_pct(response.q, q_transistors),
-                    model_f0_khz=response.f0 / 1e3, transistor_f0_khz=f0_transistors / 1e3,
-                    model_q=response.q, transistor_q=q_transistors)
+    benchlib.report(f0_error_pct=model.error_pct(result.f0, f0_transistors),
+                    q_error_pct=model.error_pct(result.q, q_transistors),
+                    model_f0_khz=result.f0 / 1e3, transistor_f0_khz=f0_transistors / 1e3,
+                    model_q=result.q, transistor_q=q_transistors,
+                    **step_figures([row.peak_db for row in results], [row.peak_db for row in transistors]))
 
     # Every pair, for the datasheet's map
     if sweep_all:
