@@ -13,7 +13,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_
 SCHEMATIC_CELLS := ocab_opamp ocab_bias ocab_capbank ocab_resistors ocab_testmux ocab_clamp ocab_gain
 NETLISTS := $(SCHEMATIC_CELLS:%=build/netlist/%.spice) build/netlist/ocab_testreg.spice
 
-.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step psrr-mismatch recover-hold ramp-limit flow plots results model-map schematic-plots clean
+.PHONY: all netlists test measure-test blocks signoff pending crossings supply-step psrr-mismatch recover-hold ramp-limit gain-steps flow plots results model-map schematic-plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -105,6 +105,31 @@ ramp-limit: netlists layout
 	-OCAB_RAMP_SEARCH=1 signoff sim signoff/ocab.toml power_order --corner slow_1p08V_m40C --samples 0 \
 	  --out build/ramp_limit -j 1
 	@grep '^longest_ramp_us = ' build/ramp_limit/spec/power_order/slow_1p08V_m40C/command.log
+
+# Datasheet figures of the gain steps, outside CI: each step's input common-mode range at each corner,
+# the output and input-referred noise of each step at typical, and the loops at the +18 dB step at each
+# corner. signoff sim calls the gain rows not measured in the range runs, which print none of their
+# figures, so the target judges each run's own lines instead.
+gain-steps: netlists layout
+	@rm -rf build/gain_steps
+	@for corner in $(CORNERS); do \
+	  echo "== input common-mode range of each step at $$corner"; \
+	  OCAB_GAIN_RANGE=1 signoff sim signoff/ocab.toml gain --corner $$corner --samples 0 -j 1 \
+	    --out build/gain_steps/range/$$corner > /dev/null 2>&1; \
+	  grep -E '^(cm_|summing_)' build/gain_steps/range/$$corner/spec/gain/$$corner/command.log || exit 1; \
+	done
+	@for step in 0 1 2 3; do \
+	  echo "== noise at step $$step, typ_1p20V_27C"; \
+	  OCAB_GAIN_STEP=$$step signoff sim signoff/ocab.toml noise --corner typ_1p20V_27C --samples 0 -j 1 \
+	    --out build/gain_steps/noise/$$step > /dev/null 2>&1; \
+	  grep -E '^(vn_|noise_peak)' build/gain_steps/noise/$$step/spec/noise/typ_1p20V_27C/command.log || exit 1; \
+	done
+	@for corner in $(CORNERS); do \
+	  echo "== loops at step 3, $$corner"; \
+	  OCAB_GAIN_STEP=3 signoff sim signoff/ocab.toml loop --corner $$corner --samples 0 -j 1 \
+	    --out build/gain_steps/loop/$$corner > /dev/null 2>&1; \
+	  grep -E '^pm_' build/gain_steps/loop/$$corner/spec/loop/$$corner/command.log || exit 1; \
+	done
 
 # The test register through the stock OpenROAD flow, timed at slow and fast
 flow:

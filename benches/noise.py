@@ -3,7 +3,7 @@
 from pathlib import Path
 
 import benchlib
-from ocabmeas import io, noise
+from ocabmeas import ac, io, noise
 
 BAND = (10e3, 14e3)
 
@@ -21,6 +21,10 @@ def main():
             f"vdrvn drvn vss dc {benchlib.input_cm()} ac -0.5",
             ".option sparse",
             ".control",
+            "ac dec 400 5k 30k",
+            "let hbp = v(bpp) - v(bpn)",
+            "wrdata gain.txt hbp",
+            "destroy all",
             "noise v(bpp,bpn) vdrvp dec 400 5k 30k",
             "setplot noise1",
             "wrdata noise.txt onoise_spectrum",
@@ -34,8 +38,16 @@ def main():
     data = io.read_wrdata(Path(folder) / "noise.txt")
     freq, density = io.require(data, "frequency", "onoise_spectrum")
     vn = noise.integrate_uvrms(freq.real, density.real, *BAND)
-    benchlib.log(f"output noise at pair ({code1},{code2}), {BAND[0] / 1e3:g} to {BAND[1] / 1e3:g} kHz: {vn:.2f} uV rms")
-    benchlib.report(vn_uvrms=vn)
+
+    # refer it to the input through the peak gain
+    data = io.read_wrdata(Path(folder) / "gain.txt")
+    freq, response = io.require(data, "frequency", "hbp")
+    peak_db = ac.bandpass(freq.real, response).peak_db
+    vn_in = vn / 10 ** (peak_db / 20)
+    benchlib.log(f"output noise at pair ({code1},{code2}), gain step {benchlib.gain_step()}, "
+                 f"{BAND[0] / 1e3:g} to {BAND[1] / 1e3:g} kHz: {vn:.2f} uV rms, peak gain {peak_db:+.2f} dB, "
+                 f"{vn_in:.2f} uV rms at the input")
+    benchlib.report(vn_uvrms=vn, vn_in_uvrms=vn_in, noise_peak_db=peak_db)
 
 
 if __name__ == "__main__":

@@ -52,7 +52,6 @@ module ocab_model #(
 
     real bp;
     real x;
-    real drive;
     real ratio;
     real damping;
     integer taps;
