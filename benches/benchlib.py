@@ -185,7 +185,21 @@ def filter_core(ctl):
              "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3\n"
              "+ init en_lp en_bp en_op en_inj en_in pd gain0 gain1 ocab_filter\n")
     text += f".include {ROOT / 'benches' / 'fixture_ctrl.inc'}\n"
+    text += "".join(line + "\n" for line in gain_nodesets("xdut"))
     return text
+
+
+GAIN_ARMS = ("arm_ap", "arm_an", "arm_bp", "arm_bn", "arm_cp", "arm_cn")
+
+
+def gain_nodesets(cell):
+    """Start points at the input level for the far ends of the gain branches in the cell instance named.
+
+    An off branch reaches its far end only through its rhigh string, and at ss, 1.08 V, 125 C the
+    operating point can step those nodes far enough for the kit's resistor model to return NaN.
+    The start point is released before the operating point is solved again.
+    """
+    return [f".nodeset v({cell}.xgain.{arm})={input_cm()}" for arm in GAIN_ARMS]
 
 
 NORMAL = dict(init=0, lp=0, bp=0, op=0, inj=0, **{"in": 1})
@@ -429,7 +443,8 @@ def chip_instance():
     pins = ("rst_n", "pd", "tclk", "tcs_n", "tdi", "tdo", "gain0", "gain1")
     return "\n".join(["xdut vdd vss ibias inp inn bpp bpn lpp lpn tbusp tbusn",
                       "+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 gain0 gain1",
-                      "+ rst_n pd tclk tcs_n tdi tdo ocab"] + [f"cpad_{pin} {pin} vss 0.5p" for pin in pins])
+                      "+ rst_n pd tclk tcs_n tdi tdo ocab"] + [f"cpad_{pin} {pin} vss 0.5p" for pin in pins]
+                     + gain_nodesets("xdut.xcore"))
 
 
 def tone(name, node, offset, amplitude, freq, delay=0.0, ref="vss"):

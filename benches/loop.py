@@ -120,6 +120,8 @@ def measure(corner, folder, index, mode, codes):
         deck += ["vprb cmcx cmcy dc 0 ac 1", "iprb vss cmcx dc 0 ac 0"]
         probes = [("vprb", "iprb", "cmcx", 1.0)]
 
+    deck += benchlib.gain_nodesets("xdut")
+
     # run 1 injects voltage, run 2 current
     deck.append(".control")
     deck += [SWEEP, "wrdata run1.txt " + " ".join(f"v({node}) i({vsrc})" for vsrc, _, node, _ in probes)]

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "meas"), str(ROOT / "benches")]
 import loop as loop_bench  # noqa: E402
 import thd as thd_bench  # noqa: E402
-from ocabmeas import ac, io, loop, results, spectrum  # noqa: E402
+from ocabmeas import ac, io, loop, results, spectrum, steps  # noqa: E402
 
 PAIR = re.compile(r"pair \((\d+),(\d+)\)")
 LOOP_FIGURE = re.compile(r"^loop\.pm_(op|cm)(\d)_deg$")
@@ -235,7 +235,40 @@ def startup(run):
     run.save(figure, "startup.png")
 
 
-PLOTS = {"bandpass": bandpass, "thd_spectrum": thd_spectrum, "loop_gain": loop_gain, "startup": startup}
+def gain_steps(run, corner="typ_1p20V_27C"):
+    folder = run.spec / "gain" / corner
+    print(f"gain_steps: reading {folder}", flush=True)
+    code1, code2 = chosen_pair(folder)
+    row = run.row("gain.step_q")
+    reported = [item.value for item in run.figures(row) if item.where == corner]
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    qs = []
+    for step in range(4):
+        data = io.read_wrdata(folder / "gain" / f"step_{step}.txt")
+        freq, hbp = io.require(data, "frequency", "hbp")
+        measured = ac.bandpass(freq.real, hbp)
+        qs.append(measured.q)
+        axes.semilogx(freq.real / 1e3, 20 * np.log10(np.abs(hbp)),
+                      label=f"step {step}: {measured.peak_db:+.2f} dB at {measured.f0 / 1e3:.2f} kHz, Q {measured.q:.2f}")
+
+    # Check the records against the run's own figure
+    nearest = steps.nearest_limit(qs, row.minimum, row.maximum)
+    if not reported or abs(nearest - reported[0]) > AGREE:
+        raise ValueError(f"Q from {folder} is {nearest:.4f}, values.csv gives {reported[0] if reported else 'none'}")
+    axes.set_title(f"Bandpass response at each gain step, {corner}, trim pair ({code1},{code2})", fontsize=10)
+    axes.set_xlim(3, 50)
+    axes.set_ylim(-35, 21)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("bandpass gain (dB)")
+    axes.xaxis.set_major_formatter(PLAIN)
+    axes.xaxis.set_minor_formatter(FuncFormatter(lambda value, _: f"{value:g}" if value in (3, 5, 20, 30, 50) else ""))
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="lower center")
+    figure.tight_layout()
+    run.save(figure, "gain_steps.png")
+
+
+PLOTS = {"bandpass": bandpass, "gain_steps": gain_steps, "thd_spectrum": thd_spectrum, "loop_gain": loop_gain, "startup": startup}
 
 
 def main():

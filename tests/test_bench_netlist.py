@@ -70,3 +70,25 @@ def test_device_nodes_by_kind():
     assert list(benchlib.device_nodes("C1 a b 1f".split())) == [1, 2]
     assert list(benchlib.device_nodes("X1 d g s b sg13_lv_nmos w=1u l=1u".split())) == [1, 2, 3, 4]
     assert list(benchlib.device_nodes("X1 a b c ocab_cmfb".split())) == [1, 2, 3]
+
+
+def test_gain_nodesets_follow_each_hierarchy():
+    core = benchlib.filter_core(benchlib.NORMAL)
+    chip = benchlib.chip_instance()
+    for arm in benchlib.GAIN_ARMS:
+        assert f".nodeset v(xdut.xgain.{arm})=0.6" in core
+        assert f".nodeset v(xdut.xcore.xgain.{arm})=0.6" in chip
+    assert "xdut.xgain" not in chip
+
+
+def test_gain_nodesets_follow_the_input_level(monkeypatch):
+    monkeypatch.setenv("OCAB_INPUT_CM", "0.45")
+    assert benchlib.gain_nodesets("xdut")[0] == ".nodeset v(xdut.xgain.arm_ap)=0.45"
+
+
+def test_gain_step_refuses_an_unknown_step(monkeypatch):
+    monkeypatch.setenv("OCAB_GAIN_STEP", "4")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.gain_step()
+    monkeypatch.setenv("OCAB_GAIN_STEP", "2")
+    assert benchlib.gain_params(benchlib.gain_step()) == {"gain_b0": 0, "gain_b1": 1}

@@ -5,11 +5,11 @@ OCAB is the knock-sensor channel filter of an automotive engine-management chip.
 Both integrators use a two-stage op-amp with a free class-AB output. The output PMOS gate is coupled to the NMOS gate through a floating battery, a small cap_cmim whose DC level is set by a cut-off diode-connected PMOS to the PMOS bias line. A 4-bit capacitor bank in each integrator trims out the spread of the rhigh resistors. A serial test register lets a production tester route the lowpass, the bandpass or the first op-amp's output onto an analog test bus, or inject its own stimulus at the filter input.
 
 ```
- inp,inn --[mux pass gate]--R1--+--[ op-amp 1 ]--+---------------------> bpp,bpn
-                                |   C1 + bank 1  |
-                                |   R2 damping   +--R4--[ op-amp 2 ]--+--> lpp,lpn
-                                |                       C2 + bank 2   |
-                                +--R3 (crossed) <---------------------+
+ inp,inn --[mux pass gate]--+--R1--------------------+--[ op-amp 1 ]--+---------------------> bpp,bpn
+                            +--R1, R1/2, R1/4 --[sw]--+   C1 + bank 1  |
+ gain1,gain0 --> [step decoder] -----------------^    |   R2 damping   +--R4--[ op-amp 2 ]--+--> lpp,lpn
+                                                      |                       C2 + bank 2   |
+                                                      +--R3 (crossed) <---------------------+
  tbusp,tbusn <--> [mux taps, each a gate and 100 kOhm: lp, bp, op-amp 1 output | inject]
  ibias, pd --> [bias, init hold, power-down] --> vbp, vcm, held init to both op-amps, sleep to the output clamps
  rst_n, tclk, tcs_n, tdi --> [test register] --> tap enables, inject, init to the hold
@@ -80,6 +80,7 @@ Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every 
 | bpp, bpn | out | bandpass output, common mode 0.32 vdd, 2 pF next-stage load on each pin |
 | lpp, lpn | out | lowpass output, common mode 0.32 vdd, 2 pF on each pin |
 | trim1_3 .. trim1_0, trim2_3 .. trim2_0 | in | capacitor bank codes of integrators 1 and 2 |
+| gain1, gain0 | in | gain step, 00 for 0 dB (the specification's), 01 for +6 dB, 10 for +12 dB, 11 for +18 dB |
 | tbusp, tbusn | inout | analog test bus, up to 10 pF on each wire |
 | rst_n | in | asynchronous reset, active low |
 | tclk, tcs_n, tdi | in | serial port |
@@ -139,24 +140,25 @@ These targets run outside CI, and their results are recorded in the files named:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, from crossings/ocab_crossings.toml, two simulations at a time (`CROSSING_JOBS` sets up to three), about 32 minutes with three; it fails when a bench fails or a row that is not printed only is missed | doc/crossings.md |
 | `make supply-step` | a late release of rst_n and supply steps at ss, 1.08 V, -40 C, about a minute | doc/design-notes.md |
 | `make recover-hold` | the recovery bench without its rst_n pulse at each corner, about three minutes | doc/design-notes.md |
-| `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |
+| `make plots RUN=folder` | the datasheet plots from a signoff run of signoff/ocab.toml (default build/signoff/ocab), failing for any plot that the run can't give | doc/bandpass.png, doc/gain_steps.png, doc/thd_spectrum.png, doc/loop_gain.png, doc/startup.png |
 | `make results RUN=folder RUN_NAME="CI run of commit ..."` | every row at every corner from such a run, with its worst figure, margin and source | doc/results.md |
 | `make model-map` | the model's f0 at all 256 trim pairs of each corner, its parameters from block runs there, three Icarus runs at a time (`MODEL_JOBS`), about 27 minutes | doc/model_f0_map.png |
 | `make ramp-limit` | the longest linear reference ramp from 0 to 5 uA that still meets iq_branch_power_order at the slow corner, by bisection over at most 8 runs of the power_order bench, about 20 minutes | doc/datasheet.md |
 | `make psrr-mismatch` | the supply-rejection bench over 30 mismatch samples at typical, from mismatch/ocab_psrr.toml, four simulations at a time (`MISMATCH_JOBS`) | doc/datasheet.md |
+| `make gain-steps` | each gain step's input common-mode range at each corner, the output and input-referred noise of each step at typical, and both op-amps' loops at the +18 dB step at each corner, about 20 minutes | doc/datasheet.md |
 | `make flow` | the register through the stock OpenROAD flow and its timing at slow and fast, as the flow bench runs it, about a minute | build/flow |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ocab_opamp with ocab_cmfb, ocab_bias, ocab_capbank, ocab_resistors, ocab_testmux |
+| xschem/ | leaf cells: ocab_opamp with ocab_cmfb, ocab_bias, ocab_capbank, ocab_resistors, ocab_testmux, ocab_clamp, ocab_gain |
 | layout/ | one Magic script for each drawn cell: ocab_opamp with its CMFB, ocab_capbank and ocab_resistors |
 | spice/ | compositions: ocab_filter and the top cell ocab |
 | rtl/ | the test register and the real-number filter model in SystemVerilog, and the register's synthesis script |
 | flow/ | the register's OpenROAD flow script, its configuration, constraints and timing script |
 | benches/ | signoff's benches, their fixture, block benches in blocks/, the model's tone testbench in model/ and the register's testbenches in logic/ |
-| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables, bank steps, resistor ratios) |
+| meas/ | the measurements that the benches use (spectra, loop gain, bandpass, trim choice, supply ratios, stepped tones, model parameters, flow reports, results tables, bank steps, resistor ratios, gain steps) |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the supply-step bench, outside CI |
 | mismatch/ | the configuration of the supply-rejection spread over mismatch samples, outside CI |
