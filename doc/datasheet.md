@@ -14,11 +14,11 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Where the figures come from
 
-Every figure below was printed by one run of .ci/run on a fresh clone of commit 9d6ab16 on 2026-12-24 (1177 s on 8 cores), unless its row names another run. The sources are:
+Every figure below was printed by one run of .ci/run on a fresh clone of commit 380360c on 2026-12-24 (1520 s on 8 cores), unless its row names another run. Every figure outside the gain section is taken at the 0 dB gain step. The sources are:
 
 | Source | What is simulated |
 |---|---|
-| transistors | ngspice, both op-amps and the four trim banks as the capacitance extractions of the drawn ocab_opamp and ocab_capbank, the bias cell, resistor array, test mux and output clamps as schematics with junction areas (the bias cell and test mux also with estimated wire loads), the register as its synthesised kit cells where it acts |
+| transistors | ngspice, both op-amps and the four trim banks as the capacitance extractions of the drawn ocab_opamp and ocab_capbank, the bias cell, resistor array, test mux, output clamps and gain cell as schematics with junction areas (the bias cell, test mux and gain cell also with estimated wire loads), the register as its synthesised kit cells where it acts |
 | model | the real-number SystemVerilog model in Icarus, its parameters taken from block runs of the transistors at the same corner, compared with the transistors |
 | logic | the test register in Icarus, as RTL and as its synthesised cells |
 | flow | the register routed by the kit's stock OpenROAD flow and timed by OpenSTA |
@@ -32,7 +32,7 @@ signoff labels the rows of signoff/ocab.toml "on the schematic" because some blo
 | Trim pair picked (trim1, trim2) | | (4,4) | (0,0) | (14,13) |
 | Centre frequency f0 | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz |
 | Q | 8.5 to 11.5 | 9.68 | 9.81 | 9.74 |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.28 dB | -0.13 dB | -0.43 dB |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.27 dB | -0.15 dB | -0.43 dB |
 
 ![Bandpass and lowpass responses at the picked trim pair of each corner](bandpass.png)
 
@@ -45,6 +45,67 @@ Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 C
 ![Model f0 at every trim pair of each corner](model_f0_map.png)
 
 The map gives the model's f0 at all 256 pairs of each corner, with the 11.52 and 12.48 kHz limits drawn white and 12 kHz red. A band of pairs meets the row at every corner, and the search's pair sits on it. The model's parameters come from block runs at each corner, so the map shows the trim range that the rhigh and cap_cmim spread leaves (make model-map on commit 5c8ac16).
+
+## Gain steps
+
+gain1 and gain0 set the bandpass peak gain in four steps 6 dB apart. Each step adds rhigh branches of R1, R1/2 and R1/4 in parallel with R1 (cell ocab_gain), each through a transmission gate at op-amp 1's summing node, so the input conductance is 1, 2, 4 and 8 times R1's. The lowpass follows the bandpass, and f0 and Q stay as trimmed at the 0 dB step, so trim once at 0 dB. Every specification row holds at the 0 dB step (code 00).
+
+| Code (gain1, gain0) | Nominal step | Input resistance on each pin |
+|---|---|---|
+| 00 | 0 dB | 8.84 MOhm |
+| 01 | +6 dB | 4.42 MOhm |
+| 10 | +12 dB | 2.21 MOhm |
+| 11 | +18 dB | 1.10 MOhm |
+
+| Parameter | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Peak gain, 0 dB step | | -0.27 dB | -0.15 dB | -0.43 dB |
+| Peak gain, +6 dB step | | 5.74 dB | 5.87 dB | 5.57 dB |
+| Peak gain, +12 dB step | | 11.73 dB | 11.87 dB | 11.54 dB |
+| Peak gain, +18 dB step | | 17.71 dB | 17.86 dB | 17.46 dB |
+| Each step above the 0 dB step, less its multiple of 6 dB, furthest (gain_step) | -0.5 to 0.5 dB | -0.020 dB | +0.023 dB | -0.114 dB |
+| Q at the 0, +6, +12, +18 dB steps | | 9.68, 9.68, 9.66, 9.63 | 9.81, 9.81, 9.80, 9.78 | 9.74, 9.72, 9.67, 9.58 |
+| Q nearest a limit (gain_q) | 8.5 to 11.5 | 9.63 | 9.78 | 9.58 |
+| f0 at the +18 dB step against the 0 dB step | | -0.075% | -0.079% | -0.113% |
+| THD, 0.5 Vpp differential output at f0, +18 dB step (gain_thd) | at most -55 dB | -108.2 dB | -98.1 dB | -105.0 dB |
+
+These come from the gain bench, which trims once at the 0 dB step and then sweeps the bandpass at each step at that trim pair, and from the gain_thd bench, whose record moved by less than 0.1% between its last two windows, in the CI run named above. The worst step lies at the fast corner, 0.386 dB inside its limit.
+
+![Bandpass response at each gain step at typical](gain_steps.png)
+
+The steps stay within 0.5 dB of their nominal multiples of 6 dB at every corner. Each step's Q falls slightly with the step, because op-amp 1's finite gain acts on the larger input conductance. The switches take at most 0.008 dB of any step at typical and 0.029 dB at the slow corner (benches/blocks/gain_ron.sp, 2.9 kOhm and 11.1 kOhm per switch against 2.21 MOhm for the smallest branch). An off branch keeps its DC path through its string to the input.
+
+### Input common-mode range
+
+The summing node of op-amp 1 takes a larger share of the input's common-mode offset at the higher steps, a twelfth at 0 dB and 0.42 at +18 dB. The table gives each step's input common-mode range, over which its peak gain stays within 0.1 dB of its value at 0.6 V, from a sweep of 0.2 to 0.9 V in 50 mV steps, and the summing node's level with the input at 0.7 V. Every step keeps the whole sweep at every corner, so the specification's input range of 0.3 to 0.7 V holds at every step.
+
+| Step | Input range, every corner | Summing node at 0.7 V input, typical | Slow | Fast |
+|---|---|---|---|---|
+| 0 dB | 0.2 to 0.9 V | 0.413 V | 0.382 V | 0.444 V |
+| +6 dB | 0.2 to 0.9 V | 0.435 V | 0.407 V | 0.464 V |
+| +12 dB | 0.2 to 0.9 V | 0.470 V | 0.446 V | 0.495 V |
+| +18 dB | 0.2 to 0.9 V | 0.519 V | 0.499 V | 0.538 V |
+
+At +18 dB with the input at 0.7 V the THD for a 0.5 Vpp output tone at f0 is -91.8 dB at the slow corner. These figures come from `make gain-steps` on commit 08fbe10, and the THD from the gain_thd bench with OCAB_INPUT_CM=0.7 on the same commit.
+
+### Noise and stability at each step
+
+| Step | Output noise, 10 to 14 kHz | Peak gain | Input-referred noise |
+|---|---|---|---|
+| 0 dB | 125.9 uV rms | -0.27 dB | 129.9 uV rms |
+| +6 dB | 128.9 uV rms | +5.74 dB | 66.6 uV rms |
+| +12 dB | 135.0 uV rms | +11.73 dB | 35.0 uV rms |
+| +18 dB | 147.2 uV rms | +17.71 dB | 19.2 uV rms |
+
+The noise is estimated from .noise at typical at each step's own trim pair, and referred to the input through the step's peak gain. The output noise rises with the step because the input branches add their own noise and raise op-amp 1's noise gain. The stretch row of 150 uV rms applies at the 0 dB step.
+
+| Loop at the +18 dB step | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 77.4 deg | 90.8 deg | 69.9 deg |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.1 deg | 70.8 deg | 65.9 deg |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 77.8 deg | 91.0 deg | 69.3 deg |
+
+At the frequencies where the loops cross unity, the integrating capacitor sets op-amp 1's feedback and the input branches barely load it, so the margins move by less than half a degree from the 0 dB step. Both tables come from `make gain-steps` on commit 08fbe10.
 
 ## Test bus and injection
 
@@ -122,12 +183,12 @@ Pulse rst_n again after any supply step, because at -40 C the floating battery t
 
 ### Power-down
 
-Drive pd high to put the filter into standby. The bias mirrors, both op-amps with their CMFB, the vcm divider and the hold then carry no current from vdd. The four output pins sit at vss, held by a clamp on each, and the register keeps its word, so you need not write it again. The ibias pin keeps sinking the reference current to vss at about 4 mV, so you can leave your reference on, and its current then comes from the reference's own supply. Each input pin sees R1 (8.84 MOhm) to vss, because init ties each summing node to a clamped output. Release pd to wake the filter. The hold then runs as for a bias that arrives.
+Drive pd high to put the filter into standby. The bias mirrors, both op-amps with their CMFB, the vcm divider and the hold then carry no current from vdd. The four output pins sit at vss, held by a clamp on each, and the register keeps its word, so you need not write it again. The ibias pin keeps sinking the reference current to vss at about 4 mV, so you can leave your reference on, and its current then comes from the reference's own supply. Each input pin sees the gain step's input resistance (8.84 MOhm at 0 dB, 1.10 MOhm at +18 dB) to vss, because init ties each summing node to a clamped output. Release pd to wake the filter. The hold then runs as for a bias that arrives.
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Current into vdd in power-down, reference on (pd_current) | at most 1 uA at typical | 17 nA | 1.07 nA | 1.99 uA | transistors |
-| Highest output pin in power-down | | 0.047 mV | 0.038 mV | 0.107 mV | transistors |
+| Current into vdd in power-down, reference on (pd_current) | at most 1 uA at typical | 17 nA | 1.09 nA | 2.07 uA | transistors |
+| Highest output pin in power-down | | 0.047 mV | 0.038 mV | 0.161 mV | transistors |
 | Output common-mode error 1 ms after pd falls (pd_wake) | at most 50 mV | 3.45 mV | 8.50 mV | 2.23 mV | transistors |
 | init released after pd falls | | 157 us | 210 us | 157 us | transistors |
 
@@ -141,21 +202,21 @@ The last column gives the figure nearest to a limit, its corner and its distance
 |---|---|---|---|---|---|---|
 | Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz | slow, 0.1446 kHz | transistors |
 | Q | 8.5 to 11.5 | 9.685 | 9.814 | 9.740 | typical, 1.185 | transistors |
-| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.2775 dB | -0.1349 dB | -0.4333 dB | fast, 1.067 dB | transistors |
+| Bandpass gain at its peak | -1.5 to 1.5 dB | -0.2726 dB | -0.1482 dB | -0.4285 dB | fast, 1.071 dB | transistors |
 | Q over 30 mismatch samples | 8 to 12 |  | 9.763 to 9.860 |  | slow sample 8, 1.763 | transistors |
-| Phase margin, op-amp 1 differential loop | at least 55 deg | 77.58 deg | 90.80 deg | 69.54 deg | fast, 14.54 deg | transistors |
+| Phase margin, op-amp 1 differential loop | at least 55 deg | 77.44 deg | 90.66 deg | 69.47 deg | fast, 14.47 deg | transistors |
 | Phase margin, op-amp 2 differential loop | at least 55 deg | 77.63 deg | 90.75 deg | 69.23 deg | fast, 14.23 deg | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.50 deg | 71.65 deg | 65.69 deg | typical, 19.50 deg | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.40 deg | 71.51 deg | 65.62 deg | typical, 19.40 deg | transistors |
 | Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.69 deg | 71.86 deg | 65.45 deg | typical, 19.69 deg | transistors |
-| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 80.35 deg | 93.96 deg | 71.13 deg | fast, 16.13 deg | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -117.3 dB | -96.17 dB | -107.1 dB | slow, 41.17 dB | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -94.28 dBc |  |  | typical, 34.28 dBc | transistors |
-| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms |  |  | typical, 24.14 uV rms | transistors |
+| Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 80.19 deg | 93.79 deg | 71.05 deg | fast, 16.05 deg | transistors, extracted layout |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -115.6 dB | -100.7 dB | -107.1 dB | slow, 45.70 dB | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -97.46 dBc |  |  | typical, 37.46 dBc | transistors |
+| Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms |  |  | typical, 24.12 uV rms | transistors |
 | Supply current, idle | at most 80 uA | 50.72 uA |  |  | typical, 29.28 uA | transistors |
-| Output common-mode error after power-up | at most 50 mV | 3.452 mV | 8.482 mV | 2.228 mV | slow, 41.52 mV | transistors |
+| Output common-mode error after power-up | at most 50 mV | 3.452 mV | 8.483 mV | 2.227 mV | slow, 41.52 mV | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9969 | 0.9497 | 1.022 | slow, 0.1497 | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.5878 dB | -1.267 dB | -0.4428 dB | fast, 1.943 dB | transistors |
-| Model f0 against the transistors | at most 2 % | 0.2020 % | 0.1192 % | 0.5512 % | fast, 1.449 % | model against transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.5831 dB | -1.266 dB | -0.4380 dB | fast, 1.938 dB | transistors |
+| Model f0 against the transistors | at most 2 % | 0.2021 % | 0.1193 % | 0.5515 % | fast, 1.449 % | model against transistors |
 | Logic bench failures | at most 0 | 0 |  |  | no corner, 0 | logic simulation of the register |
 | Outputs unknown after reset | at most 0 | 0 |  |  | no corner, 0 | logic simulation of the register |
 | Setup slack, slow cells, 5% derate | at least 0 ns | 8.937 ns |  |  | no corner, 8.937 ns | layout flow of the register |
@@ -163,38 +224,46 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Setup slack, fast cells, 5% derate | at least 0 ns | 9.557 ns |  |  | no corner, 9.557 ns | layout flow of the register |
 | Hold slack, fast cells, 5% derate | at least 0 ns | 0.1415 ns |  |  | no corner, 0.1415 ns | layout flow of the register |
 | Detailed-routing violations | at most 0 | 0 |  |  | no corner, 0 | layout flow of the register |
-| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.9996 | 0.8792 | 1.000 | slow, 0.07923 | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.8771 to 0.8800 |  | slow sample 2, 0.07713 | transistors |
+| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.9996 | 0.8791 | 1.000 | slow, 0.07910 | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.8770 to 0.8800 |  | slow sample 2, 0.07704 | transistors |
 | Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9996 | 0.9961 | 1.000 | slow, 0.1961 | transistors |
 | Each output PMOS 1 ms after the last event of every power-up order (iq_branch_power_order, project row) | 0.8 to 1.25 | 0.9996 | 0.9960 | 1.000 | slow, 0.1960 | transistors |
-| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01698 uA |  |  | typical, 0.9830 uA | transistors |
-| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.228 mV | slow, 41.50 mV | transistors |
+| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01740 uA |  |  | typical, 0.9826 uA | transistors |
+| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.227 mV | slow, 41.50 mV | transistors |
 | Recovery from a latched start (project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.227 mV | slow, 41.50 mV | transistors |
-| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.02617 mV | 0.1921 mV | 0.0001149 mV | slow, 19.81 mV | transistors |
-| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.02877 dB | -0.06650 dB | -0.01129 dB | slow, 0.4335 dB | transistors |
-| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.654 deg | -7.011 deg | -2.863 deg | slow, 2.989 deg | transistors |
-| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01497 dB | -0.01666 dB | -0.03179 dB | fast, 0.9682 dB | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02866 deg | 0.2533 deg | fast, 9.747 deg | transistors |
-| Model Q against the transistors (project row) | at most 5 % | 0.5324 % | 1.259 % | 1.061 % | slow, 3.741 % | model against transistors |
-| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 93.48 dB | 90.01 dB | 95.25 dB | slow, 20.01 dB | transistors |
-| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB |  | 48.68 to 57.44 dB |  | slow sample 1, 8.676 dB | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.02618 mV | 0.1929 mV | 0.0001151 mV | slow, 19.81 mV | transistors |
+| Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.02880 dB | -0.06658 dB | -0.01169 dB | slow, 0.4334 dB | transistors |
+| Taps against their nodes, phase (project row) | -10 to 10 deg | -4.657 deg | -7.015 deg | -2.864 deg | slow, 2.985 deg | transistors |
+| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01500 dB | -0.01669 dB | -0.03178 dB | fast, 0.9682 dB | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02856 deg | 0.2535 deg | fast, 9.746 deg | transistors |
+| Model Q against the transistors (project row) | at most 5 % | 0.7682 % | 1.470 % | 1.614 % | fast, 3.386 % | model against transistors |
+| Model peak gain at each gain step against the transistors (model_gain, project row) | -0.2 to 0.2 dB | -0.07573 dB |  |  | typical, 0.1243 dB | model against transistors |
+| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 93.49 dB | 89.56 dB | 95.23 dB | slow, 19.56 dB | transistors |
+| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB |  | 49.58 to 57.40 dB |  | slow sample 1, 9.577 dB | transistors |
+| Each gain step against its multiple of 6 dB (gain_step, project row) | -0.5 to 0.5 dB | -0.02015 dB | 0.02288 dB | -0.1140 dB | fast, 0.3860 dB | transistors |
+| Q at each gain step (gain_q, project row) | 8.5 to 11.5 | 9.625 | 9.780 | 9.584 | fast, 1.084 | transistors |
+| THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -108.2 dB | -98.09 dB | -105.0 dB | slow, 43.09 dB | transistors |
 
-The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current, the first whole-chip row and the power-down current are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. The power-down current is also given at the other corners under Power-down above. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. Each power-up order is read from a window whose halves agree within 0.5% in each output PMOS, the power-down current from one whose halves agree within 2% or 1 nA, and the wake error from one whose halves agree within 1 mV. The rows marked project row are the project's own, added by the reviews.
+The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current, the first whole-chip row and the power-down current are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. The power-down current is also given at the other corners under Power-down above. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. Each power-up order is read from a window whose halves agree within 0.5% in each output PMOS, the power-down current from one whose halves agree within 2% or 1 nA, and the wake error from one whose halves agree within 1 mV. The rows marked project row are the project's own, added by the reviews and with the gain steps. The gain rows are taken at the trim pair of the 0 dB step.
 
 ## The model
 
-rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in state-variable form are stepped every 100 ns, with the bandpass and lowpass outputs clipped at the op-amp's output limit. It carries f0, Q, the peak gain, the lowpass gain and the output limits as parameters, and it routes the bus and the injection as the register's enables say. The model bench (benches/model.py) takes the parameters at each corner from block runs of the transistors. The banks are run at the corner's trim pair and the resistors at 12 kHz. The op-amp is swept open loop at the operating point that each integrator's op-amp has in the trimmed filter, and it gives its differential output limit. f0 is 1/(2 pi sqrt(R3 R4 C1 C2)). Q is set by R2 and C1, and each op-amp moves it through 1/A at f0, written a + j b, as 1/Q = 1/Q0 + (a1 - b1) + (a2 - b2). The bench then measures the model's f0 and Q from its response to 31 stepped tones in Icarus and compares them with the transistors' at the same pair.
+rtl/ocab_model.sv is a timed real-number model of the filter. Two integrators in state-variable form are stepped every 100 ns, with the bandpass and lowpass outputs clipped at the op-amp's output limit. It carries f0, Q, the peak gain, the lowpass gain and the output limits as parameters, and it routes the bus and the injection as the register's enables say. The model bench (benches/model.py) takes the parameters at each corner from block runs of the transistors. The banks are run at the corner's trim pair and the resistors at 12 kHz. The op-amp is swept open loop at the operating point that each integrator's op-amp has in the trimmed filter, and it gives its differential output limit. f0 is 1/(2 pi sqrt(R3 R4 C1 C2)). Q is set by R2 and C1, and each op-amp moves it through 1/A at f0, written a + j b, in proportion to the conductance on its summing node, as 1/Q = 1/Q0 + a1 (G1 + G2 + G3)/(w0 C1) - b1 + a2 G4/(w0 C2) - b2, where G = 1/R. The bench then measures the model's f0 and Q from its response to 31 stepped tones in Icarus and compares them with the transistors' at the same pair.
 
 | Parameter | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | Model f0 | | 12.198 kHz | 12.350 kHz | 12.036 kHz |
 | Transistors' f0 | | 12.174 kHz | 12.335 kHz | 11.970 kHz |
 | f0 error | at most 2% | 0.20% | 0.12% | 0.55% |
-| Model Q | | 9.63 | 9.69 | 9.64 |
+| Model Q | | 9.61 | 9.67 | 9.58 |
 | Transistors' Q | | 9.68 | 9.81 | 9.74 |
-| Q error (project row) | at most 5% | 0.53% | 1.26% | 1.06% |
+| Q error (project row) | at most 5% | 0.77% | 1.47% | 1.61% |
+| Model peak gain at the 0, +6, +12, +18 dB steps | | -0.35, 5.66, 11.66, 17.64 dB | -0.30, 5.71, 11.72, 17.70 dB | -0.57, 5.42, 11.40, 17.32 dB |
+| Model against the transistors, furthest step (model_gain at typical) | -0.2 to 0.2 dB | -0.076 dB | -0.159 dB | -0.144 dB |
 
-These figures come from the model bench of the CI run named above. The model reads Q about 1% low. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
+These figures come from the model bench of the CI run named above. The model reads Q 0.8 to 1.6% low, and its peak gain 0.06 to 0.16 dB low at every step. The open-loop bench overstates op-amp 1's loss in the filter: from the 0 dB to the +18 dB step the transistors lose 0.6% of Q at typical and 0.3% at slow, against the model's 0.8% and 0.7% (doc/design-notes.md). The model_gain row holds the typical corner, where system simulations use the model. It used to take the op-amps' loss from their gain at 1 Hz, where the battery does not yet couple the output PMOS and the op-amp works in class A (a gain of 420 at typical, against 450 at -57.5 degrees at f0). That counted the loss about twice over and read Q 2.3% low at typical and 3.6% at slow. The phase lag term was not the cause, because it raises Q. At the fast corner the battery's high-pass corner lies above f0, so the gain at 1 Hz gave about the right loss, but the old lag term, taken from the unity-gain frequency, overstated the lag at f0 by a fifth. That raised the model's Q and gave 0.2% there. The remaining difference was not traced. Use the model for records too long for the transistors, such as the trim map above, and for the logic bench.
+
+The model takes the gain step as gain[1:0]. Step k multiplies its bandpass input coefficient, PEAK_GAIN/Q, by INPUT_STEPk, the 0 dB step's R1 over the step's, read from a block run of the resistor array with the gain cell and its switches, and it adds (INPUT_STEPk - 1) |PEAK_GAIN|/Q LOSS1 to 1/Q, where LOSS1 is a1. The lowpass follows the step. An unknown gain code gives no input.
 
 The model also follows the init hold of the bias cell, through two inputs and a parameter.
 
@@ -228,13 +297,13 @@ The CMFB senses outp and outn, compares their mean with vcm and steers the first
 
 ![Loop gain of both op-amps' differential and CMFB loops at the corner with the least margin](loop_gain.png)
 
-The return ratio of each op-amp's differential loop and CMFB loop from the loop bench's Tian probes, at the corner whose margin to its limit is least. That is the fast corner, where op-amp 2's differential loop keeps 66.9 deg at 3.73 MHz against the 55 deg limit. The CMFB loops cross unity near 2.1 MHz with 65 deg. The two op-amps' curves nearly coincide.
+The return ratio of each op-amp's differential loop and CMFB loop from the loop bench's Tian probes, at the corner whose margin to its limit is least. That is the fast corner, where op-amp 2's differential loop keeps 69.2 deg at 3.79 MHz against the 55 deg limit. The CMFB loops cross unity near 2.0 MHz with 65 deg. The two op-amps' curves nearly coincide.
 
 The battery couples the first-stage output onto the output PMOS gate above a high-pass corner set by the cut-off diode's conductance. At 12 kHz the coupling reads 0.90 at typical (benches/blocks/opamp_ol.sp, schematic op-amp) and 0.87 to 0.89 at the -40 C crossings, so the output stage works in class AB there. At 125 C the diode conducts so well that the coupling falls to 0.013 and 0.016 at the fast crossings and 0.22 at the slow one (doc/crossings.md). The output stage then works in class A at f0, and its quiescent current holds (iq_hold 1.024 at fast).
 
 ![Spectrum of the bandpass output at the corner with the worst THD](thd_spectrum.png)
 
-The bandpass output of the THD bench at the corner with the worst THD, which is the slow corner at -96.2 dB. The spectrum is taken over the last 10 periods of the 0.5 Vpp differential tone at f0, as the bench takes it, and the third harmonic dominates, about 17 dB above the second.
+The bandpass output of the THD bench at the corner with the worst THD, which is the slow corner at -100.7 dB. The spectrum is taken over the last 10 periods of the 0.5 Vpp differential tone at f0, as the bench takes it, and the third harmonic dominates, about 11 dB above the second.
 
 ![Layout of ocab_opamp with its CMFB](ocab_opamp_layout.png)
 
@@ -248,13 +317,15 @@ One of the four trim banks, 37026 um2 by LVS. The 30.28 um units of C0 and of th
 
 The resistor array, 11108 um2 by LVS: 86 rhigh segments and four dummies in one row, the N half the mirror image of the P half, and the groups of each half interdigitated about one centre column. The lower view enlarges the top of the P half at its centre.
 
-Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 90.0 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (48.7 to 57.4 dB over the five samples in the CI run named above).
+Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.6 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (49.6 to 57.4 dB over the five samples in the CI run named above).
 
 ## Crossings of the corners
 
 The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 44ce7a6, with the extracted op-amp and trim bank (doc/crossings.md, 78 runs in 32.0 minutes). The benches bias, capbank, loop, opamp_ol, power_order, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
 
 Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 89.1 dB), THD, startup_cm, iq_hold, iq_branch, every power-up order (least 0.994) and the wake from power-down (least margin 41.5 mV). The bias cell's deck missed once, at fast MOS with slow passives, 1.32 V and 125 C, where the divider switch's leakage held vcm 10.2 mV up in power-down. The longer switch that repaired it was checked by the bias deck alone at all six crossings (doc/design-notes.md). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
+
+The gain cell came after that run. The gain bench and the gain cell's deck (benches/blocks/gain_ron.sp) ran at the six crossings by `signoff sim crossings/ocab_crossings.toml` on commits 08fbe10 and 380360c, and met there (gain_step -0.153 to +0.021 dB, gain_q 9.46 to 10.19). At ss, 1.08 V, 125 C the trim search's operating point first failed with the gain cell in place, until the decks gave the far ends of the off branches a start point at the input level (doc/design-notes.md). The whole crossings run was not repeated.
 
 ## Open items
 
@@ -264,4 +335,4 @@ signoff labels every row of signoff/ocab.toml "on the schematic", although every
 
 ## Plots
 
-The response, THD, loop gain and start-up plots were made by scripts/plot_datasheet.py (`make plots`) from the CI run named above, and the results table by scripts/datasheet_table.py (`make results`). The model map comes from scripts/plot_model_map.py (`make model-map`), the layout picture from scripts/plot_layout.py (`make layout-plot`), and the schematics from scripts/export_schematics.sh.
+The response, gain-step, THD, loop gain and start-up plots were made by scripts/plot_datasheet.py (`make plots`) from the CI run named above, and the results table by scripts/datasheet_table.py (`make results`). The model map comes from scripts/plot_model_map.py (`make model-map`), the layout picture from scripts/plot_layout.py (`make layout-plot`), and the schematics from scripts/export_schematics.sh.

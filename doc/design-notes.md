@@ -530,3 +530,31 @@ pd, buffered in the bias cell onto sleep, turns the filter off. MPN takes the bi
 The divider switch MVS was first drawn 2u/0.13u. In `make crossings` on commit 44ce7a6 its leakage at ff MOS, slow passives, 1.32 V and 125 C held vcm at 10.2 mV in power-down, against the bias deck's 10 mV, which asks that the divider be open. At 4u/0.5u it holds vcm at 2.0 mV there and 0.007 mV at typical, and vcm sits 0.6 mV low in operation (vcm_ratio 0.31951 at typical against 0.31974). The bias deck then met at all six crossings (`signoff sim crossings/ocab_crossings.toml bias` at each).
 
 At the slow corner on commit b79216c the chip draws 1.07 nA from vdd in power-down, with the reference still on and fed from its own supply, the outputs sit within 0.04 mV of vss, and 1 ms after pd falls the output common mode is 8.6 mV from 0.32 vdd. The figures at every corner are in doc/datasheet.md.
+
+## Gain steps
+
+gain1 and gain0 switch branches of 20, 10 and 5 rhigh units, the unit of the resistor array, in parallel with R1 (20 units). Each branch ends in a transmission gate at op-amp 1's summing node, where an on switch carries only the branch's signal current and sees no swing. Branch A closes at codes 1 to 3, B at 2 and 3 and C at 3, so the input conductance is 1, 2, 4 and 8 times R1's and the peak gain steps by 6.02 dB. The cell is ocab_gain (schematic only), so the drawn array stays as it is.
+
+### Span
+
+The steps span 0 to +18 dB, not -12 to +6 dB. The drawn array's R1 stays the 0 dB branch and always conducts, so every branch can only add conductance. An attenuating step would need a switch inside the drawn R1 and a string of 80 units on each side for -12 dB, 220 new units a side against 35 for 0 to +18 dB, about 0.03 mm2 of rhigh against the 0.02 mm2 that the architecture gives all the resistors, and it would raise the input-referred noise by the same factor as it cuts the gain.
+
+The cost is headroom at the top step. The summing node sits at vcm plus the input's common-mode offset from vcm times G1/(G1 + G2 + G3), a twelfth at 0 dB and 0.42 at +18 dB. The architecture's estimate left 0.585 V for the PMOS pair and its tail at the slow corner, 1.08 V, with a 0.7 V input, against about 0.65 V needed. The gain bench's common-mode sweep (`make gain-steps` on commit 08fbe10) reads the summing node at 0.499 V there and finds each step's peak gain within 0.1 dB of its value at 0.6 V from 0.2 to 0.9 V of input common mode, at every step and corner. The input pair runs in weak inversion, so it needs less than the estimate. A 0.5 Vpp output tone at f0 on the +18 dB step with the input at 0.7 V gives -91.8 dB of THD at the slow corner (`OCAB_INPUT_CM=0.7 signoff sim signoff/ocab.toml gain_thd`, commit 08fbe10).
+
+### Input pass gate
+
+The first common-mode sweep at the slow corner (commit 42937e2 with the sweep added) found the +18 dB step 0.24 dB low at 0.5 V of input common mode (17.659 dB against 17.895 dB at 0.6 V) and the +12 dB step 0.15 dB low. The test mux's input pass gate, 0.5/0.3 NMOS with 2/0.3 PMOS, reads up to 21.4 kOhm at ss, 1.08 V, -40 C in the middle of the input range (benches/blocks/testmux_ron.sp by hand with the kit's slow sections), and at +18 dB each input sees only R1/8, 1.1 MOhm. The gate was sized against R1 alone. Both the pass gate and the injection gate, which must match it, are now 2/0.3 and 8/0.3, at most 5.05 kOhm over 0.3 to 0.7 V at the slow corner and 1.58 kOhm at typical. The +18 dB step then stays within 0.04 dB from 0.2 to 0.9 V at the slow corner.
+
+### Switch resistance
+
+benches/blocks/gain_ron.sp closes every branch with the summing node swept from 0.3 to 0.5 V and reads each switch's share of its branch. At typical (`make blocks`) a switch reads at most 2.93 kOhm, and the steps lose 0.0014, 0.0036 and 0.0076 dB to their switches. Run by hand with the kit's slow sections at 1.08 V and -40 C it reads 11.1 kOhm and 0.0054, 0.0136 and 0.0285 dB, and with the fast sections at 1.32 V and 125 C 3.1 kOhm and at most 0.008 dB (commit 42937e2). Each off branch follows its input within 0.004 mV at typical and 0.87 mV at the fast corner, 125 C, where the off switch's leakage flows through the string.
+
+### Operating point at ss, 1.08 V, 125 C
+
+With the gain cell in place the trim search's operating point failed at the crossing of slow MOS, 1.08 V and 125 C ("Transient op failed, timestep too small" after gmin and source stepping), in the gain bench and in the trim bench alike, where the trim bench had met at that crossing before. The node voltages went to NaN, and the first warnings came from the kit's rhigh model in the off branch strings (V(i1,c) greater than vmax). With ideal resistors in those strings, or with the old pass gate, or with no gain cell, the deck converged, as it did with ngspice's rshunt, a larger itl1 for one pair but not for another, or 1 TOhm on any of several nodes. An off branch reaches its far end only through its string, so Newton's steps can carry those nodes far from any real level. Every whole-filter deck now gives the six far ends a .nodeset at the input level, which ngspice releases before it solves the operating point again, so a deck that converged before gives the same figures. The trim and gain benches then met at that crossing (`signoff sim crossings/ocab_crossings.toml` on commit 380360c: f0 11.72 kHz, Q 10.04, gain_step -0.129 dB, gain_q 9.87). A park switch on the idle test bus also let one of the failing decks converge but not the next, and it was dropped, because a shared test bus must stay high-impedance while it is idle.
+
+The gain bench and the gain cell's deck met at the other five crossings on commit 08fbe10 (gain_step -0.153 to +0.021 dB, gain_q 9.46 to 10.19). The whole crossings run was not repeated.
+
+### Model
+
+The model takes gain[1:0]. Step k multiplies its bandpass input coefficient, PEAK_GAIN/Q = -G1/(w0 C1), by R1 of step 0 over R1 of step k, read from a block run of the array with the gain cell and its switches, and adds the loss of op-amp 1 on the added conductance to 1/Q. Writing the summing node's KCL with v_s = -v_out/A gives op-amp 1's damping as a1 (G1 + G2 + G3)/(w0 C1) - b1 and op-amp 2's as a2 G4/(w0 C2) - b2, where the model had taken both conductance factors as 1. Op-amp 1's factor is about 1.2 at 0 dB and 1.9 at +18 dB. With the factors the model's Q error at the 0 dB step grew from 0.53% to 0.77% at typical (9.611 against 9.685). The transistors lose 0.61% of Q from step 0 to step 3 at typical and 0.34% at slow, against the model's 0.80% and 0.71%, so the open-loop bench's a1 overstates op-amp 1's loss in the filter by about a quarter at typical and by half at slow. The model's peak gain then reads 0.03 to 0.07 dB low at typical and 0.17 to 0.19 dB low at slow (model bench on the branch that added the steps, commit df37216).
