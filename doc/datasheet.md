@@ -73,7 +73,7 @@ These come from the gain bench, which trims once at the 0 dB step and then sweep
 
 ![Bandpass response at each gain step at typical](gain_steps.png)
 
-The steps stay within 0.5 dB of their nominal multiples of 6 dB at every corner. Each step's Q falls slightly with the step, because op-amp 1's finite gain acts on the larger input conductance. The switches take at most 0.008 dB of any step at typical and 0.029 dB at the slow corner (benches/blocks/gain_ron.sp, 2.9 kOhm and 11.1 kOhm per switch against 2.21 MOhm for the smallest branch). An off branch keeps its DC path through its string to the input.
+The steps stay within 0.5 dB of their nominal multiples of 6 dB at every corner. Each step's Q falls slightly with the step, because op-amp 1's finite gain acts on the larger input conductance. The switches take at most 0.008 dB of any step at typical and 0.029 dB at the slow corner (benches/blocks/gain_ron.sp, 2.9 kOhm per switch in `make blocks` at typical and 11.1 kOhm by hand with the kit's slow sections on commit 42937e2, against 2.21 MOhm for the smallest branch). An off branch keeps its DC path through its string to the input.
 
 ### Input common-mode range
 
