@@ -69,7 +69,7 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 | Q at each gain step (gain_q, project row) | 8.5 to 11.5 | 9.584 | fast | 1.084 | met | transistors |
 | THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -98.09 dB | slow | 43.09 dB | met | transistors |
 
-They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit 380360c on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 1520 s on 8 cores and caught all six planted faults. Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit 380360c on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 1520 s on 8 cores and caught all six planted faults. A second run on commit 7bd91e9, which adds only the documents, printed the same figures in every row (1411 s). Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
 Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds no specification row. It holds three open items of the project's own: the crossings, and two that the sign-off tool can't serve. The crossings of the corners ran whole on commit 44ce7a6, where every filter row, every power-up order and the wake from power-down were met, the bank's switch-resistance deck could not read its renumbered switches, the op-amp's unity-gain frequency falls below its budget at 125 C, and the bias cell's deck missed once on the leakage of the divider switch, since repaired (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
