@@ -3,14 +3,14 @@
 from pathlib import Path
 
 import benchlib
-from ocabmeas import ac, io, noise
+from ocabmeas import io, noise
 
 BAND = (10e3, 14e3)
 
 
 def main():
     corner = benchlib.Corner()
-    code1, code2 = benchlib.trim_search(corner, corner.folder / "trim")[:2]
+    code1, code2, _, _, peak_db = benchlib.trim_search(corner, corner.folder / "trim")
 
     # run .noise at the searched pair
     # KLU breaks .noise, so the deck asks for Sparse and the log must show it in use.
@@ -21,10 +21,6 @@ def main():
             f"vdrvn drvn vss dc {benchlib.input_cm()} ac -0.5",
             ".option sparse",
             ".control",
-            "ac dec 400 5k 30k",
-            "let hbp = v(bpp) - v(bpn)",
-            "wrdata gain.txt hbp",
-            "destroy all",
             "noise v(bpp,bpn) vdrvp dec 400 5k 30k",
             "setplot noise1",
             "wrdata noise.txt onoise_spectrum",
@@ -39,10 +35,7 @@ def main():
     freq, density = io.require(data, "frequency", "onoise_spectrum")
     vn = noise.integrate_uvrms(freq.real, density.real, *BAND)
 
-    # refer it to the input through the peak gain
-    data = io.read_wrdata(Path(folder) / "gain.txt")
-    freq, response = io.require(data, "frequency", "hbp")
-    peak_db = ac.bandpass(freq.real, response).peak_db
+    # refer it to the input through the trimmed pair's peak gain
     vn_in = vn / 10 ** (peak_db / 20)
     benchlib.log(f"output noise at pair ({code1},{code2}), gain step {benchlib.gain_step()}, "
                  f"{BAND[0] / 1e3:g} to {BAND[1] / 1e3:g} kHz: {vn:.2f} uV rms, peak gain {peak_db:+.2f} dB, "

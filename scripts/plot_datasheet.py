@@ -14,6 +14,7 @@ from matplotlib.ticker import FuncFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "meas"), str(ROOT / "benches")]
+import benchlib  # noqa: E402
 import loop as loop_bench  # noqa: E402
 import thd as thd_bench  # noqa: E402
 from ocabmeas import ac, io, loop, results, spectrum, steps  # noqa: E402
@@ -243,7 +244,7 @@ def gain_steps(run, corner="typ_1p20V_27C"):
     reported = [item.value for item in run.figures(row) if item.where == corner]
     figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
     qs = []
-    for step in range(4):
+    for step in range(benchlib.GAIN_STEPS):
         data = io.read_wrdata(folder / "gain" / f"step_{step}.txt")
         freq, hbp = io.require(data, "frequency", "hbp")
         measured = ac.bandpass(freq.real, hbp)
