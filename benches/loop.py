@@ -18,17 +18,23 @@ OPAMPS = {
 }
 
 
-def probed_filter(index, mode, opamp_text):
-    """The filter core with a Tian probe on one op-amp's outputs (dm) or CMFB line (cm)."""
+def probed_filter(index, mode, opamp_text, reset=False):
+    """The filter core with a Tian probe on one op-amp's outputs (dm) or CMFB line (cm).
+
+    With reset, the op-amp's reset switches land on the load side of the output probe.
+    """
     instance, outputs, _ = OPAMPS[index]
     text = (benchlib.ROOT / "spice" / "ocab_filter.spice").read_text()
     if mode == "dm":
-        text = benchlib.rewire_instance(text, instance, outputs, ("prbx_p", "prbx_n"))
+        text = benchlib.rewire_instance(text, instance, outputs, ("prbx_p", "prbx_n"),
+                                        new_cell="ocab_opamp_rprobe" if reset else None)
+        if reset:
+            text = text.replace(f"{instance} vdd vss", f"{instance} {' '.join(outputs)} vdd vss", 1)
         if index == 1:
             # the op-amp terminal tap sits on the amplifier side of the probe
             text = text.replace("bpp bpn bpp bpn tbusp", "bpp bpn prbx_p prbx_n tbusp")
         ports = ["prbx_p", "prbx_n"]
-        extra = ""
+        extra = opamp_text
     else:
         text = benchlib.rewire_instance(text, instance, (), (), new_cell="ocab_opamp_cmprobe")
         text = text.replace(f"{instance} vdd vss", f"{instance} cmcx cmcy vdd vss", 1)
@@ -71,6 +77,36 @@ def cm_probe_opamp(netlist):
     return opamp.replace(".subckt ocab_opamp_cmprobe ", ".subckt ocab_opamp_cmprobe cmcx cmc ", 1)
 
 
+def reset_probe_opamp(netlist):
+    """The op-amp with the output ends of its reset switches on routp and routn.
+
+    A reset switch is an NMOS on init from one output to the opposite summing node. Its
+    output end moves to the load side of the probe, so that the probe breaks the reset
+    path as well as the amplifier's own.
+    """
+    text = benchlib.subckt_text(netlist, "ocab_opamp")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    paths = {("outp", "inn"): "routp", ("outn", "inp"): "routn"}
+    found = {path: 0 for path in paths}
+    for number, line in enumerate(lines[1:-1], start=1):
+        fields = line.split()
+        if not fields or fields[0][0] in "*." or "sg13_lv_nmos" not in fields or fields[2] != "init":
+            continue
+        for (output, summing), new in paths.items():
+            if {fields[1], fields[3]} == {output, summing}:
+                fields[1 if fields[1] == output else 3] = new
+                found[(output, summing)] += 1
+                lines[number] = " ".join(fields)
+
+    # both sides need the same nonzero count of fingers
+    counts = list(found.values())
+    if counts[0] == 0 or counts[0] != counts[1]:
+        raise benchlib.BenchError(f"found reset switches in ocab_opamp with {counts[0]} fingers from outp to inn "
+                                  f"and {counts[1]} from outn to inp, expected the same nonzero count")
+    opamp = benchlib.rename_subckt("\n".join(lines) + "\n", "ocab_opamp", "ocab_opamp_rprobe", [])
+    return opamp.replace(".subckt ocab_opamp_rprobe ", ".subckt ocab_opamp_rprobe routp routn ", 1)
+
+
 # probe sources and nodes as the records name them
 PROBES = {
     "dm": (("vprbp", "prbx_p"), ("vprbn", "prbx_n")),
@@ -95,12 +131,19 @@ def return_ratio(run_folder, mode):
     return freq, loop.tian(v1, i1, v2, i2)
 
 
-def measure(corner, folder, index, mode, codes):
+def measure(corner, folder, index, mode, codes, reset=False):
+    """One loop's margin, in the integrating configuration with the op-amp's tap on the bus,
+    or with reset in the reset configuration (init high) with the bus open."""
     _, _, bus = OPAMPS[index]
-    ctl = dict(benchlib.NORMAL, **{bus: 1})
+    ctl = dict(benchlib.NORMAL, init=1) if reset else dict(benchlib.NORMAL, **{bus: 1})
     params = {"vdd": corner.vdd, **benchlib.trim_params(*codes)}
-    deck = [benchlib.deck_head(corner, f"OCAB loop, op-amp {index}, {mode}", params),
-            probed_filter(index, mode, cm_probe_opamp(corner.netlist) if mode == "cm" else ""),
+    if mode == "cm":
+        opamp = cm_probe_opamp(corner.netlist)
+    else:
+        opamp = reset_probe_opamp(corner.netlist) if reset else ""
+    configuration = "reset" if reset else "integrating"
+    deck = [benchlib.deck_head(corner, f"OCAB loop, op-amp {index}, {mode}, {configuration}", params),
+            probed_filter(index, mode, opamp, reset and mode == "dm"),
             "".join(f".param ctl_{key}={value}\n" for key, value in ctl.items()),
             f".include {benchlib.ROOT / 'benches' / 'fixture_ctrl.inc'}",
             "vdrvp drvp vss dc 0.6",
@@ -131,10 +174,11 @@ def measure(corner, folder, index, mode, codes):
             deck.append(f"alter {isrc} acphase=180")
     deck += [SWEEP, "wrdata run2.txt " + " ".join(f"v({node}) i({vsrc})" for vsrc, _, node, _ in probes),
              ".endc", ".end"]
-    run_folder = Path(folder) / f"op{index}_{mode}"
+    run_folder = Path(folder) / f"op{index}_{mode}{'_reset' if reset else ''}"
     benchlib.run_ngspice(run_folder, "loop", "\n".join(deck) + "\n")
     margin = loop.phase_margin(*return_ratio(run_folder, mode))
-    benchlib.log(f"op-amp {index} {mode}: margin {margin.pm_deg:.1f} deg at {margin.f_unity_hz / 1e6:.3f} MHz")
+    benchlib.log(f"op-amp {index} {mode}, {configuration}: margin {margin.pm_deg:.1f} deg "
+                 f"at {margin.f_unity_hz / 1e6:.3f} MHz")
     return margin
 
 
@@ -151,6 +195,11 @@ def main(single):
     for index in (1, 2):
         figures[f"pm_op{index}_deg"] = measure(corner, corner.folder, index, "dm", codes).pm_deg
         figures[f"pm_cm{index}_deg"] = measure(corner, corner.folder, index, "cm", codes).pm_deg
+
+    # reset configuration, init high and the bus open
+    for index in (1, 2):
+        figures[f"pm_op{index}_reset_deg"] = measure(corner, corner.folder, index, "dm", codes, reset=True).pm_deg
+        figures[f"pm_cm{index}_reset_deg"] = measure(corner, corner.folder, index, "cm", codes, reset=True).pm_deg
     benchlib.report(**figures)
 
 

@@ -66,6 +66,40 @@ def test_probe_needs_as_many_fingers_on_each_side():
         loop.cm_probe_opamp(CASES / "opamp_uneven_loads.spice")
 
 
+# Reset switch split
+
+def test_reset_probe_moves_output_ends_only():
+    text = loop.reset_probe_opamp(CASES / "opamp_reset.spice")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] in "XC"}
+    assert lines["X18"][1:5] == ["routn", "init", "inp", "vss"]
+    assert lines["X37"][1:5] == ["inn", "init", "routp", "vss"]
+    assert lines["X40"][1] == "outp"
+    assert lines["X41"][1:3] == ["outn", "xb"]
+    assert lines["C0"][1] == "outp"
+    assert text.splitlines()[0].startswith(".subckt ocab_opamp_rprobe routp routn vdd vss")
+
+
+def test_reset_probe_needs_both_switches():
+    with pytest.raises(benchlib.BenchError):
+        loop.reset_probe_opamp(CASES / "opamp_reset_one_side.spice")
+
+
+def test_reset_probe_needs_as_many_fingers_on_each_side():
+    with pytest.raises(benchlib.BenchError):
+        loop.reset_probe_opamp(CASES / "opamp_reset_uneven.spice")
+
+
+def test_reset_probe_refuses_an_opamp_without_switches():
+    with pytest.raises(benchlib.BenchError):
+        loop.reset_probe_opamp(CASES / "opamp_extracted.spice")
+
+
+def test_reset_probe_reconnects_the_filter_instance():
+    text = loop.probed_filter(1, "dm", "", reset=True)
+    assert "xop1 bpp bpn vdd vss s1p s1n vcm vbp opamp_init prbx_p prbx_n ocab_opamp_rprobe" in text
+    assert "xop2 vdd vss s2p s2n vcm vbp opamp_init lpp lpn ocab_opamp\n" in text
+
+
 def test_device_nodes_by_kind():
     assert list(benchlib.device_nodes("C1 a b 1f".split())) == [1, 2]
     assert list(benchlib.device_nodes("X1 d g s b sg13_lv_nmos w=1u l=1u".split())) == [1, 2, 3, 4]
