@@ -99,6 +99,25 @@ proc row {type x y width length contacts gates side contact_tracks gate_tracks {
     }
 }
 
+# Draw one long transistor standing at x, its diffusion from y up with a contact at
+# each end and its gate pad on the side given by pad (1 towards larger x, -1 smaller)
+proc column {type x y width length pad} {
+    set half [expr {$width / 2.0}]
+    set top [expr {$y + $length + 0.7}]
+    rect ${type}diff [expr {$x - $half}] $y [expr {$x + $half}] $top
+    foreach cy [list [expr {$y + 0.15}] [expr {$top - 0.15}]] {
+        rect ${type}diffc [expr {$x - $half + 0.07}] [expr {$cy - 0.08}] [expr {$x + $half - 0.07}] [expr {$cy + 0.08}]
+        rect m1 [expr {$x - $half + 0.07}] [expr {$cy - 0.15}] [expr {$x + $half - 0.07}] [expr {$cy + 0.15}]
+    }
+    set gate [expr {$y + 0.35}]
+    rect ${type}mos [expr {$x - $half}] $gate [expr {$x + $half}] [expr {$gate + $length}]
+    rect poly [expr {$x - $pad * ($half + 0.18)}] $gate [expr {$x + $pad * ($half + 0.43)}] [expr {$gate + $length}]
+    set px [expr {$x + $pad * ($half + 0.28)}]
+    set py [expr {$gate + $length / 2.0}]
+    square pc $px $py 0.08
+    square m1 $px $py 0.15
+}
+
 # Draw a tap strip, n in an n-well or p in the substrate, with metal1 over it
 proc tap {type x1 y1 x2 y2} {
     set x_low [expr {min($x1, $x2)}]
@@ -181,7 +200,13 @@ proc half {sign x y z out sum t x_below} {
     via 1 [X 8.5] -32.7
 
     # battery diode MD and init switch MS in the vbp well, tied to vbp above
-    row p [X 13.0] -10.88 0.5 0.13 [outward [list vbp $y]] {initn} 1 [list vbp -11.18 $y -11.78] {initn 0.9}
+    # MS stands beside MD, its gate pad towards the axis, its top end on MD's inner vbp contacts.
+    column p [X 13.0] -10.78 0.5 2 [expr {-$sign}]
+    wire m1 [X 12.47] -9.43 [X 12.47] 0.9
+    via 1 [X 12.47] 0.9
+    wire m1 [X 13.0] -10.63 [X 13.0] -11.78
+    via 1 [X 13.0] -11.78
+    wire m1 [X 13.0] -8.23 [X 14.05] -8.23
     row p [X 18.85] -10.88 10 0.2 [concat [lrepeat 8 vbp $y] vbp] [lrepeat 16 vbp] 1 [list vbp -11.18 $y -11.78] {}
     wire m2 [X 12.4] -11.18 [X 14.05] -11.18
     tap n [X 13.9] -0.3 [X 23.8] 0.06
@@ -206,7 +231,7 @@ proc half {sign x y z out sum t x_below} {
     }
     wire m2 [X 10.0] -19.54 [X 18.0] -19.54
     foreach track {-11.78 -12.98} {
-        wire m2 [X 13.265] $track [X 25.0] $track
+        wire m2 [X 13.0] $track [X 25.0] $track
     }
     wire m2 [X 18.0] -16.76 [X 25.6] -16.76
 

@@ -15,7 +15,7 @@ T {MNA, MNB: output sink, two fingers, long and narrow so xa keeps the loads sat
 T {MPA, MPB: output source, small gate against tunnelling} -660 1046 0 0 0.3 0.3 {}
 T {CBA, CBB: 1.85 pF battery, holds the 12 kHz coupling against the wide diode} -660 1074 0 0 0.3 0.3 {}
 T {MDA, MDB: cut-off diode in a vbp well, 0.2u passes more than 0.13u at -40 C} -660 1102 0 0 0.3 0.3 {}
-T {MSA, MSB: sets the battery while init is high} -660 1130 0 0 0.3 0.3 {}
+T {MSA, MSB: set the battery while init is high, 2u long so the battery does not load xa at the crossover} -660 1130 0 0 0.3 0.3 {}
 T {MI1, MI2: init inverter} -660 1158 0 0 0.3 0.3 {}
 T {MR1, MR3: init resets integrator, long against 125 C leakage} -660 1186 0 0 0.3 0.3 {}
 T {X1: continuous-time CMFB} -660 1214 0 0 0.3 0.3 {}
@@ -137,8 +137,8 @@ C {sg13g2_pr/cap_cmim.sym} -320 195 2 0 {name=CBA w=35e-6 l=35e-6 model=cap_cmim
 C {sg13g2_pr/cap_cmim.sym} 320 195 2 1 {name=CBB w=35e-6 l=35e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 110 0 1 {name=MDA l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=35p ad=32p ps=187u pd=166.4u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 110 0 0 {name=MDB l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=35p ad=32p ps=187u pd=166.4u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 50 0 1 {name=MSA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.175p ad=0.175p ps=1.7u pd=1.7u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 50 0 0 {name=MSB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.175p ad=0.175p ps=1.7u pd=1.7u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 50 0 1 {name=MSA l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.175p ad=0.175p ps=1.7u pd=1.7u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 50 0 0 {name=MSB l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.175p ad=0.175p ps=1.7u pd=1.7u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -450 690 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.105p ad=0.105p ps=1.3u pd=1.3u}
 C {sg13g2_pr/sg13_lv_pmos.sym} -450 580 0 0 {name=MI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.21p ad=0.21p ps=1.9u pd=1.9u}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 720 0 0 {name=MR1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.175p ad=0.175p ps=1.7u pd=1.7u}
