@@ -19,28 +19,28 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit 380360c below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array, test mux, output clamps and gain cell as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
+All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit f334c11 below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array, test mux, output clamps and gain cell as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
 
-The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the filter), ocab_capbank 37026 um2 (four in the filter, against 20000 um2 each in the architecture's budget, because the capacitors alone take about 19700 um2) and ocab_resistors 11108 um2. The op-amp is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.6 dB down at the worst corner without mismatch. The bank's DNL is 0.080 to 0.097 of a unit and the array's R2 over R3 holds 9.5 at the three corners without mismatch.
+The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the filter), ocab_capbank 37026 um2 (four in the filter, against 20000 um2 each in the architecture's budget, because the capacitors alone take about 19700 um2) and ocab_resistors 11108 um2. The op-amp is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.1 dB down at the worst corner without mismatch. The bank's DNL is 0.080 to 0.097 of a unit and the array's R2 over R3 holds 9.5 at the three corners without mismatch.
 
 | Row | Limit | Worst figure | Where | Margin | Status | Source |
 |---|---|---|---|---|---|---|
 | Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.34 kHz | slow | 0.1446 kHz | met | transistors |
 | Q | 8.5 to 11.5 | 9.685 | typical | 1.185 | met | transistors |
 | Bandpass gain at its peak | -1.5 to 1.5 dB | -0.4285 dB | fast | 1.071 dB | met | transistors |
-| Q over 30 mismatch samples | 8 to 12 | 9.763 | slow sample 8 | 1.763 | met | transistors |
+| Q over 30 mismatch samples | 8 to 12 | 9.755 | slow sample 8 | 1.755 | met | transistors |
 | Phase margin, op-amp 1 differential loop | at least 55 deg | 69.47 deg | fast | 14.47 deg | met | transistors |
 | Phase margin, op-amp 2 differential loop | at least 55 deg | 69.23 deg | fast | 14.23 deg | met | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.40 deg | typical | 19.40 deg | met | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.69 deg | typical | 19.69 deg | met | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.43 deg | typical | 19.43 deg | met | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.73 deg | typical | 19.73 deg | met | transistors |
 | Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 71.05 deg | fast | 16.05 deg | met | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -100.7 dB | slow | 45.70 dB | met | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -97.46 dBc | typical | 37.46 dBc | met | transistors |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -100.7 dB | slow | 45.69 dB | met | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -97.45 dBc | typical | 37.45 dBc | met | transistors |
 | Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms | typical | 24.12 uV rms | met | transistors |
 | Supply current, idle | at most 80 uA | 50.72 uA | typical | 29.28 uA | met | transistors |
-| Output common-mode error after power-up | at most 50 mV | 8.483 mV | slow | 41.52 mV | met | transistors |
+| Output common-mode error after power-up | at most 50 mV | 8.477 mV | slow | 41.52 mV | met | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9497 | slow | 0.1497 | met | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.4380 dB | fast | 1.938 dB | met | transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.4381 dB | fast | 1.938 dB | met | transistors |
 | Model f0 against the transistors | at most 2 % | 0.5515 % | fast | 1.449 % | met | model against transistors |
 | Logic bench failures | at most 0 | 0 | no corner | 0 | met | logic simulation of the register |
 | Outputs unknown after reset | at most 0 | 0 | no corner | 0 | met | logic simulation of the register |
@@ -49,27 +49,31 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 | Setup slack, fast cells, 5% derate | at least 0 ns | 9.557 ns | no corner | 9.557 ns | met | layout flow of the register |
 | Hold slack, fast cells, 5% derate | at least 0 ns | 0.1415 ns | no corner | 0.1415 ns | met | layout flow of the register |
 | Detailed-routing violations | at most 0 | 0 | no corner | 0 | met | layout flow of the register |
-| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.8791 | slow | 0.07910 | met | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.8770 | slow sample 2 | 0.07704 | met | transistors |
-| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9961 | slow | 0.1961 | met | transistors |
-| Each output PMOS 1 ms after the last event of every power-up order (iq_branch_power_order, project row) | 0.8 to 1.25 | 0.9960 | slow | 0.1960 | met | transistors |
-| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01740 uA | typical | 0.9826 uA | met | transistors |
-| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 8.497 mV | slow | 41.50 mV | met | transistors |
-| Recovery from a latched start (project row) | at most 50 mV | 8.497 mV | slow | 41.50 mV | met | transistors |
-| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.1929 mV | slow | 19.81 mV | met | transistors |
+| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.8792 | slow | 0.07922 | met | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 | 0.8763 | slow sample 4 | 0.07633 | met | transistors |
+| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9934 | slow | 0.1934 | met | transistors |
+| Each output PMOS 1 ms after the last event of every power-up order (iq_branch_power_order, project row) | 0.8 to 1.25 | 0.9933 | slow | 0.1933 | met | transistors |
+| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01771 uA | typical | 0.9823 uA | met | transistors |
+| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 8.492 mV | slow | 41.51 mV | met | transistors |
+| Recovery from a latched start (project row) | at most 50 mV | 8.492 mV | slow | 41.51 mV | met | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.3303 mV | slow | 19.67 mV | met | transistors |
 | Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.06658 dB | slow | 0.4334 dB | met | transistors |
 | Taps against their nodes, phase (project row) | -10 to 10 deg | -7.015 deg | slow | 2.985 deg | met | transistors |
 | Injection against the input pins, gain (project row) | -1 to 1 dB | -0.03178 dB | fast | 0.9682 dB | met | transistors |
 | Injection against the input pins, phase (project row) | -10 to 10 deg | 0.2535 deg | fast | 9.746 deg | met | transistors |
 | Model Q against the transistors (project row) | at most 5 % | 1.614 % | fast | 3.386 % | met | model against transistors |
-| Model peak gain at each gain step against the transistors (model_gain, project row) | -0.2 to 0.2 dB | -0.07573 dB | typical | 0.1243 dB | met | model against transistors |
-| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 89.56 dB | slow | 19.56 dB | met | transistors |
-| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB | 49.58 dB | slow sample 1 | 9.577 dB | met | transistors |
+| Model peak gain at each gain step against the transistors (model_gain, project row) | -0.2 to 0.2 dB | -0.07572 dB | typical | 0.1243 dB | met | model against transistors |
+| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 89.09 dB | slow | 19.09 dB | met | transistors |
+| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB | 54.05 dB | slow sample 2 | 14.05 dB | met | transistors |
 | Each gain step against its multiple of 6 dB (gain_step, project row) | -0.5 to 0.5 dB | -0.1140 dB | fast | 0.3860 dB | met | transistors |
 | Q at each gain step (gain_q, project row) | 8.5 to 11.5 | 9.584 | fast | 1.084 | met | transistors |
 | THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -98.09 dB | slow | 43.09 dB | met | transistors |
+| Phase margin with init high, op-amp 1 differential loop (pm_op1_reset, project row) | at least 55 deg | 67.91 deg | fast | 12.91 deg | met | transistors |
+| Phase margin with init high, op-amp 2 differential loop (pm_op2_reset, project row) | at least 55 deg | 67.43 deg | fast | 12.43 deg | met | transistors |
+| Phase margin with init high, op-amp 1 CMFB loop (pm_cmfb1_reset, project row) | at least 45 deg | 57.89 deg | fast | 12.89 deg | met | transistors |
+| Phase margin with init high, op-amp 2 CMFB loop (pm_cmfb2_reset, project row) | at least 45 deg | 57.44 deg | fast | 12.44 deg | met | transistors |
 
-They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit 380360c on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 1520 s on 8 cores and caught all six planted faults. A second run on commit 7bd91e9, which adds only the documents, printed the same figures in every row (1411 s). Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit f334c11 on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 2650 s on 8 cores, over the 30 minutes that CI aims at, and caught all six planted faults. The chip bench at the slow corner sets that time: run alone on this machine it took 1421 s on commit f334c11 and 1429 s on commit 2ff192a, before the battery ties changed, so the longer run comes from the machine and not from the change. Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
 Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds no specification row. It holds three open items of the project's own: the crossings, and two that the sign-off tool can't serve. The crossings of the corners ran whole on commit 44ce7a6, where every filter row, every power-up order and the wake from power-down were met, the bank's switch-resistance deck could not read its renumbered switches, the op-amp's unity-gain frequency falls below its budget at 125 C, and the bias cell's deck missed once on the leakage of the divider switch, since repaired (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
@@ -101,11 +105,11 @@ A frame of fewer than three bits leaves the word as it was, and a longer one kee
 
 ## Start-up, power-down and trim
 
-Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state whatever it held before, and nothing steps at the release. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
+Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state whatever it held before, and nothing steps at the release. Both loops of each op-amp keep at least 67 deg differential and 57 deg CMFB of phase margin there. Pulse rst_n again after a supply step, because at -40 C a floating battery takes seconds to follow the supply.
 
 You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for about 160 us (211 us at the slow corner) after the last of these ends, so each battery is set from the settled PMOS bias line. A copy of ibias times the hold, so a reference that is still rising stretches it, and a linear ramp from 0 to 5 uA may take up to 750 us. doc/datasheet.md gives the thresholds, the hold and each power-up order at every corner.
 
-Drive pd high for standby. The bias mirrors, both op-amps, the vcm divider and the hold then carry no current from vdd, the four output pins sit at vss and the register keeps its word. The ibias pin keeps sinking the reference current to vss at about 4 mV, so the reference may stay on. Releasing pd wakes the filter through the same hold. In the CI run named above the chip draws 17 nA from vdd in power-down at typical (the limit is 1 uA), 1.09 nA at the slow corner and 2.07 uA at the fast corner, 125 C, and 1 ms after pd falls the output common mode is at most 8.5 mV from 0.32 vdd.
+Drive pd high for standby. The bias mirrors, both op-amps, the vcm divider and the hold then carry no current from vdd, the four output pins sit at vss and the register keeps its word. The ibias pin keeps sinking the reference current to vss at about 4 mV, so the reference may stay on. Releasing pd wakes the filter through the same hold. In the CI run named above the chip draws 18 nA from vdd in power-down at typical (the limit is 1 uA), 1.14 nA at the slow corner and 2.07 uA at the fast corner, 125 C, and 1 ms after pd falls the output common mode is at most 8.5 mV from 0.32 vdd.
 
 The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn as drawn (the extracted bank reads C0 = 0.61 Cn at typical, because its tracks cross the units), where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (4, 4).
 

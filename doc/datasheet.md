@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Where the figures come from
 
-Every figure below was printed by one run of .ci/run on a fresh clone of commit 380360c on 2026-12-24 (1520 s on 8 cores), unless its row names another run. Every figure outside the gain section is taken at the 0 dB gain step. The sources are:
+Every figure below was printed by one run of .ci/run on a fresh clone of commit f334c11 on 2026-12-24 (2650 s on 8 cores), unless its row names another run. Every figure outside the gain section is taken at the 0 dB gain step. The sources are:
 
 | Source | What is simulated |
 |---|---|
@@ -139,7 +139,7 @@ The logic bench writes all eight words after 000 and checks the enables, the bus
 
 ## Start-up, reset and power-down
 
-Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state, and nothing steps at the release.
+Hold rst_n low until vdd has settled. While rst_n is low, init resets both integrators, with a switch from each op-amp output to the opposite summing node, and ties each battery to the PMOS bias line. Every op-amp then sits in unity-gain feedback with its common-mode loop running, so the filter starts from a known state, and nothing steps at the release. Both loops of each op-amp are stable in this configuration too. The loop bench measures them with init high and the bus open, and the least margins are 67.4 deg differential and 57.4 deg CMFB, at the fast corner (rows pm_op1_reset to pm_cmfb2_reset below).
 
 You may release rst_n, start the bias current and release pd in any order. The bias cell holds init high inside the IP while ibias is absent, rst_n is low or pd is high, and for a further hold time after the last of these ends, so each battery is set from a settled PMOS bias line. A current comparator on the bias mirror senses ibias. The hold is timed by a capacitor that a copy of ibias discharges, so a reference that is still rising stretches it. Your reference must rise from 0 to 5 uA within 750 us. At the slow corner a linear ramp of 766 us still meets the row (0.812) and one of 800 us misses it (0.798), from `make ramp-limit` on commit f75147e. If ibias later falls below the hold threshold, init is asserted again, and the hold runs again once the bias returns. With no bias the cell ties vbn to vss and vbp to vdd, so every op-amp is off and no bias node floats.
 
@@ -155,21 +155,21 @@ The power_order bench starts the whole chip from a 10 us supply ramp in five ord
 
 | Order | From | Typical | Slow | Fast |
 |---|---|---|---|---|
-| ibias 2.2 uA at 6 us and 5 uA at 30 us, during the supply ramp, rst_n released at 20 us | rst_n | 0.9996 (162 us) | 0.9961 (216 us) | 1.0000 (162 us) |
-| rst_n released at 100 us, ibias ramping from 0 to 5 uA over 200 to 400 us | the ramp start | 0.9996 (262 us) | 0.9960 (323 us) | 1.0000 (250 us) |
-| rst_n released at 100 us, ibias stepping to 5 uA at 300 us (iq_branch_bias_late) | the bias | 0.9996 (158 us) | 0.9961 (211 us) | 1.0000 (158 us) |
-| ibias present from the start, rst_n released at 100 us, ibias at 0 for 20 us at 600 us | the bias return | 0.9996 (157 us) | 0.9961 (210 us) | 1.0000 (157 us) |
-| ibias present, rst_n released at 100 us, pd high from 600 to 900 us | the fall of pd | 0.9996 (157 us) | 0.9961 (210 us) | 1.0000 (157 us) |
-| Worst over the orders (iq_branch_power_order, limit 0.8 to 1.25) | | 0.9996 | 0.9960 | 1.0000 |
+| ibias 2.2 uA at 6 us and 5 uA at 30 us, during the supply ramp, rst_n released at 20 us | rst_n | 0.9995 (162 us) | 0.9934 (216 us) | 0.9997 (162 us) |
+| rst_n released at 100 us, ibias ramping from 0 to 5 uA over 200 to 400 us | the ramp start | 0.9995 (262 us) | 0.9933 (323 us) | 0.9997 (250 us) |
+| rst_n released at 100 us, ibias stepping to 5 uA at 300 us (iq_branch_bias_late) | the bias | 0.9995 (158 us) | 0.9934 (211 us) | 0.9997 (158 us) |
+| ibias present from the start, rst_n released at 100 us, ibias at 0 for 20 us at 600 us | the bias return | 0.9995 (157 us) | 0.9934 (210 us) | 0.9997 (157 us) |
+| ibias present, rst_n released at 100 us, pd high from 600 to 900 us | the fall of pd | 0.9995 (157 us) | 0.9934 (210 us) | 0.9997 (157 us) |
+| Worst over the orders (iq_branch_power_order, limit 0.8 to 1.25) | | 0.9995 | 0.9933 | 0.9997 |
 
-These figures come from the CI run named above. The ratio is the same in every order at each corner, to the fourth digit, because the hold lets every order settle to the held operating point.
+These figures come from the CI run named above. The ratio agrees between the orders at each corner within 0.0002, because the hold lets every order settle to the held operating point.
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Output common-mode error after power-up | at most 50 mV | 3.5 mV | 8.5 mV | 2.2 mV | transistors |
 | Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.997 | 0.950 | 1.022 | transistors |
 | Each output PMOS against its held value (iq_branch) | 0.8 to 1.25 | 1.000 | 0.879 | 1.000 | transistors |
-| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.877 to 0.880 |  | transistors |
+| iq_branch over 5 mismatch samples | 0.8 to 1.25 |  | 0.876 to 0.879 |  | transistors |
 | Recovery from a latched start, common-mode error | at most 50 mV | 3.5 mV | 8.5 mV | 2.2 mV | transistors |
 | Outputs unknown after reset, Icarus | 0 | 0 (no corner) | | | logic |
 
@@ -177,7 +177,7 @@ These figures come from the CI run named above. The ratio is the same in every o
 
 Power-up at typical: vdd ramps in 10 us, rst_n is released at 100 us and the bandpass is routed onto the bus, and a 2 Vpp differential burst at f0 runs from 0.5 to 1.5 ms. While rst_n is low the common mode already sits at 0.32 vdd. The burst pushes each pin towards vdd, which lifts the output common mode, and both settle again within 0.5 ms of its end.
 
-The recovery row starts the chip with the outputs and summing nodes held at vdd in the operating point and rst_n already low, so init meets that latched state when the transient starts. The bench fails unless both output common modes read within 50 mV of vdd there, and it reads the common mode over 0.8 to 1 ms, after rst_n rises at 20 us. The latched state is no solution of the circuit. Without a pulse the outputs leave vdd within 1 ns at every corner, but the batteries are left up to 120 mV (typical) and 280 mV (slow) below vbp, while the common mode stays within 31 mV of 0.32 vdd. With the pulse every battery ends within 0.3 mV of vbp (`signoff sim signoff/ocab.toml recover` and `make recover-hold` at each corner on commit e1747ba, doc/design-notes.md).
+The recovery row starts the chip with the outputs and summing nodes held at vdd in the operating point and rst_n already low, so init meets that latched state when the transient starts. The bench fails unless both output common modes read within 50 mV of vdd there, and it reads the common mode over 0.8 to 1 ms, after rst_n rises at 20 us. The latched state is no solution of the circuit. Without a pulse the outputs leave vdd within 1 ns at every corner, but the batteries are left up to 120 mV (typical) and 280 mV (slow) below vbp, while the common mode stays within 31 mV of 0.32 vdd. These figures come from `make recover-hold` at each corner on commit e1747ba (doc/design-notes.md). With the pulse every battery ends within 0.4 mV of vbp (recover_battery in the CI run named above).
 
 Pulse rst_n again after any supply step, because at -40 C the floating battery takes seconds to follow the supply. `make supply-step` at the slow corner shows each output PMOS at 4.8 times its design current after rst_n was released at 0.97 V in the ramp, at 7.5 times after a 0.12 V step up and at 0.29 times after a 0.12 V step down, and one 20 us pulse of rst_n brings every branch back to within 0.4% (doc/design-notes.md, commit 69dde7a). A drift of 20 mV either way moves the output stage by 0.84 to 1.17 and needs no pulse. The reset test runs the register in Icarus with every input unknown until rst_n falls and with tclk unknown and floating during reset, and finds every output known after reset.
 
@@ -187,9 +187,9 @@ Drive pd high to put the filter into standby. The bias mirrors, both op-amps wit
 
 | Parameter | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Current into vdd in power-down, reference on (pd_current) | at most 1 uA at typical | 17 nA | 1.09 nA | 2.07 uA | transistors |
+| Current into vdd in power-down, reference on (pd_current) | at most 1 uA at typical | 18 nA | 1.14 nA | 2.07 uA | transistors |
 | Highest output pin in power-down | | 0.047 mV | 0.038 mV | 0.161 mV | transistors |
-| Output common-mode error 1 ms after pd falls (pd_wake) | at most 50 mV | 3.45 mV | 8.50 mV | 2.23 mV | transistors |
+| Output common-mode error 1 ms after pd falls (pd_wake) | at most 50 mV | 3.45 mV | 8.49 mV | 2.23 mV | transistors |
 | init released after pd falls | | 157 us | 210 us | 157 us | transistors |
 
 These come from case power_down of the power_order bench in the CI run named above. The current into vdd is leakage, so it grows about a hundredfold from the typical corner to the fast corner at 125 C. The row holds it to 1 uA at typical only.
@@ -203,19 +203,19 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Centre frequency f0 at the picked trim pair | 11.52 to 12.48 kHz | 12.17 kHz | 12.34 kHz | 11.97 kHz | slow, 0.1446 kHz | transistors |
 | Q | 8.5 to 11.5 | 9.685 | 9.814 | 9.740 | typical, 1.185 | transistors |
 | Bandpass gain at its peak | -1.5 to 1.5 dB | -0.2726 dB | -0.1482 dB | -0.4285 dB | fast, 1.071 dB | transistors |
-| Q over 30 mismatch samples | 8 to 12 |  | 9.763 to 9.860 |  | slow sample 8, 1.763 | transistors |
+| Q over 30 mismatch samples | 8 to 12 |  | 9.755 to 9.862 |  | slow sample 8, 1.755 | transistors |
 | Phase margin, op-amp 1 differential loop | at least 55 deg | 77.44 deg | 90.66 deg | 69.47 deg | fast, 14.47 deg | transistors |
-| Phase margin, op-amp 2 differential loop | at least 55 deg | 77.63 deg | 90.75 deg | 69.23 deg | fast, 14.23 deg | transistors |
-| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.40 deg | 71.51 deg | 65.62 deg | typical, 19.40 deg | transistors |
-| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.69 deg | 71.86 deg | 65.45 deg | typical, 19.69 deg | transistors |
+| Phase margin, op-amp 2 differential loop | at least 55 deg | 77.63 deg | 90.76 deg | 69.23 deg | fast, 14.23 deg | transistors |
+| Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.43 deg | 71.56 deg | 65.65 deg | typical, 19.43 deg | transistors |
+| Phase margin, op-amp 2 CMFB loop | at least 45 deg | 64.73 deg | 71.92 deg | 65.47 deg | typical, 19.73 deg | transistors |
 | Phase margin, drawn op-amp (ocab_opamp configuration) | at least 55 deg | 80.19 deg | 93.79 deg | 71.05 deg | fast, 16.05 deg | transistors, extracted layout |
-| THD, 0.5 Vpp differential at f0 | at most -55 dB | -115.6 dB | -100.7 dB | -107.1 dB | slow, 45.70 dB | transistors |
-| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -97.46 dBc |  |  | typical, 37.46 dBc | transistors |
+| THD, 0.5 Vpp differential at f0 | at most -55 dB | -115.6 dB | -100.7 dB | -107.1 dB | slow, 45.69 dB | transistors |
+| IM3, two tones of 0.25 Vpp at 11.6 and 12.4 kHz (stretch) | at most -60 dBc | -97.45 dBc |  |  | typical, 37.45 dBc | transistors |
 | Output noise, 10 to 14 kHz (stretch) | at most 150 uV rms | 125.9 uV rms |  |  | typical, 24.12 uV rms | transistors |
 | Supply current, idle | at most 80 uA | 50.72 uA |  |  | typical, 29.28 uA | transistors |
-| Output common-mode error after power-up | at most 50 mV | 3.452 mV | 8.483 mV | 2.227 mV | slow, 41.52 mV | transistors |
-| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9969 | 0.9497 | 1.022 | slow, 0.1497 | transistors |
-| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.5831 dB | -1.266 dB | -0.4380 dB | fast, 1.938 dB | transistors |
+| Output common-mode error after power-up | at most 50 mV | 3.452 mV | 8.477 mV | 2.227 mV | slow, 41.52 mV | transistors |
+| Quiescent current held by the battery (iq_hold) | 0.8 to 1.25 | 0.9968 | 0.9497 | 1.022 | slow, 0.1497 | transistors |
+| 12 kHz through the whole chip onto the bus | -4.3 to 1.5 dB | -0.5831 dB | -1.267 dB | -0.4381 dB | fast, 1.938 dB | transistors |
 | Model f0 against the transistors | at most 2 % | 0.2021 % | 0.1193 % | 0.5515 % | fast, 1.449 % | model against transistors |
 | Logic bench failures | at most 0 | 0 |  |  | no corner, 0 | logic simulation of the register |
 | Outputs unknown after reset | at most 0 | 0 |  |  | no corner, 0 | logic simulation of the register |
@@ -224,25 +224,29 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Setup slack, fast cells, 5% derate | at least 0 ns | 9.557 ns |  |  | no corner, 9.557 ns | layout flow of the register |
 | Hold slack, fast cells, 5% derate | at least 0 ns | 0.1415 ns |  |  | no corner, 0.1415 ns | layout flow of the register |
 | Detailed-routing violations | at most 0 | 0 |  |  | no corner, 0 | layout flow of the register |
-| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.9996 | 0.8791 | 1.000 | slow, 0.07910 | transistors |
-| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.8770 to 0.8800 |  | slow sample 2, 0.07704 | transistors |
-| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9996 | 0.9961 | 1.000 | slow, 0.1961 | transistors |
-| Each output PMOS 1 ms after the last event of every power-up order (iq_branch_power_order, project row) | 0.8 to 1.25 | 0.9996 | 0.9960 | 1.000 | slow, 0.1960 | transistors |
-| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01740 uA |  |  | typical, 0.9826 uA | transistors |
-| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.227 mV | slow, 41.50 mV | transistors |
-| Recovery from a latched start (project row) | at most 50 mV | 3.452 mV | 8.497 mV | 2.227 mV | slow, 41.50 mV | transistors |
-| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.02618 mV | 0.1929 mV | 0.0001151 mV | slow, 19.81 mV | transistors |
+| Each output PMOS against its held value (iq_branch, project row) | 0.8 to 1.25 | 0.9995 | 0.8792 | 0.9997 | slow, 0.07922 | transistors |
+| iq_branch over 5 mismatch samples (project row) | 0.8 to 1.25 |  | 0.8763 to 0.8788 |  | slow sample 4, 0.07633 | transistors |
+| Each output PMOS 1 ms after a late bias (iq_branch_bias_late, project row) | 0.8 to 1.25 | 0.9995 | 0.9934 | 0.9997 | slow, 0.1934 | transistors |
+| Each output PMOS 1 ms after the last event of every power-up order (iq_branch_power_order, project row) | 0.8 to 1.25 | 0.9995 | 0.9933 | 0.9997 | slow, 0.1933 | transistors |
+| Current into vdd in power-down (pd_current, project row) | at most 1 uA | 0.01771 uA |  |  | typical, 0.9823 uA | transistors |
+| Output common-mode error 1 ms after pd falls (pd_wake, project row) | at most 50 mV | 3.452 mV | 8.492 mV | 2.227 mV | slow, 41.51 mV | transistors |
+| Recovery from a latched start (project row) | at most 50 mV | 3.452 mV | 8.492 mV | 2.227 mV | slow, 41.51 mV | transistors |
+| Battery furthest from vbp after the recovery pulse (recover_battery, project row) | -20 to 20 mV | 0.02711 mV | 0.3303 mV | 0.0001156 mV | slow, 19.67 mV | transistors |
 | Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.02880 dB | -0.06658 dB | -0.01169 dB | slow, 0.4334 dB | transistors |
 | Taps against their nodes, phase (project row) | -10 to 10 deg | -4.657 deg | -7.015 deg | -2.864 deg | slow, 2.985 deg | transistors |
-| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01500 dB | -0.01669 dB | -0.03178 dB | fast, 0.9682 dB | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02856 deg | 0.2535 deg | fast, 9.746 deg | transistors |
+| Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01500 dB | -0.01671 dB | -0.03178 dB | fast, 0.9682 dB | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02868 deg | 0.2535 deg | fast, 9.746 deg | transistors |
 | Model Q against the transistors (project row) | at most 5 % | 0.7682 % | 1.470 % | 1.614 % | fast, 3.386 % | model against transistors |
-| Model peak gain at each gain step against the transistors (model_gain, project row) | -0.2 to 0.2 dB | -0.07573 dB |  |  | typical, 0.1243 dB | model against transistors |
-| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 93.49 dB | 89.56 dB | 95.23 dB | slow, 19.56 dB | transistors |
-| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB |  | 49.58 to 57.40 dB |  | slow sample 1, 9.577 dB | transistors |
-| Each gain step against its multiple of 6 dB (gain_step, project row) | -0.5 to 0.5 dB | -0.02015 dB | 0.02288 dB | -0.1140 dB | fast, 0.3860 dB | transistors |
+| Model peak gain at each gain step against the transistors (model_gain, project row) | -0.2 to 0.2 dB | -0.07572 dB |  |  | typical, 0.1243 dB | model against transistors |
+| Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 93.48 dB | 89.09 dB | 95.22 dB | slow, 19.09 dB | transistors |
+| Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB |  | 54.05 to 74.60 dB |  | slow sample 2, 14.05 dB | transistors |
+| Each gain step against its multiple of 6 dB (gain_step, project row) | -0.5 to 0.5 dB | -0.02015 dB | 0.02289 dB | -0.1140 dB | fast, 0.3860 dB | transistors |
 | Q at each gain step (gain_q, project row) | 8.5 to 11.5 | 9.625 | 9.780 | 9.584 | fast, 1.084 | transistors |
-| THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -108.2 dB | -98.09 dB | -105.0 dB | slow, 43.09 dB | transistors |
+| THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -108.3 dB | -98.09 dB | -105.0 dB | slow, 43.09 dB | transistors |
+| Phase margin with init high, op-amp 1 differential loop (pm_op1_reset, project row) | at least 55 deg | 79.67 deg | 93.80 deg | 67.91 deg | fast, 12.91 deg | transistors |
+| Phase margin with init high, op-amp 2 differential loop (pm_op2_reset, project row) | at least 55 deg | 79.66 deg | 93.84 deg | 67.43 deg | fast, 12.43 deg | transistors |
+| Phase margin with init high, op-amp 1 CMFB loop (pm_cmfb1_reset, project row) | at least 45 deg | 66.54 deg | 76.83 deg | 57.89 deg | fast, 12.89 deg | transistors |
+| Phase margin with init high, op-amp 2 CMFB loop (pm_cmfb2_reset, project row) | at least 45 deg | 66.48 deg | 77.03 deg | 57.44 deg | fast, 12.44 deg | transistors |
 
 The IM3 and noise rows are stretch rows and are simulated at typical only. Noise is an estimate from .noise, because ngspice's devices are silent in transient. The supply current, the first whole-chip row and the power-down current are set at typical alone, and the logic and flow rows have no corner, so their figure stands in the typical column. The power-down current is also given at the other corners under Power-down above. Every THD and IM3 figure comes from a record whose tones moved by less than 0.1% between its last two windows, and every whole-chip figure from one whose tones moved by less than 0.5%. The idle figures of the start-up run come from a window whose two halves agree within 0.5% in current and 1 mV in common mode, and the recovery figure from one whose halves agree within 1 mV. Each power-up order is read from a window whose halves agree within 0.5% in each output PMOS, the power-down current from one whose halves agree within 2% or 1 nA, and the wake error from one whose halves agree within 1 mV. The rows marked project row are the project's own, added by the reviews and with the gain steps. The gain rows are taken at the trim pair of the 0 dB step.
 
@@ -289,7 +293,7 @@ rtl/ocab_testreg.sv is synthesised onto the kit's standard cells by Yosys for th
 
 ![ocab_opamp schematic](ocab_opamp_schematic.png)
 
-The input pair (M1, M2) runs in weak inversion on a 6 uA tail. Each first-stage output drives the output NMOS directly and the output PMOS through a 1.85 pF cap_cmim battery (CBA, CBB), whose DC level is set by a cut-off diode-connected PMOS (MDA, MDB) to vbp. MSA and MSB tie each battery to vbp while init is high, and MR1 and MR3 then reset the integrator. Miller capacitors with nulling resistors compensate each half.
+The input pair (M1, M2) runs in weak inversion on a 6 uA tail. Each first-stage output drives the output NMOS directly and the output PMOS through a 1.85 pF cap_cmim battery (CBA, CBB), whose DC level is set by a cut-off diode-connected PMOS (MDA, MDB) to vbp. MSA and MSB tie each battery to vbp while init is high, and MR1 and MR3 then reset the integrator. MSA and MSB are 2 um long, so that while init is high the battery does not load the first-stage output at the loop's crossover. Miller capacitors with nulling resistors compensate each half.
 
 ![ocab_cmfb schematic](ocab_cmfb_schematic.png)
 
@@ -317,7 +321,7 @@ One of the four trim banks, 37026 um2 by LVS. The 30.28 um units of C0 and of th
 
 The resistor array, 11108 um2 by LVS: 86 rhigh segments and four dummies in one row, the N half the mirror image of the P half, and the groups of each half interdigitated about one centre column. The lower view enlarges the top of the P half at its centre.
 
-Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.6 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (49.6 to 57.4 dB over the five samples in the CI run named above).
+Because the halves match, a tone on vdd reaches the differential bandpass output only through mismatch. The psrr bench drives the tone through the supply source at the trimmed f0 and reads the output at the trim pair of each corner. Without mismatch it gives 89.1 dB of rejection at the worst corner (slow) against the project's 70 dB row, where the first drawn op-amp gave 50.6 dB at typical. Over 30 mismatch samples at typical the rejection spreads from 46.6 to 68.8 dB, with a mean of 54.4 dB and a standard deviation of 5.6 dB (`make psrr-mismatch` on commit 6ed7a42), so the rejection of a real chip is set by random mismatch and not by the drawing. Take that spread as the chip's supply rejection, and the psrr row without mismatch as a check that the drawn halves match. The psrr_mismatch row holds each of the slow corner's five mismatch samples in CI to at least 40 dB, which keeps a 1 mV supply tone at f0 below a tenth of the output noise (54.1 to 74.6 dB over the five samples in the CI run named above).
 
 ## Crossings of the corners
 
@@ -325,7 +329,7 @@ The specification's ranges also allow the slow process at 1.32 V, the fast proce
 
 Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 89.1 dB), THD, startup_cm, iq_hold, iq_branch, every power-up order (least 0.994) and the wake from power-down (least margin 41.5 mV). The bias cell's deck missed once, at fast MOS with slow passives, 1.32 V and 125 C, where the divider switch's leakage held vcm 10.2 mV up in power-down. The longer switch that repaired it was checked by the bias deck alone at all six crossings (doc/design-notes.md). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
 
-The gain cell came after that run. The gain bench and the gain cell's deck (benches/blocks/gain_ron.sp) ran at the six crossings by `signoff sim crossings/ocab_crossings.toml` on commits 08fbe10 and 380360c, and met there (gain_step -0.153 to +0.021 dB, gain_q 9.46 to 10.19). At ss, 1.08 V, 125 C the trim search's operating point first failed with the gain cell in place, until the decks gave the far ends of the off branches a start point at the input level (doc/design-notes.md). The whole crossings run was not repeated.
+The gain cell came after that run. The gain bench and the gain cell's deck (benches/blocks/gain_ron.sp) ran at the six crossings by `signoff sim crossings/ocab_crossings.toml` on commits 08fbe10 and 380360c, and met there (gain_step -0.153 to +0.021 dB, gain_q 9.46 to 10.19). At ss, 1.08 V, 125 C the trim search's operating point first failed with the gain cell in place, until the decks gave the far ends of the off branches a start point at the input level (doc/design-notes.md). The loop bench's rows with init high came after it too. They ran at the six crossings by `signoff sim crossings/ocab_crossings.toml loop` on commit f334c11 and met there (least 67.06 deg differential and 57.70 deg CMFB, at fast MOS, 1.08 V, 125 C). The whole crossings run was not repeated.
 
 ## Open items
 

@@ -558,3 +558,24 @@ The gain bench and the gain cell's deck met at the other five crossings on commi
 ### Model
 
 The model takes gain[1:0]. Step k multiplies its bandpass input coefficient, PEAK_GAIN/Q = -G1/(w0 C1), by R1 of step 0 over R1 of step k, read from a block run of the array with the gain cell and its switches, and adds the loss of op-amp 1 on the added conductance to 1/Q. Writing the summing node's KCL with v_s = -v_out/A gives op-amp 1's damping as a1 (G1 + G2 + G3)/(w0 C1) - b1 and op-amp 2's as a2 G4/(w0 C2) - b2, where the model had taken both conductance factors as 1. Op-amp 1's factor is about 1.2 at 0 dB and 1.9 at +18 dB. With the factors the model's Q error at the 0 dB step grew from 0.53% to 0.77% at typical (9.611 against 9.685). The transistors lose 0.61% of Q from step 0 to step 3 at typical and 0.34% at slow, against the model's 0.80% and 0.71%, so the open-loop bench's a1 overstates op-amp 1's loss in the filter by about a quarter at typical and by half at slow. The model's peak gain then reads 0.03 to 0.07 dB low at typical and 0.17 to 0.19 dB low at slow (model bench on the branch that added the steps, commit df37216).
+
+## Op-amp loops with init high
+
+While init is high, both op-amps run closed in their reset configuration. MR1 and MR3 close from each output to the opposite summing node, and MSA and MSB tie each battery node to vbp. That lasts for the whole hold after every power-up, reset, bias return and wake, and for as long as rst_n is held low. The loop bench measured both loops with init low only, so no row held them there. With the reset rows added, `signoff sim signoff/ocab.toml loop` on commit fe536ce read 28.5 deg differential and 41.1 deg CMFB at the fast corner, and 50.0 deg differential at typical, against 55 and 45 deg. The slow corner read 95.3 deg.
+
+The battery tie was the cause. MSA and MSB were 0.5/0.13 um PMOS switches driven with their source at vbp and their gate at vss, so their gate drive is vbp itself, 0.97 V at the fast corner and 0.57 V at the slow corner. In AC runs of the loop bench's reset decks of commit fe536ce, the battery node at the fast corner followed the first-stage output only above 22 MHz, so the 1.85 pF battery loaded that output to vbp, an AC ground, far beyond the loop's crossover, and the output stage drove with its NMOS alone. At the slow corner the same corner lay at 0.89 MHz. The reset switches play no part, because the bench breaks their path at the output pins.
+
+Fix: MSA and MSB are 2 um long, which keeps their resistance far above the battery's reactance at the crossover. Each length below was tried on both op-amps in netlist variants of the loop bench's decks of commit fe536ce at the fast corner.
+
+| MSA, MSB | Differential | CMFB |
+|---|---|---|
+| 0.5/0.13 um | 28.5 deg | 41.1 deg |
+| 0.5/1 um | 63.5 deg | 55.5 deg |
+| 0.5/2 um | 67.9 deg | 57.9 deg |
+| 0.5/4 um | 67.5 deg | 58.6 deg |
+| 0.5/8 um | 66.1 deg | 58.6 deg |
+| 0.5/16 um | 64.8 deg | 58.5 deg |
+
+Longer switches give back some of the differential margin, as the battery node then begins to follow the first-stage output below the crossover. At 2 um the corner of the battery node against the first-stage output lies at 0.40 MHz at the slow corner, a time constant of 0.4 us against the 211 us hold, so the battery is still set within the hold. The switch stands beside the battery diode in the vbp well, its gate pad towards the axis, and the cell keeps its area, DRC and LVS.
+
+The CI run of commit f334c11 reads, with init high, 79.7, 93.8 and 67.4 deg differential and 66.5, 76.8 and 57.4 deg CMFB at typical, slow and fast, the worst op-amp of each. The loop bench at the six crossings (`signoff sim crossings/ocab_crossings.toml loop` on the same commit) reads at least 67.06 deg differential and 57.70 deg CMFB, both at fast MOS, 1.08 V, 125 C. The integrating loops moved by at most 0.06 deg, and the rows that hang on the battery's set in the hold held: iq_branch 0.8792 (0.8791 before), iq_branch_power_order 0.9933 (0.9960), recover_battery 0.33 mV (0.19 mV), all at the slow corner.
