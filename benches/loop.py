@@ -21,7 +21,8 @@ OPAMPS = {
 def probed_filter(index, mode, opamp_text, reset=False):
     """The filter core with a Tian probe on one op-amp's outputs (dm) or CMFB line (cm).
 
-    With reset, the op-amp's reset switches land on the load side of the output probe.
+    With reset, the op-amp's reset switches land on the load side of the output probe; the
+    CMFB probe leaves them inside the op-amp.
     """
     instance, outputs, _ = OPAMPS[index]
     text = (benchlib.ROOT / "spice" / "ocab_filter.spice").read_text()
@@ -143,7 +144,7 @@ def measure(corner, folder, index, mode, codes, reset=False):
         opamp = reset_probe_opamp(corner.netlist) if reset else ""
     configuration = "reset" if reset else "integrating"
     deck = [benchlib.deck_head(corner, f"OCAB loop, op-amp {index}, {mode}, {configuration}", params),
-            probed_filter(index, mode, opamp, reset and mode == "dm"),
+            probed_filter(index, mode, opamp, reset),
             "".join(f".param ctl_{key}={value}\n" for key, value in ctl.items()),
             f".include {benchlib.ROOT / 'benches' / 'fixture_ctrl.inc'}",
             "vdrvp drvp vss dc 0.6",
