@@ -473,8 +473,9 @@ def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vector
         raise BenchError(f"{name}: no source drives {', '.join(undriven)}, so the input pins would float")
     params = {"vdd": corner.vdd, **trim_params(*codes), **(gain_params(gain) if gain is not None else {})}
     lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
+    # KLU solves the whole chip's matrix in about half the time of ngspice's own sparse solver
     deck = [deck_head(corner, f"OCAB {name}", params, supply, bias, power_down), chip_instance(), *stimulus,
-            ".control",
+            ".option klu", ".control",
             "save " + " ".join(saves),
             f"tran {max_step / 4:.6g} {stop:.9g} 0 {max_step:.6g}{' uic' if uic else ''}",
             *lets,
