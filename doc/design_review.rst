@@ -1,7 +1,7 @@
 OCAB design review
 ==================
 
-The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The test register's frame rules, the real-number model and their benches were reviewed before they landed (H1 to H3). The signed-off design was then read again as a whole, netlists, layout script, extraction, benches and model (K1 to K8), and the mirrored op-amp with the init hold once more (L1 to L7). The benches named here are those in signoff/ocab.toml unless another file is named.
+The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. Findings R1 to R10 come from the first review and S1 to S6 from the second. The first cut was then reviewed as a whole circuit (F1 to F5), and the changes that repair it (a new bank, new init switches, a new output stage) were reviewed once more before they were built (G1 to G3). The test register's frame rules, the real-number model and their benches were reviewed before they landed (H1 to H3). The signed-off design was then read again as a whole, netlists, layout script, extraction, benches and model (K1 to K8), and the mirrored op-amp with the init hold once more (L1 to L8). The benches named here are those in signoff/ocab.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ The plan was reviewed twice before design work by reviewers who had no part in i
      - serious
      - MSA and MSB are 2 um long.
      - loop (pm_op1_reset to pm_cmfb2_reset) at every corner.
+   * - L8
+     - Margins quoted without their bus state; nothing said a 27 C trim pair misses f0 at -40 C and 125 C.
+     - minor
+     - The documents name each op-amp's tap on the bus and say to re-trim with temperature.
+     - README, doc/datasheet.md.

@@ -73,7 +73,7 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 | Phase margin with init high, op-amp 1 CMFB loop (pm_cmfb1_reset, project row) | at least 45 deg | 57.89 deg | fast | 12.89 deg | met | transistors |
 | Phase margin with init high, op-amp 2 CMFB loop (pm_cmfb2_reset, project row) | at least 45 deg | 57.44 deg | fast | 12.44 deg | met | transistors |
 
-They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit f334c11 on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 2650 s on 8 cores, over the 30 minutes that CI aims at, and caught all six planted faults. The chip bench at the slow corner sets that time: run alone on this machine it took 1421 s on commit f334c11 and 1429 s on commit 2ff192a, before the battery ties changed, so the longer run comes from the machine and not from the change. Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit f334c11 on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 2650 s on 8 cores, over the 30 minutes that CI aims at, and caught all six planted faults. The chip bench at the slow corner sets that time: run alone on this machine it took 1421 s on commit f334c11 and 1429 s on commit 2ff192a, before the battery ties changed, so the longer run comes from the machine and not from the change. Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). The loop bench takes the four phase margins of the integrating loops with each op-amp's own tap selected onto the 10 pF bus, the op-amp 1 output tap for op-amp 1 and the lowpass tap for op-amp 2, whose 100 kOhm and the bus damp the output. With the bus open, as after reset (word 000), these margins are lower; the bench does not measure that state. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
 Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds no specification row. It holds three open items of the project's own: the crossings, and two that the sign-off tool can't serve. The crossings of the corners ran whole on commit 44ce7a6, where every filter row, every power-up order and the wake from power-down were met, the bank's switch-resistance deck could not read its renumbered switches, the op-amp's unity-gain frequency falls below its budget at 125 C, and the bias cell's deck missed once on the leakage of the divider switch, since repaired (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 
@@ -111,7 +111,7 @@ You may release rst_n, start the bias current and release pd in any order. The b
 
 Drive pd high for standby. The bias mirrors, both op-amps, the vcm divider and the hold then carry no current from vdd, the four output pins sit at vss and the register keeps its word. The ibias pin keeps sinking the reference current to vss at about 4 mV, so the reference may stay on. Releasing pd wakes the filter through the same hold. In the CI run named above the chip draws 18 nA from vdd in power-down at typical (the limit is 1 uA), 1.14 nA at the slow corner and 2.07 uA at the fast corner, 125 C, and 1 ms after pd falls the output common mode is at most 8.5 mV from 0.32 vdd.
 
-The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn as drawn (the extracted bank reads C0 = 0.61 Cn at typical, because its tracks cross the units), where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (4, 4).
+The banks hold C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn as drawn (the extracted bank reads C0 = 0.61 Cn at typical, because its tracks cross the units), where Cn = 15 pF. Trim by searching the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz. Pairs whose f0 lie within 0.1% of each other count as tied, and the pair with the Q nearer 10 wins. At typical the search picks (4, 4). A pair holds f0 only near the temperature at which it was picked, because f0 rises as rhigh warms, so pick the pair again when the temperature changes: a pair picked at 27 C misses the 4% window at -40 C and at 125 C.
 
 Set gain1 and gain0 for the bandpass peak gain, 0, +6, +12 or +18 dB. Each step adds branches of R1, R1/2 and R1/4 in parallel with R1, each switched at op-amp 1's summing node, so the steps hold within 0.12 dB of their multiples of 6 dB and Q stays within 1.6% of the 0 dB step's at every corner, and one trim serves every step. The input common-mode range of 0.3 to 0.7 V holds at every step. The lowpass follows the bandpass. Every specification row is met at the 0 dB step, and doc/datasheet.md gives the steps, their noise and their input range.
 

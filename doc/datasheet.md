@@ -42,6 +42,8 @@ The bandpass output peaks at f0 and inverts there. The lowpass output follows th
 
 Each bank holds C0 plus a binary set of units, C(k) = C0 + k Cu with C0 = 0.59 Cn and Cu = 0.092 Cn as drawn (the extracted bank reads C0 = 0.61 Cn at typical, because its tracks cross the units), where Cn is 15 pF. trim1 sets the first integrator's bank and trim2 the second's, bit 3 first. Search the pairs (k, k), (k, k+1) and (k+1, k) for the f0 nearest 12 kHz, and take the one with Q nearer 10 when two lie within 0.1%. The walk holds 46 pairs. The benches sweep fewer: f0 falls with the sum of the two codes, since each pair of one sum holds at least the capacitance of every pair of the sum below in both banks, so the walk's two ends predict the sum, the pairs of that sum and of the sums beside it are swept, and further sums are added until the highest and lowest f0 swept lie further from 12 kHz than the best pair and outside its 0.1% tie window. That picks the walk's pair from 4 to 7 sweeps at the three corners of the CI run named above, and from 5 or 6 on the recorded walks of the three corners, the six crossings and 11 mismatch samples in tests/test_trim_search.py, made before the bank was drawn; where a pair's peak lies outside the sweep, or f0 does not fall with the code sum, the bench sweeps the whole walk.
 
+A pair holds f0 only near the temperature at which it was picked, because f0 rises as rhigh warms, so pick the pair again when the temperature changes: a pair picked at 27 C misses the 4% window at -40 C and at 125 C.
+
 ![Model f0 at every trim pair of each corner](model_f0_map.png)
 
 The map gives the model's f0 at all 256 pairs of each corner, with the 11.52 and 12.48 kHz limits drawn white and 12 kHz red. A band of pairs meets the row at every corner, and the search's pair sits on it. The model's parameters come from block runs at each corner, so the map shows the trim range that the rhigh and cap_cmim spread leaves (make model-map on commit 5c8ac16).
@@ -105,7 +107,7 @@ The noise is estimated from .noise at typical at each step's own trim pair, and 
 | Phase margin, op-amp 1 CMFB loop | at least 45 deg | 64.1 deg | 70.8 deg | 65.9 deg |
 | Phase margin, op-amp 2 differential loop | at least 55 deg | 77.8 deg | 91.0 deg | 69.3 deg |
 
-At the frequencies where the loops cross unity, the integrating capacitor sets op-amp 1's feedback and the input branches barely load it, so the margins move by less than half a degree from the 0 dB step. Both tables come from `make gain-steps` on commit 08fbe10.
+At the frequencies where the loops cross unity, the integrating capacitor sets op-amp 1's feedback and the input branches barely load it, so the margins move by less than half a degree from the 0 dB step. As at the 0 dB step, each op-amp's own tap is on the bus. Both tables come from `make gain-steps` on commit 08fbe10.
 
 ## Test bus and injection
 
@@ -196,7 +198,7 @@ These come from case power_down of the power_order bench in the CI run named abo
 
 ## Performance at every corner
 
-The last column gives the figure nearest to a limit, its corner and its distance to that limit. Every row of the specification is met. doc/results.md holds the same rows as scripts/datasheet_table.py generates them from the run.
+The last column gives the figure nearest to a limit, its corner and its distance to that limit. The loop bench takes the four phase margins of the integrating loops with each op-amp's own tap selected onto the 10 pF bus, the op-amp 1 output tap for op-amp 1 and the lowpass tap for op-amp 2, whose 100 kOhm and the bus damp the output, so their figures and worst corners are those of that state. With the bus open, as after reset (word 000), these margins are lower; the bench does not measure that state. Every row of the specification is met. doc/results.md holds the same rows as scripts/datasheet_table.py generates them from the run.
 
 | Parameter | Limit | Typical | Slow | Fast | Worst, margin | Source |
 |---|---|---|---|---|---|---|
@@ -299,9 +301,9 @@ The input pair (M1, M2) runs in weak inversion on a 6 uA tail. Each first-stage 
 
 The CMFB senses outp and outn, compares their mean with vcm and steers the first-stage loads through cmc. Both drawings were exported from xschem by scripts/export_schematics.sh (`make schematic-plots`).
 
-![Loop gain of both op-amps' differential and CMFB loops at the corner with the least margin](loop_gain.png)
+![Loop gain of both op-amps' differential and CMFB loops, each op-amp's own tap on the bus, at the corner with the least margin](loop_gain.png)
 
-The return ratio of each op-amp's differential loop and CMFB loop from the loop bench's Tian probes, at the corner whose margin to its limit is least. That is the fast corner, where op-amp 2's differential loop keeps 69.2 deg at 3.79 MHz against the 55 deg limit. The CMFB loops cross unity near 2.0 MHz with 65 deg. The two op-amps' curves nearly coincide.
+The return ratio of each op-amp's differential loop and CMFB loop from the loop bench's Tian probes, with the op-amp's own tap selected onto the bus, at the corner whose margin to its limit is least. That is the fast corner, where op-amp 2's differential loop keeps 69.2 deg at 3.79 MHz against the 55 deg limit. The CMFB loops cross unity near 2.0 MHz with 65 deg. The two op-amps' curves nearly coincide.
 
 The battery couples the first-stage output onto the output PMOS gate above a high-pass corner set by the cut-off diode's conductance. At 12 kHz the coupling reads 0.90 at typical (benches/blocks/opamp_ol.sp, schematic op-amp) and 0.87 to 0.89 at the -40 C crossings, so the output stage works in class AB there. At 125 C the diode conducts so well that the coupling falls to 0.013 and 0.016 at the fast crossings and 0.22 at the slow one (doc/crossings.md). The output stage then works in class A at f0, and its quiescent current holds (iq_hold 1.024 at fast).
 
@@ -327,7 +329,7 @@ Because the halves match, a tone on vdd reaches the differential bandpass output
 
 The specification's ranges also allow the slow process at 1.32 V, the fast process at 1.08 V, slow MOS with fast passives and the reverse, slow MOS hot and fast MOS cold. `make crossings` ran whole at those six corners on commit 44ce7a6, with the extracted op-amp and trim bank (doc/crossings.md, 78 runs in 32.0 minutes). The benches bias, capbank, loop, opamp_ol, power_order, psrr, resistors, startup, testmux, testreg, thd and trim ran at every crossing, and thd and trim with the input at 0.7 V at the three slow-MOS crossings. The chip, flow, im3, logic, model, noise and recover benches did not run there.
 
-Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 89.1 dB), THD, startup_cm, iq_hold, iq_branch, every power-up order (least 0.994) and the wake from power-down (least margin 41.5 mV). The bias cell's deck missed once, at fast MOS with slow passives, 1.32 V and 125 C, where the divider switch's leakage held vcm 10.2 mV up in power-down. The longer switch that repaired it was checked by the bias deck alone at all six crossings (doc/design-notes.md). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
+Every row of the filter was met at every crossing: f0 (11.72 to 12.34 kHz), Q, peak gain, the four phase margins with each op-amp's own tap on the bus (least 66.8 degrees differential and 53.9 degrees common mode, at slow MOS with fast passives), psrr (least 89.1 dB), THD, startup_cm, iq_hold, iq_branch, every power-up order (least 0.994) and the wake from power-down (least margin 41.5 mV). The bias cell's deck missed once, at fast MOS with slow passives, 1.32 V and 125 C, where the divider switch's leakage held vcm 10.2 mV up in power-down. The longer switch that repaired it was checked by the bias deck alone at all six crossings (doc/design-notes.md). The bank's switch-resistance rows did not run, because benches/blocks/capbank_ac.sp reads each switch by its device name, which the extraction renumbers. They were met at every crossing on commit 81445f7 with the schematic bank, before its PMOS shorts and switches were added. The op-amp's own rows are below.
 
 The gain cell came after that run. The gain bench and the gain cell's deck (benches/blocks/gain_ron.sp) ran at the six crossings by `signoff sim crossings/ocab_crossings.toml` on commits 08fbe10 and 380360c, and met there (gain_step -0.153 to +0.021 dB, gain_q 9.46 to 10.19). At ss, 1.08 V, 125 C the trim search's operating point first failed with the gain cell in place, until the decks gave the far ends of the off branches a start point at the input level (doc/design-notes.md). The loop bench's rows with init high came after it too. They ran at the six crossings by `signoff sim crossings/ocab_crossings.toml loop` on commit f334c11 and met there (least 67.06 deg differential and 57.70 deg CMFB, at fast MOS, 1.08 V, 125 C). The whole crossings run was not repeated.
 
