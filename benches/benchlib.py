@@ -433,7 +433,7 @@ def half_means(t, window, *vectors):
 def bandpass_transient(corner, name, codes, stimulus, stop, max_step, gain=None):
     """Time and differential bandpass output of the whole chip through one transient."""
     t, vbp = chip_transient(corner, corner.folder / "tran", name, codes, stimulus, stop, max_step,
-                            {"vbp": "v(bpp) - v(bpn)"}, ["v(bpp)", "v(bpn)"], gain=gain)
+                            {"vbp": "v(bpp) - v(bpn)"}, ["v(bpp)", "v(bpn)"], gain=gain, klu=True)
     return t, vbp.real
 
 
@@ -462,20 +462,21 @@ def undriven_inputs(stimulus):
 
 
 def chip_transient(corner, folder, name, codes, stimulus, stop, max_step, vectors, saves, supply=None, uic=False,
-                   bias=None, power_down=None, gain=None):
+                   bias=None, power_down=None, gain=None, klu=False):
     """Run the whole chip with its register through one transient and read the named vectors.
 
     saves names what the vectors need; with uic every node starts at zero. bias and
     power_down replace the fixture's bias and power-down sources, and gain sets a gain step.
+    klu solves with ngspice's KLU, which halves a steady tone's run at the slow corner but
+    takes about four times as long over a power-up at typical.
     """
     undriven = undriven_inputs(stimulus)
     if undriven:
         raise BenchError(f"{name}: no source drives {', '.join(undriven)}, so the input pins would float")
     params = {"vdd": corner.vdd, **trim_params(*codes), **(gain_params(gain) if gain is not None else {})}
     lets = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
-    # KLU solves the whole chip's matrix in about half the time of ngspice's own sparse solver
     deck = [deck_head(corner, f"OCAB {name}", params, supply, bias, power_down), chip_instance(), *stimulus,
-            ".option klu", ".control",
+            *([".option klu"] if klu else []), ".control",
             "save " + " ".join(saves),
             f"tran {max_step / 4:.6g} {stop:.9g} 0 {max_step:.6g}{' uic' if uic else ''}",
             *lets,

@@ -66,7 +66,7 @@ def main():
         corner, corner.folder / "tran", "chip", codes, stimulus, STOP, 1 / (FREQ * 128),
         {"vbus": "v(tbusp) - v(tbusn)", "vbp": "v(bpp) - v(bpn)", "vlp": "v(lpp) - v(lpn)",
          "vin": "v(inp) - v(inn)"},
-        ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", "v(tbusp)", "v(tbusn)", "v(inp)", "v(inn)"])
+        ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", "v(tbusp)", "v(tbusn)", "v(inp)", "v(inn)"], klu=True)
     vbus, vbp, vlp, vin = (signal.real for signal in signals)
 
     # check that the filter has settled in the windows that follow a long transient
