@@ -19,7 +19,7 @@ With R3 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = R2/R and the peak gain 
 
 ## Results
 
-All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit f334c11 below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array, test mux, output clamps and gain cell as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
+All four configurations sign off (`SIGNOFF PASS`) in the CI run of commit 77868db below: signoff/ocab.toml for the filter, and signoff/ocab_opamp.toml, signoff/ocab_capbank.toml and signoff/ocab_resistors.toml for the drawn cells alone. The filter's figures come from the transistors, with both op-amps and the four trim banks simulated as the extractions of the drawn ocab_opamp and ocab_capbank, and the bias cell, resistor array, test mux, output clamps and gain cell as schematics with junction areas. The resistor array is drawn and signs off alone, but the filter keeps its schematic, because signoff's extraction leaves each resistor body as a floating net (signoff/pending). The model's rows compare the real-number model in Icarus with the transistors at the same corner and trim pair, the logic rows run the register in Icarus, and the flow rows time the routed register.
 
 The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the filter), ocab_capbank 37026 um2 (four in the filter, against 20000 um2 each in the architecture's budget, because the capacitors alone take about 19700 um2) and ocab_resistors 11108 um2. The op-amp is drawn as one half placed twice, mirrored about its axis, so a tone on vdd reaches the differential bandpass output 89.1 dB down at the worst corner without mismatch. The bank's DNL is 0.080 to 0.097 of a unit and the array's R2 over R3 holds 9.5 at the three corners without mismatch.
 
@@ -73,7 +73,7 @@ The LVS checks report these areas: ocab_opamp with its CMFB 9303 um2 (two in the
 | Phase margin with init high, op-amp 1 CMFB loop (pm_cmfb1_reset, project row) | at least 45 deg | 57.89 deg | fast | 12.89 deg | met | transistors |
 | Phase margin with init high, op-amp 2 CMFB loop (pm_cmfb2_reset, project row) | at least 45 deg | 57.44 deg | fast | 12.44 deg | met | transistors |
 
-They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit f334c11 on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 2650 s on 8 cores, over the 30 minutes that CI aims at, and caught all six planted faults. The chip bench at the slow corner sets that time: run alone on this machine it took 1421 s on commit f334c11 and 1429 s on commit 2ff192a, before the battery ties changed, so the longer run comes from the machine and not from the change. Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). The loop bench takes the four phase margins of the integrating loops with each op-amp's own tap selected onto the 10 pF bus, the op-amp 1 output tap for op-amp 1 and the lowpass tap for op-amp 2, whose 100 kOhm and the bus damp the output. With the bus open, as after reset (word 000), these margins are lower; the bench does not measure that state. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
+They were printed by `signoff run` on the four configurations in one run of .ci/run on a fresh clone of commit 77868db on 2026-12-24, beside a copy of the shared lock, which it compared and passed, with an empty HOME and the distribution's python3 first on PATH. It took 1934 s on 8 cores, over the 30 minutes that CI aims at, and caught all six planted faults. Its longest run was the im3 bench at typical, 684 s. The chip bench at the slow corner took 532 s, where it took 1308 s in the CI run of commit f334c11, before the steady-tone benches solved with ngspice's KLU (doc/design-notes.md). Every specification row is taken at the 0 dB gain step (gain1 and gain0 low). The loop bench takes the four phase margins of the integrating loops with each op-amp's own tap selected onto the 10 pF bus, the op-amp 1 output tap for op-amp 1 and the lowpass tap for op-amp 2, whose 100 kOhm and the bus damp the output. With the bus open, as after reset (word 000), these margins are lower; the bench does not measure that state. doc/datasheet.md gives each row at every corner, and doc/results.md is the same table as scripts/datasheet_table.py generates it from that run.
 
 Only `SIGNOFF PASS` is signed off. signoff/pending, printed at the end of every CI run, holds no specification row. It holds three open items of the project's own: the crossings, and two that the sign-off tool can't serve. The crossings of the corners ran whole on commit 44ce7a6, where every filter row, every power-up order and the wake from power-down were met, the bank's switch-resistance deck could not read its renumbered switches, the op-amp's unity-gain frequency falls below its budget at 125 C, and the bias cell's deck missed once on the leakage of the divider switch, since repaired (doc/crossings.md). signoff labels every row "on the schematic" although the op-amp and the bank are extractions in every bench, so the source is taken from each run's cells.spice instead.
 

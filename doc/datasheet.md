@@ -14,7 +14,7 @@ Every bench drives the input from a 1 kOhm differential source (500 Ohm on each 
 
 ## Where the figures come from
 
-Every figure below was printed by one run of .ci/run on a fresh clone of commit f334c11 on 2026-12-24 (2650 s on 8 cores), unless its row names another run. Every figure outside the gain section is taken at the 0 dB gain step. The sources are:
+Every figure below was printed by one run of .ci/run on a fresh clone of commit 77868db on 2026-12-24 (1934 s on 8 cores), unless its row names another run. Every figure outside the gain section is taken at the 0 dB gain step. The sources are:
 
 | Source | What is simulated |
 |---|---|
@@ -69,7 +69,7 @@ gain1 and gain0 set the bandpass peak gain in four steps 6 dB apart. Each step a
 | Q at the 0, +6, +12, +18 dB steps | | 9.68, 9.68, 9.66, 9.63 | 9.81, 9.81, 9.80, 9.78 | 9.74, 9.72, 9.67, 9.58 |
 | Q nearest a limit (gain_q) | 8.5 to 11.5 | 9.63 | 9.78 | 9.58 |
 | f0 at the +18 dB step against the 0 dB step | | -0.075% | -0.079% | -0.113% |
-| THD, 0.5 Vpp differential output at f0, +18 dB step (gain_thd) | at most -55 dB | -108.2 dB | -98.1 dB | -105.0 dB |
+| THD, 0.5 Vpp differential output at f0, +18 dB step (gain_thd) | at most -55 dB | -108.2 dB | -98.1 dB | -104.9 dB |
 
 These come from the gain bench, which trims once at the 0 dB step and then sweeps the bandpass at each step at that trim pair, and from the gain_thd bench, whose record moved by less than 0.1% between its last two windows, in the CI run named above. The worst step lies at the fast corner, 0.386 dB inside its limit.
 
@@ -237,14 +237,14 @@ The last column gives the figure nearest to a limit, its corner and its distance
 | Taps against their nodes, gain (project row) | -0.5 to 0.5 dB | -0.02880 dB | -0.06658 dB | -0.01169 dB | slow, 0.4334 dB | transistors |
 | Taps against their nodes, phase (project row) | -10 to 10 deg | -4.657 deg | -7.015 deg | -2.864 deg | slow, 2.985 deg | transistors |
 | Injection against the input pins, gain (project row) | -1 to 1 dB | -0.01500 dB | -0.01671 dB | -0.03178 dB | fast, 0.9682 dB | transistors |
-| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02868 deg | 0.2535 deg | fast, 9.746 deg | transistors |
+| Injection against the input pins, phase (project row) | -10 to 10 deg | 0.1039 deg | 0.02867 deg | 0.2535 deg | fast, 9.746 deg | transistors |
 | Model Q against the transistors (project row) | at most 5 % | 0.7682 % | 1.470 % | 1.614 % | fast, 3.386 % | model against transistors |
 | Model peak gain at each gain step against the transistors (model_gain, project row) | -0.2 to 0.2 dB | -0.07572 dB |  |  | typical, 0.1243 dB | model against transistors |
 | Supply rejection at f0 without mismatch (psrr, project row) | at least 70 dB | 93.48 dB | 89.09 dB | 95.22 dB | slow, 19.09 dB | transistors |
 | Supply rejection at f0 over 5 mismatch samples (psrr_mismatch, project row) | at least 40 dB |  | 54.05 to 74.60 dB |  | slow sample 2, 14.05 dB | transistors |
 | Each gain step against its multiple of 6 dB (gain_step, project row) | -0.5 to 0.5 dB | -0.02015 dB | 0.02289 dB | -0.1140 dB | fast, 0.3860 dB | transistors |
 | Q at each gain step (gain_q, project row) | 8.5 to 11.5 | 9.625 | 9.780 | 9.584 | fast, 1.084 | transistors |
-| THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -108.3 dB | -98.09 dB | -105.0 dB | slow, 43.09 dB | transistors |
+| THD at the +18 dB step, 0.5 Vpp differential output at f0 (gain_thd, project row) | at most -55 dB | -108.2 dB | -98.09 dB | -104.9 dB | slow, 43.09 dB | transistors |
 | Phase margin with init high, op-amp 1 differential loop (pm_op1_reset, project row) | at least 55 deg | 79.67 deg | 93.80 deg | 67.91 deg | fast, 12.91 deg | transistors |
 | Phase margin with init high, op-amp 2 differential loop (pm_op2_reset, project row) | at least 55 deg | 79.66 deg | 93.84 deg | 67.43 deg | fast, 12.43 deg | transistors |
 | Phase margin with init high, op-amp 1 CMFB loop (pm_cmfb1_reset, project row) | at least 45 deg | 66.54 deg | 76.83 deg | 57.89 deg | fast, 12.89 deg | transistors |

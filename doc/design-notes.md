@@ -579,3 +579,11 @@ Fix: MSA and MSB are 2 um long, which keeps their resistance far above the batte
 Longer switches give back some of the differential margin, as the battery node then begins to follow the first-stage output below the crossover. At 2 um the corner of the battery node against the first-stage output lies at 0.40 MHz at the slow corner, a time constant of 0.4 us against the 211 us hold, so the battery is still set within the hold. The switch stands beside the battery diode in the vbp well, its gate pad towards the axis, and the cell keeps its area, DRC and LVS.
 
 The CI run of commit f334c11 reads, with init high, 79.7, 93.8 and 67.4 deg differential and 66.5, 76.8 and 57.4 deg CMFB at typical, slow and fast, the worst op-amp of each. The loop bench at the six crossings (`signoff sim crossings/ocab_crossings.toml loop` on the same commit) reads at least 67.06 deg differential and 57.70 deg CMFB, both at fast MOS, 1.08 V, 125 C. The integrating loops moved by at most 0.06 deg, and the rows that hang on the battery's set in the hold held: iq_branch 0.8792 (0.8791 before), iq_branch_power_order 0.9933 (0.9960), recover_battery 0.33 mV (0.19 mV), all at the slow corner.
+
+## CI past the run time-out on two cores
+
+.ci/run on commit e675c1e failed on a machine with two cores after 4041 s, at the filter's spec check, where the same design had passed in 2650 s on eight cores (CI run of commit f334c11). The same CI on a fresh clone held to two cores with taskset showed the cause: signoff stopped the chip bench at slow_1p08V_m40C at its time-out of 30 minutes a run, before ngspice had written its record. Alone on eight cores that bench took 1421 s. The test register holds 1140 of the chip's 1548 transistors, and every whole-chip bench carries it.
+
+Fix: the steady-tone benches (chip, thd, gain_thd, im3) solve with ngspice's KLU, through the klu argument of benchlib.chip_transient. In a second two-core run, on commit 197625b, where every whole-chip bench used KLU, the chip bench took 815 s at slow_1p08V_m40C and thd 538 s, against 1182 s for thd without KLU in the first two-core run beside it. That run stopped in its turn on power_order at typ_1p20V_27C, whose first case took 756 s: over a power-up KLU is the slower, 148 s against 40 s for the first 0.2 ms of that case's deck, with 1203 time points against 991, run side by side. The power-up benches (power_order, startup, recover, supply_step) therefore solve as before. On 0.5 ms of the im3, thd and chip decks at typical and fast, KLU was 9 to 12% faster with the same time points.
+
+In the eight-core CI run of commit 77868db, which keeps KLU to the steady-tone benches, the chip bench took 532 s at slow_1p08V_m40C against 1308 s in the CI run of commit f334c11, power_order 582 to 603 s, and the longest run was im3 at typical with 684 s; the whole run took 1934 s against 2650 s. Every row's figure lies within 3e-4 of its value in the run of commit f334c11, and the power-up benches' figures are the same. That run was not repeated on two cores.
